@@ -8,9 +8,9 @@ CELLS ?= MAJ3_1
 JOBS ?= $(shell nproc)
 CONFIG := signoff/sulvo.toml
 
-.PHONY: all install layout extract views check test signoff update-views clean
+.PHONY: all install layout extract lib views check test signoff bench update-views clean
 
-all: install layout extract views
+all: install layout extract lib views
 
 install: $(VENV)/installed
 
@@ -27,6 +27,11 @@ layout: install
 extract: layout
 	signoff extract $(CONFIG) $(CELLS)
 
+# Liberty of the corners in signoff/sulvo.limits.toml, from the sign-off extractions
+lib: extract
+	$(SULVO) characterise --jobs $(JOBS) $(CELLS)
+
+# Verilog path delays come from the committed typical Liberty
 views: install
 	$(SULVO) views --out build/verilog $(CELLS)
 
@@ -40,9 +45,15 @@ check: test all signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# core-seconds of each part on two cores, written to doc/bench.md
+bench: install
+	taskset -c 0,1 $(VENV)/bin/python benches/budget.py --out doc/bench.md
+
 # copy freshly built views over the committed ones; read the diff before committing it
 update-views:
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	$(SULVO) views --out build/verilog $(CELLS)
 	cp build/verilog/*.v verilog/
 
 clean:

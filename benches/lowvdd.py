@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import os
 import math
 import re
 import subprocess
@@ -18,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from sulvo import SulvoError, kit_root  # noqa: E402
 from sulvo.library import cell as library_cell  # noqa: E402
 from sulvo.netlist import read  # noqa: E402
+from sulvo.spice import environment, spiceinit  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 TEMPERATURES = [-40, 125]
@@ -29,7 +29,6 @@ SETTLE = 0.1
 # supplies in mV
 TOP, FLOOR, COARSE, FINE = 1320, 150, 50, 10
 
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 MEASURE = re.compile(r"^\s*(s_\w+)\s*=\s*([-+]?nan|[-+0-9.eE]+)", re.MULTILINE)
 
 
@@ -96,18 +95,11 @@ def sized_netlist(path, spec, nmos, pmos, target):
     return target
 
 
-def spiceinit(kit):
-    ngspice = kit / "libs.tech" / "ngspice"
-    lines = ["set num_threads=1", f"setcs sourcepath = ( $sourcepath {ngspice / 'models'} )"]
-    lines += [f"osdi '{ngspice / 'osdi' / name}'" for name in OSDI]
-    return "\n".join(lines) + "\n"
-
-
 class Bench:
     def __init__(self, spec, deck, netlist, folder, kit):
         self.spec, self.deck, self.netlist, self.folder, self.kit = spec, deck, netlist, folder, kit
         self.walk = sequence(2 ** len(spec.inputs))
-        self.env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
+        self.env = environment(kit)
 
     def run(self, corner, temperature, millivolts):
         """Run one transient; return (passed, first failure or None)."""

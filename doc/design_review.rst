@@ -21,12 +21,12 @@ The architecture had one design review before any design work, looking for three
      - high
      - Ten cells at two corners on the kit's full 7x7 grid, with a search for the slowest side state, need about 120 core-minutes of simulation. CI on two cores runs out of its 60 minutes before sign-off starts.
      - One transient per input and grid point walks the input through all side states with the outputs loaded alike. Tables use a 5x5 subset of the kit's index, the time step is set for 2 ps, and the budget is set from times measured on two cores.
-     - Not built yet. It comes with the characterisation issue, which adds ``make bench`` and its figures in ``doc/bench.md``.
+     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``, which says whether the characterisation budget holds.
    * - 2
      - high
      - In XX2 the slowest side state of the A to X rising arc changes across the grid (B=0 at the smallest input slew, B=1 at the largest). A table taken from the state that is worst at the grid corners comes out 6 to 10 % low in between, past the 5 % that the arcs check allows.
      - Each table takes the slowest side state at each grid point, and a non-unate arc is split by ``when``.
-     - Not built yet. It comes with the characterisation issue, as a unit test of the table builder with two side states that cross and as the arcs check of sign-off.
+     - ``tests/test_characterise.py`` builds a table from two side states whose delays cross inside the grid, given in both orders, and requires the larger at every point. A static XOR test cell is split by ``when`` into its unate parts. Sign-off's arcs check passes on MAJ3_1 at both CI corners. XX2_1, the cell of the failing case, is not built yet.
    * - 3
      - medium
      - A template test that asks all kit cells to share all edges can never pass, because some kit cells draw the NWell and the ties differently.
@@ -61,12 +61,12 @@ The architecture had one design review before any design work, looking for three
      - medium
      - After a cell is resized, the committed fast-corner (-40 C) Liberty keeps its old tables, because CI builds and signs off only the typical and slow corners.
      - A second configuration signs off the fast corner before a release. Its Liberty records a hash of each extracted netlist and a CI test fails on a stale one. One of its arcs is simulated again in CI and compared.
-     - Not built yet. It comes with the characterisation issue.
+     - Not built yet. The fast corner, its release configuration and the stale-hash test are listed in ``signoff/pending``.
    * - 10
      - high
      - The kit's .spiceinit builds its model paths from $PDK, which is sky130A on this machine and empty in CI, so ngspice cannot find the models.
      - Each run folder gets a .spiceinit with absolute paths under $PDK_ROOT/ihp-sg13g2, and ngspice runs with PDK=ihp-sg13g2.
-     - The MAJ3_1 sizing benches (``benches/lowvdd.py``) write such a .spiceinit into each run folder and run ngspice with PDK=ihp-sg13g2. The unit test that simulates an inverter with PDK=sky130A and with PDK unset comes with the characterisation issue.
+     - ``sulvo/spice.py`` writes such a .spiceinit into each run folder for the characteriser and the MAJ3_1 sizing benches. ``tests/test_characterise.py`` simulates an inverter with PDK=sky130A and with PDK unset.
    * - 11
      - medium
      - With a faster vector rate above 1 V than below it, pass and fail are not monotonic across 1 V. XX2NF_1 at -40 C passes at 0.95 V, yet bisection reports about 1.05 V.
@@ -93,7 +93,7 @@ A second review read the architecture and the specification again and raised fiv
    * - 2
      - When one input edge switches several outputs, the internal energy of the cell is counted once for each switching output.
      - Subtract CV\ :sup:`2` for each output that rises, then split the remaining energy among the outputs that switch, so it is counted once. The total is checked on XX2_1 and CMPR42_1.
-     - Not built yet (characterisation). Listed in ``signoff/pending``.
+     - The characteriser does this (``doc/characterisation.rst``). The check of the total on XX2_1 and CMPR42_1 waits for those cells and is listed in ``signoff/pending``.
    * - 3
      - The power comparison counts supply energy alone, so the energy that enters a cell through its input pins is left out.
      - The bench adds the net energy entering through each input pin (the integral of v times i) to the supply energy, for our cells and for the kit's alike. The Liberty includes the part that pin capacitance does not already count.

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import SulvoError, build, views
+from . import SulvoError, build, characterise, views
 
 
 def main(argv=None):
@@ -16,6 +16,13 @@ def main(argv=None):
     model = commands.add_parser("views", help="write Verilog models")
     model.add_argument("cells", nargs="+")
     model.add_argument("--out", default="build/verilog")
+    model.add_argument("--liberty", default=None, help="typical Liberty (default: lib/sulvo_typ_1p20V_27C.lib)")
+    lib = commands.add_parser("characterise", help="write Liberty from the sign-off extractions")
+    lib.add_argument("cells", nargs="+")
+    lib.add_argument("--corner", action="append", help="a corner of signoff/sulvo.limits.toml (default: every one)")
+    lib.add_argument("--out", default="build/lib")
+    lib.add_argument("--work", default="build/characterise", help="run folders")
+    lib.add_argument("--jobs", type=int, default=None, help="ngspice processes (default: the cores given)")
     misses = commands.add_parser("misses", help="list cells whose build failed")
     misses.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
@@ -30,8 +37,21 @@ def main(argv=None):
                 failed += 1
                 print(f"{name}: FAILED: {error}", file=sys.stderr)
         return 1 if failed else 0
+    if args.command == "characterise":
+        try:
+            written = characterise.run(args.cells, args.corner, Path(args.out), Path(args.work), args.jobs)
+        except SulvoError as error:
+            print(f"characterise: {error}", file=sys.stderr)
+            return 1
+        for path in written:
+            print(f"wrote {path}")
+        return 0
     if args.command == "views":
-        views.write(args.cells, Path(args.out))
+        try:
+            views.write(args.cells, Path(args.out), args.liberty)
+        except SulvoError as error:
+            print(f"views: {error}", file=sys.stderr)
+            return 1
         return 0
     if args.command == "misses":
         missing = 0

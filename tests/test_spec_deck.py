@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from sulvo import ROOT, kit_root, library
+from sulvo import ROOT, kit_root, library, spice
 
 sys.path.insert(0, str(ROOT / "benches"))
 import lowvdd  # noqa: E402
@@ -221,7 +221,7 @@ def test_deck_on_schematic(tmp_path):
     planted = flip_first_high(text)
     assert len(problems(planted, SPEC)) == 1
 
-    (tmp_path / ".spiceinit").write_text(lowvdd.spiceinit(kit))
+    (tmp_path / ".spiceinit").write_text(spice.spiceinit(kit))
     (tmp_path / "deck.sp").write_text(runnable(text, kit))
     (tmp_path / "planted.sp").write_text(runnable(planted, kit))
     (tmp_path / "both.sp").write_text(

@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+"""Core-seconds of each part of `make check`, and whether the characterisation budget holds."""
+
+import argparse
+import datetime
+import os
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+sys.path.insert(0, str(ROOT))
+
+from sulvo import characterise  # noqa: E402
+
+STANDIN = BENCHES / "standin"
+WORK = ROOT / "build" / "bench"
+PYTHON = sys.executable
+SULVO = str(Path(PYTHON).parent / "sulvo")
+
+# the architecture's budget on two cores, minutes
+CHARACTERISATION_BUDGET = 25
+CHECK_BUDGET = 50
+CELLS_IN_RELEASE = 10
+COMPRESSORS = 2
+
+
+@dataclass
+class Part:
+    name: str
+    command: str
+    wall: float
+    core: float
+
+
+def timed(name, command, env=None):
+    """Run a command to completion; its wall time and the CPU time of it and everything it waited for."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
+    wall = time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if done.returncode != 0:
+        raise SystemExit(f"budget: {name} failed ({' '.join(command)}):\n{(done.stdout + done.stderr)[-3000:]}")
+    core = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return Part(name, " ".join(command), wall, core), done.stdout
+
+
+def standin(corner_name):
+    """Characterise the stand-in at one corner; called in a process of its own so that it can be timed."""
+    from sulvo import library
+
+    extracted = ROOT / "build" / "extracted" / "MAJ3_1.spice"
+    if not extracted.is_file():
+        raise SystemExit(f"budget: no {extracted}; run `make extract` first")
+    folder = WORK / "standin"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "STANDIN.spice"
+    netlist.write_text(extracted.read_text() + "\n" + (STANDIN / "STANDIN.spice").read_text())
+    spec = library.cell("STANDIN", STANDIN / "library.toml")
+    corner = characterise.corners(names=[corner_name])
+    area = 5 * characterise.lef_area(ROOT / "build" / "lef" / "MAJ3_1.lef")
+    models = characterise.characterise([spec], corner, folder / corner_name, {"STANDIN": netlist},
+                                       {"STANDIN": area})
+    model = models[("STANDIN", corner_name)]
+    print(f"STANDIN {corner_name}: {len(model.timing)} arcs")
+
+
+def accuracy(cell, corner_name, reference_step=0.25e-12):
+    """Largest difference in delay and slew (ps) between our runs and a fixed fine step, at five grid points."""
+    import concurrent.futures
+
+    from sulvo import kit_root, library
+
+    kit = kit_root()
+    spec = library.cell(cell)
+    corner = characterise.corners(names=[corner_name])[0]
+    grid = characterise.default_grid(kit, len(spec.inputs))
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    leak = {tuple(values[name] for name in spec.inputs): 0.0 for values in spec.vectors()}
+    last = (len(grid.slews) - 1, len(grid.loads) - 1)
+    points = [(0, 0), (0, last[1]), (last[0], 0), last, (last[0] // 2, last[1] // 2)]
+    pin = spec.inputs[0]
+
+    def job(point, name):
+        settle = 0.5e-9 + 15e-9 * grid.loads[point[1]]
+        return characterise.Job(spec, netlist, corner, pin, grid.slews[point[0]], grid.loads[point[1]],
+                                WORK / "accuracy" / f"{name}_s{point[0]}_l{point[1]}", settle,
+                                grid.slews[0] * 1e-9 / 0.6, leak)
+
+    ours = {point: characterise.simulate(job(point, "ours"), kit) for point in points}
+    characterise.STEP, characterise.OPTIONS = reference_step, ""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        fine = dict(zip(points, pool.map(lambda point: characterise.simulate(job(point, "fine"), kit), points)))
+    worst = 0.0
+    for point in points:
+        reference = {(arc.side, arc.output, arc.output_rising): arc for arc in fine[point].arcs}
+        if len(reference) != len(ours[point].arcs):
+            raise SystemExit(f"budget: {len(ours[point].arcs)} arcs against {len(reference)} at {point}")
+        for arc in ours[point].arcs:
+            other = reference[(arc.side, arc.output, arc.output_rising)]
+            worst = max(worst, abs(arc.delay - other.delay) * 1e3, abs(arc.slew - other.slew) * 1e3)
+    print(f"accuracy {cell} {pin} {corner_name}: {worst:.3f} ps at most over {len(points)} grid points")
+
+
+def revision():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    text = head.stdout.strip() or "unknown"
+    return text + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def report(parts, cells, corners, grids, cores, accuracy_lines=()):
+    def row(part):
+        return f"| {part.name} | {part.wall:.0f} | {part.core:.0f} |"
+
+    def core(name):
+        found = [part.core for part in parts if part.name == name]
+        if len(found) != 1:
+            raise SystemExit(f"budget: {len(found)} runs named {name}, one expected")
+        return found[0]
+
+    small = {corner.name: core(f"{cells[0]} {corner.name}") for corner in corners}
+    big = {corner.name: core(f"STANDIN {corner.name}") for corner in corners}
+    projected = sum((CELLS_IN_RELEASE - COMPRESSORS) * small[name] + COMPRESSORS * big[name] for name in small)
+    minutes = projected / 2 / 60
+    today = sum(part.wall for part in parts if not part.name.startswith("STANDIN"))
+    holds = minutes <= CHARACTERISATION_BUDGET
+    lines = [
+        "# Run-time budget",
+        "",
+        f"Made by `make bench` (`taskset -c 0,1 python benches/budget.py`) on {datetime.date.today()}, "
+        f"at commit {revision()}, with {cores} cores given. Core-seconds are the CPU time of each command and "
+        "of every process it waited for.",
+        "",
+        "| part | wall (s) | core-seconds |",
+        "|---|---|---|",
+    ]
+    lines += [row(part) for part in parts]
+    lines += [
+        "",
+        "STANDIN is five extracted MAJ3_1 in three levels (60 devices, five inputs, three outputs), "
+        "a stand-in for CMPR42_1 and CMPR42_2. The grids are subsets of the kit's 7x7 index with both ends kept:",
+        "",
+        "| cells | slews (ns) | loads (pF) |",
+        "|---|---|---|",
+    ]
+    lines += [f"| {label} | {', '.join(f'{value:g}' for value in grid.slews)} | "
+              f"{', '.join(f'{value:g}' for value in grid.loads)} |" for label, grid in grids]
+    lines += [
+        "",
+        "## Characterisation of the release",
+        "",
+        f"The release has {CELLS_IN_RELEASE} cells. The projection counts each of the "
+        f"{COMPRESSORS} compressors as STANDIN and each of the other {CELLS_IN_RELEASE - COMPRESSORS} as "
+        f"{cells[0]}, at both corners.",
+        "",
+        "| corner | small cell (core-s) | compressor (core-s) |",
+        "|---|---|---|",
+    ]
+    lines += [f"| {name} | {small[name]:.0f} | {big[name]:.0f} |" for name in small]
+    lines += [
+        "",
+        f"Projected: {projected:.0f} core-seconds, {minutes:.1f} minutes on two cores, against a budget of "
+        f"{CHARACTERISATION_BUDGET} minutes. The budget {'holds' if holds else 'does not hold'}.",
+        "",
+        f"The parts of today's `make check` above, without STANDIN, took {today / 60:.1f} minutes of wall time "
+        f"together, against {CHECK_BUDGET} for the whole release.",
+        "",
+    ]
+    if accuracy_lines:
+        lines += ["## Time step",
+                  "",
+                  f"Delays and slews of the first input of {cells[0]} against runs with a 0.25 ps fixed step and "
+                  "ngspice's default tolerances, at the four corners and the centre of the grid:",
+                  ""]
+        lines += [f"- {line}" for line in accuracy_lines]
+        lines.append("")
+    return "\n".join(lines), holds
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "bench.md")
+    parser.add_argument("--cells", nargs="+", default=["MAJ3_1"])
+    parser.add_argument("--standin", help=argparse.SUPPRESS)
+    parser.add_argument("--accuracy", help=argparse.SUPPRESS)
+    args = parser.parse_args()
+    if args.standin:
+        standin(args.standin)
+        return 0
+    if args.accuracy:
+        for corner in characterise.corners():
+            accuracy(args.accuracy, corner.name)
+        return 0
+
+    cores = len(os.sched_getaffinity(0))
+    corners = characterise.corners()
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    parts = []
+    for name, command in [
+            ("unit tests", [PYTHON, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests"]),
+            ("cell build", [SULVO, "build", "--jobs", str(cores)] + args.cells),
+            ("sign-off extraction", ["signoff", "extract", "signoff/sulvo.toml"] + args.cells)]:
+        part, _ = timed(name, command, env)
+        parts.append(part)
+        print(f"{part.name}: {part.wall:.0f} s, {part.core:.0f} core-s", flush=True)
+    for cell in args.cells:
+        for corner in corners:
+            part, _ = timed(f"{cell} {corner.name}", [SULVO, "characterise", "--corner", corner.name, "--out",
+                                                      str(WORK / "lib"), "--work", str(WORK / "work"), cell], env)
+            parts.append(part)
+            print(f"{part.name}: {part.wall:.0f} s, {part.core:.0f} core-s", flush=True)
+    for corner in corners:
+        part, _ = timed(f"STANDIN {corner.name}", [PYTHON, str(Path(__file__).resolve()), "--standin", corner.name],
+                        env)
+        parts.append(part)
+        print(f"{part.name}: {part.wall:.0f} s, {part.core:.0f} core-s", flush=True)
+    part, _ = timed("signoff run", ["signoff", "run", "signoff/sulvo.toml"], env)
+    parts.append(part)
+    print(f"{part.name}: {part.wall:.0f} s, {part.core:.0f} core-s", flush=True)
+    _, printed = timed("accuracy", [PYTHON, str(Path(__file__).resolve()), "--accuracy", args.cells[0]], env)
+    print(printed, end="", flush=True)
+
+    small = characterise.SMALL_INPUTS
+    grids = [(f"up to {small} inputs", characterise.default_grid(inputs=small)),
+             (f"more than {small} inputs", characterise.default_grid(inputs=small + 1))]
+    text, holds = report(parts, args.cells, corners, grids, cores, printed.splitlines())
+    args.out.write_text(text)
+    print(f"wrote {args.out}; the characterisation budget {'holds' if holds else 'does not hold'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

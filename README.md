@@ -20,9 +20,9 @@ Run the unit tests, build, and sign off:
 
 | tool | used for |
 |---|---|
-| Python 3.11 | the synthesiser (networkx, klayout from PyPI, installed by `make`) |
+| Python 3.11 | the synthesiser and characteriser (networkx, numpy, klayout from PyPI, installed by `make`) |
 | Magic 8.3 | painting, GDS, LEF and extraction |
-| ngspice | sizing benches |
+| ngspice | sizing benches and characterisation |
 | `signoff` | the project's sign-off; it judges what was built and builds nothing |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2`. Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -31,9 +31,9 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`. Only the last line of `signoff run`
 
 | cell | function | state |
 |---|---|---|
-| MAJ3_1 | X = AB + BC + CA | layout, LEF and function-only Verilog |
+| MAJ3_1 | X = AB + BC + CA | layout, LEF, Liberty at typ_1p20V_27C and slow_1p08V_125C, Verilog with path delays |
 
-The other cells of the library, the Liberty, the routed 6x6 multiplier and the studies are listed in `signoff/pending` until they are built.
+The other cells of the library, the fast corner's Liberty, the routed 6x6 multiplier and the studies are listed in `signoff/pending` until they are built.
 
 ## Layout
 
@@ -41,6 +41,10 @@ The other cells of the library, the Liberty, the routed 6x6 multiplier and the s
 |---|---|
 | `make layout CELLS="MAJ3_1"` | builds the layout and Magic's extraction of the listed cells |
 | `make extract` | adds the sign-off extraction, build/extracted/NAME.spice |
-| `make update-views` | copies the freshly built LEF and Verilog over the committed ones |
+| `make lib` | characterises the extractions in ngspice at the corners of signoff/sulvo.limits.toml, into build/lib |
+| `make update-views` | copies the freshly built LEF and Liberty over the committed ones and writes the Verilog from the new typical Liberty |
+| `make bench` | times every part on two cores and writes doc/bench.md |
+
+The characterisation is described in doc/characterisation.rst.
 
 A cell that fails to build leaves only `build/cells/NAME/FAILED`, with the step and the message; `sulvo misses NAME...` lists such cells.
