@@ -46,7 +46,7 @@ check: test all signoff
 	@cat signoff/pending
 
 # core-seconds of each part on two cores, written to doc/bench.md
-bench: install
+bench: all
 	taskset -c 0,1 $(VENV)/bin/python benches/budget.py --out doc/bench.md
 
 # copy freshly built views over the committed ones; read the diff before committing it
