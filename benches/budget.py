@@ -86,16 +86,16 @@ def accuracy(cell, corner_name, reference_step=0.25e-12):
     points = [(0, 0), (0, last[1]), (last[0], 0), last, (last[0] // 2, last[1] // 2)]
     pin = spec.inputs[0]
 
-    def job(point, name):
+    def job(point, name, **settings):
         settle = 0.5e-9 + 15e-9 * grid.loads[point[1]]
         return characterise.Job(spec, netlist, corner, pin, grid.slews[point[0]], grid.loads[point[1]],
-                                WORK / "accuracy" / f"{name}_s{point[0]}_l{point[1]}", settle,
-                                grid.slews[0] * 1e-9 / 0.6, leak)
+                                WORK / "accuracy" / corner_name / f"{name}_s{point[0]}_l{point[1]}", settle,
+                                grid.slews[0] * 1e-9 / 0.6, leak, **settings)
 
     ours = {point: characterise.simulate(job(point, "ours"), kit) for point in points}
-    characterise.STEP, characterise.OPTIONS = reference_step, ""
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        fine = dict(zip(points, pool.map(lambda point: characterise.simulate(job(point, "fine"), kit), points)))
+        fine = dict(zip(points, pool.map(
+            lambda point: characterise.simulate(job(point, "fine", step=reference_step, options=""), kit), points)))
     worst = 0.0
     for point in points:
         reference = {(arc.side, arc.output, arc.output_rising): arc for arc in fine[point].arcs}

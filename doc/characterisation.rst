@@ -19,19 +19,19 @@ Each input is simulated once at each point of the grid. The input is an ideal st
 
 Each edge has a window that ends once the outputs have settled. The window is the ramp plus a settling time; an edge that switches no output gets a quarter of it. The settling times come from the four corner points of the grid, which are run first for every input with a generous guess: the longest time an output took after the end of a ramp to come within 2 % of its rail is interpolated over the load and given 30 % and 30 ps more. After a run every output must sit within 2 % of its expected rail at the end of every window. Where one does not, the run is repeated with twice the settling time, up to four times, and then the cell fails. An output that settles to the wrong rail (a netlist that does not do its function) fails the same way.
 
-The time step is limited to 100 ps, and ngspice runs with ``trtol=1`` and ``chgtol=1e-16``. Output crossings are found on a cubic through the two samples on either side, because ngspice's own points are too far apart on a fast edge for a straight line. Against a 0.25 ps fixed step on MAJ3_1 at eight grid points (both ends of both axes and points between), these settings were within 1.3 ps on every delay and slew. ``tests/test_characterise.py`` repeats the comparison on an inverter at the fastest grid point.
+The time step is limited to 100 ps, and ngspice runs with ``trtol=1`` and ``chgtol=1e-16``. Output crossings are found on a cubic through the two samples on either side, because ngspice's own points are too far apart on a fast edge for a straight line. ``make bench`` compares these runs with a 0.25 ps fixed step and ngspice's default tolerances at five grid points of MAJ3_1 and gives the largest difference in ``doc/bench.md``. ``tests/test_characterise.py`` repeats the comparison on an inverter at the fastest grid point and requires 2 ps.
 
 Tables
 ------
 
-The grid is a subset of the kit's 7x7 index (``TIMING_DELAY_7x7ds1`` in the kit's typical Liberty) with both ends kept.
+The grids are subsets of the kit's 7x7 index (``TIMING_DELAY_7x7ds1`` in the kit's typical Liberty) with both ends kept. A cell of more than three inputs gets the coarse grid, because each of its runs walks 16 side states or more and the characterisation of the release must fit its budget (``doc/bench.md``).
 
-=======  ==========================================
-axis     values
-=======  ==========================================
-slew     0.0186, 0.174, 0.6408, 1.263, 2.5074 ns
-load     0.001, 0.0234, 0.0648, 0.18, 0.3 pF
-=======  ==========================================
+===================  ===========================================  ======================================
+cells                slews (ns)                                   loads (pF)
+===================  ===========================================  ======================================
+up to three inputs   0.0186, 0.174, 0.6408, 1.263, 2.5074         0.001, 0.0234, 0.0648, 0.18, 0.3
+more inputs          0.0186, 0.6408, 2.5074                       0.001, 0.0648, 0.3
+===================  ===========================================  ======================================
 
 Every table entry is the slowest side state at that grid point, because in pass-transistor cells the slowest state changes across the grid. An arc whose output rises in some side states and falls in others (an XOR) is split by ``when`` into its positive and negative unate parts, each the slowest of its own states. The ``when`` is a sum of products over the side inputs, and ``sdf_cond`` holds the same condition in Verilog.
 
@@ -52,4 +52,4 @@ Each ngspice run has its own folder under ``build/characterise/CORNER/CELL/`` wi
 Verilog
 -------
 
-``sulvo views`` writes ``verilog/NAME.v`` with one continuous assignment per output and a ``specify`` block. Each path's rise and fall delays are the typical Liberty's ``cell_rise`` and ``cell_fall`` entries at the second slew and the second load of the grid (0.174 ns and 0.0234 pF), so each lies inside its table. A ``when`` arc becomes an ``if`` path with its ``sdf_cond``.
+``sulvo views`` writes ``verilog/NAME.v`` with one continuous assignment per output and a ``specify`` block. Each path's rise and fall delays are the typical Liberty's ``cell_rise`` and ``cell_fall`` entries at the second slew and the second load of the cell's grid (0.174 ns and 0.0234 pF on the fine grid), so each lies inside its table. The file's second line states the point. A ``when`` arc becomes an ``if`` path with its ``sdf_cond``.

@@ -190,19 +190,26 @@ def source(name):
     return f"vin_{name.lower()}"
 
 
-def deck(spec, netlist, corner, kit, run_plan, load, step):
-    lines = [f"* {spec.name}: edges of {run_plan.pin}, {load:g} pF on every output, {corner.name}",
+def opening(title, spec, netlist, corner, kit, sources):
+    """Title, models, corner, supplies, the input sources given and the cell."""
+    lines = [f"* {spec.name}: {title}, {corner.name}",
              spice.model_line(kit, corner.process),
              f".temp {corner.temp:g}",
              f".include {Path(netlist).resolve()}",
              f"vsupply VDD 0 {corner.vdd:g}",
              "vground VSS 0 0"]
-    lines += [f"{source(name)} {name} 0 PWL({pwl(run_plan, name, corner.vdd)})" for name in spec.inputs]
+    lines += [f"{source(name)} {name} 0 {sources[name]}" for name in spec.inputs]
     lines.append(f"xdut {' '.join(spec.ports)} {spec.name}")
+    return lines
+
+
+def deck(spec, netlist, corner, kit, run_plan, load, step, options=OPTIONS):
+    sources = {name: f"PWL({pwl(run_plan, name, corner.vdd)})" for name in spec.inputs}
+    lines = opening(f"edges of {run_plan.pin}, {load:g} pF on every output", spec, netlist, corner, kit, sources)
     lines += [f"cload_{name.lower()} {name} 0 {load:g}p" for name in spec.outputs]
     saved = " ".join([f"v({name})" for name in spec.inputs + spec.outputs]
                      + ["i(vsupply)"] + [f"i({source(name)})" for name in spec.inputs])
-    lines += [OPTIONS,
+    lines += [options,
               f".save {saved}",
               ".control",
               f"tran {step:.4g} {run_plan.stop + 4 * step:.9g} 0 {step:.4g}",
@@ -323,14 +330,16 @@ class Job:
     settle: float
     side_ramp: float
     leak: dict
+    step: float = STEP
+    options: str = OPTIONS
 
 
 def simulate(job, kit):
     """Run one transient, doubling the settling time while an output ends a window off its rail."""
-    settle, step = job.settle, STEP
+    settle, step = job.settle, job.step
     for attempt in range(RERUNS + 1):
         run_plan = plan(job.spec, job.pin, job.slew * 1e-9 / (HIGH - LOW), settle, job.side_ramp)
-        text = deck(job.spec, job.netlist, job.corner, kit, run_plan, job.load, step)
+        text = deck(job.spec, job.netlist, job.corner, kit, run_plan, job.load, step, job.options)
         try:
             result = spice.run(text, job.folder, kit, raw="run.raw")
         except spice.SpiceError as error:
@@ -361,14 +370,7 @@ def simulate(job, kit):
 def leakage(spec, netlist, corner, kit, folder):
     """Supply leakage (pW) for every input vector, from DC operating points."""
     vectors = list(spec.vectors())
-    lines = [f"* {spec.name}: leakage in every input state, {corner.name}",
-             spice.model_line(kit, corner.process),
-             f".temp {corner.temp:g}",
-             f".include {Path(netlist).resolve()}",
-             f"vsupply VDD 0 {corner.vdd:g}",
-             "vground VSS 0 0"]
-    lines += [f"{source(name)} {name} 0 dc 0" for name in spec.inputs]
-    lines.append(f"xdut {' '.join(spec.ports)} {spec.name}")
+    lines = opening("leakage in every input state", spec, netlist, corner, kit, {name: "dc 0" for name in spec.inputs})
     lines.append(".control")
     for number, values in enumerate(vectors):
         for name in spec.inputs:

@@ -70,12 +70,10 @@ def run(deck, folder, kit=None, raw=None, timeout=TIMEOUT):
         raise SpiceError(f"{folder}: ngspice did not finish within {timeout} s") from None
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
-    if result.returncode != 0:
-        raise SpiceError(f"{folder}/ngspice.log: ngspice exit {result.returncode}")
     fatal = FATAL.search(log)
-    if fatal:
-        line = log[fatal.start():].splitlines()[0].strip()
-        raise SpiceError(f"{folder}/ngspice.log: {line}")
+    if fatal or result.returncode != 0:
+        line = log[fatal.start():].splitlines()[0].strip() if fatal else "no error line"
+        raise SpiceError(f"{folder}/ngspice.log: ngspice exit {result.returncode}: {line}")
     output = Result(folder, log)
     if raw:
         output.raw = folder / raw

@@ -131,6 +131,20 @@ def test_output_off_its_rail_is_unsettled():
         ch.measure(spec, run_plan, data, 1.2, 0.01, lambda values: 0.0)
 
 
+@pytest.mark.parametrize("share, settled", [(0.019, True), (0.021, False)])
+def test_settling_band_edge(share, settled):
+    # the rising output ends its window 1.9 % or 2.1 % of the supply short of its rail
+    spec = cell("INVT_1")
+    run_plan, data = made_up_run(spec, 0.0)
+    fall = run_plan.events[1]
+    data["v(y)"] = numpy.where(data["time"] > fall.start + 0.2e-9, 1.2 * (1 - share), data["v(y)"])
+    if settled:
+        ch.measure(spec, run_plan, data, 1.2, 0.01, lambda values: 0.0)
+    else:
+        with pytest.raises(ch.Unsettled):
+            ch.measure(spec, run_plan, data, 1.2, 0.01, lambda values: 0.0)
+
+
 def test_missing_vector_fails():
     spec = cell("INVT_1")
     run_plan, data = made_up_run(spec, 0.0)
@@ -333,9 +347,9 @@ def test_wrong_function_fails(kit, tmp_path):
         ch.simulate(job, kit)
 
 
-def inverter_job(folder, settle, slew=0.0186, load=0.001):
+def inverter_job(folder, settle, slew=0.0186, load=0.001, **settings):
     return ch.Job(cell("INVT_1"), CASES / "INVT_1.spice", TYPICAL, "A", slew, load, folder, settle, 0.03e-9,
-                  {(False,): 0.0, (True,): 0.0})
+                  {(False,): 0.0, (True,): 0.0}, **settings)
 
 
 def test_short_window_is_lengthened(kit, tmp_path):
@@ -347,12 +361,36 @@ def test_short_window_is_lengthened(kit, tmp_path):
     assert len(measured.arcs) == 2 and measured.settle > 0.5e-9
 
 
-def test_accuracy_against_a_fine_step(kit, tmp_path, monkeypatch):
+def test_stalled_step_is_nudged(kit, tmp_path, monkeypatch):
+    # the first run stalls as ngspice does on a breakpoint; the second, with another step, goes through
+    real = spice.run
+    steps = []
+
+    def stalling(deck, folder, kit=None, raw=None):
+        steps.append(float(deck.split("\ntran ")[1].split()[0]))
+        if len(steps) == 1:
+            raise spice.SpiceError("ngspice exit 1: doAnalyses: TRAN:  Timestep too small; time = 1e-08")
+        return real(deck, folder, kit, raw=raw)
+
+    monkeypatch.setattr(spice, "run", stalling)
+    measured = ch.simulate(inverter_job(tmp_path, 0.2e-9), kit)
+    assert len(measured.arcs) == 2
+    assert steps[1] == pytest.approx(steps[0] * ch.STEP_NUDGE, rel=1e-3)
+
+
+def test_stall_after_every_nudge_fails(kit, tmp_path, monkeypatch):
+    def stalling(deck, folder, kit=None, raw=None):
+        raise spice.SpiceError("ngspice exit 1: doAnalyses: TRAN:  Timestep too small; time = 1e-08")
+
+    monkeypatch.setattr(spice, "run", stalling)
+    with pytest.raises(ch.CharacteriseError, match="Timestep too small"):
+        ch.simulate(inverter_job(tmp_path, 0.2e-9), kit)
+
+
+def test_accuracy_against_a_fine_step(kit, tmp_path):
     # the fastest grid point, where the step matters most, against a 0.25 ps fixed step
     ours = ch.simulate(inverter_job(tmp_path / "ours", 0.2e-9), kit)
-    monkeypatch.setattr(ch, "STEP", 0.25e-12)
-    monkeypatch.setattr(ch, "OPTIONS", "")
-    fine = ch.simulate(inverter_job(tmp_path / "fine", 0.2e-9), kit)
+    fine = ch.simulate(inverter_job(tmp_path / "fine", 0.2e-9, step=0.25e-12, options=""), kit)
     assert len(ours.arcs) == len(fine.arcs) == 2
     for mine, reference in zip(ours.arcs, fine.arcs):
         assert abs(mine.delay - reference.delay) < 2e-3

@@ -80,9 +80,20 @@ The highest of these minima is 0.49 V, at ss and -40 C.
 
 The sign-off row maj3_lowvdd runs the bench's sequence on the extracted netlist at 0.49 V, at the typical and slow corners, at -40 C and 125 C, and requires every sample of X within 10 % of its rail. It passed in the same run. At 0.30 V the same deck gave 28 wrong samples at ss and -40 C (`signoff sim signoff/sulvo.toml maj3_lowvdd --corner slow_1p08V_125C --at vdd=0.30`), so the row does fail when the cell does.
 
+## Characterisation
+
+The committed Liberty was written by `make lib` (`sulvo characterise --corner NAME MAJ3_1`) on the extraction of the build above, and `signoff run signoff/sulvo.toml` passed logic, liberty, arcs and rebuilt on it at both corners. At 0.174 ns input slew and 0.0234 pF load, the grid point the Verilog path delays are read at, the tables give:
+
+| corner | A to X rise / fall (ps) | X slew rise / fall (ps) | A to X energy, X rising / falling (fJ) | leakage, mean (pW) |
+|---|---|---|---|---|
+| typ_1p20V_27C | 185 / 232 | 106 / 90 | 3.1 / 14.3 | 166 |
+| slow_1p08V_125C | 267 / 337 | 163 / 146 | 2.7 / 11.4 | 888 |
+
+The falling output costs more energy because MAJ_N then rises, and its charge (the output inverter's gates, four drains and the wiring) is drawn from the supply. Pin capacitance is 5.4 fF on A, 5.7 fF on B and 3.0 fF on C at the typical corner. A and B each drive two gate pairs and C one.
+
 ## Not run
 
-- The paper bench with the kit's buffers driving and loading the cell, and any delay or power figure.
+- The paper bench with the kit's buffers driving and loading the cell, and any comparison of delay or power with the kit's cells.
 - The sizing sweep on the extracted netlist. The sweep is on the schematic; only the 0.49 V sign-off row above uses the extracted netlist, and only at tt and ss.
 - The mismatch and statistical sections of cornerMOSlv.lib, and any temperature other than -40 C and 125 C.
 - Supplies between the 50 mV steps above the bracket, and any resolution finer than 10 mV.
