@@ -21,7 +21,7 @@ The architecture had one design review before any design work, looking for three
      - high
      - Ten cells at two corners on the kit's full 7x7 grid, with a search for the slowest side state, need about 120 core-minutes of simulation. CI on two cores runs out of its 60 minutes before sign-off starts.
      - One transient per input and grid point walks the input through all side states with the outputs loaded alike. Tables use a 5x5 subset of the kit's index, the time step is set for 2 ps, and the budget is set from times measured on two cores.
-     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. Cells of up to three inputs take a 5x5 grid and larger cells a 3x3 one, chosen from the measured budget. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``, which says whether the characterisation budget holds.
+     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. Cells of up to three inputs take a 5x5 grid and larger cells a 3x3 one, chosen from the measured budget. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``. Its projection for ten cells at two corners is 28.9 minutes against 25, so the budget does not hold yet and the miss is listed in ``signoff/pending``.
    * - 2
      - high
      - In XX2 the slowest side state of the A to X rising arc changes across the grid (B=0 at the smallest input slew, B=1 at the largest). A table taken from the state that is worst at the grid corners comes out 6 to 10 % low in between, past the 5 % that the arcs check allows.

@@ -520,3 +520,8 @@ def test_netlist_port_order_is_checked(tmp_path):
 def test_characterising_without_extraction_fails(tmp_path):
     with pytest.raises(SulvoError, match="make extract"):
         ch.run(["MAJ3_1"], None, tmp_path / "lib", tmp_path / "work", build=tmp_path / "build")
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(ch.CharacteriseError, match="NOSUCH_1"):
+        ch.library_cells(["NOSUCH_1"])
