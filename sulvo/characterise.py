@@ -279,9 +279,10 @@ def measure(spec, run_plan, data, vdd, load, leak):
         if not event.switching:
             continue
 
-        # energy from the supply, less leakage and the charge that a rising load took
         # the input is an ideal straight ramp
         in_middle = event.start + MIDDLE * event.ramp
+
+        # energy from the supply, less leakage and the charge that a rising load took
         energy = vdd * wave.integral(time, supply, event.start, event.end)
         energy -= leak(event.before) * (in_middle - event.start) + leak(event.after) * (event.end - in_middle)
         for output in event.switching:
@@ -405,9 +406,6 @@ def leakage(spec, netlist, corner, kit, folder):
 class Table:
     values: list          # [slew][load]
 
-    def entry(self, slew_index, load_index):
-        return self.values[slew_index][load_index]
-
 
 @dataclass
 class TimingArc:
@@ -415,7 +413,6 @@ class TimingArc:
     output: str
     sense: str                # positive_unate or negative_unate
     when: list                # products of side-input literals; empty for a unate arc
-    states: tuple             # side states it covers
     cell_rise: Table = None
     cell_fall: Table = None
     rise_transition: Table = None
@@ -482,7 +479,7 @@ def minimise(minterms, width):
 
     chosen, left = [], set(minterms)
     for term in sorted(primes, key=lambda term: (-sum(bit is None for bit in term), str(term))):
-        if left & {minterm for minterm in left if covers(term, minterm)}:
+        if any(covers(term, minterm) for minterm in left):
             chosen.append(term)
             left = {minterm for minterm in left if not covers(term, minterm)}
     return sorted(chosen, key=lambda term: [(-1 if bit is None else bit) for bit in term], reverse=True)
@@ -503,7 +500,7 @@ def assemble(spec, corner, grid, results, leaks, area):
             senses.setdefault(sense, set()).add(arc.side)
         split = len(senses) > 1
         for sense, states in sorted(senses.items()):
-            entry = TimingArc(pin, output, sense, when_terms(states) if split else [], tuple(sorted(states)))
+            entry = TimingArc(pin, output, sense, when_terms(states) if split else [])
             for name, output_rising, kind in (("cell_rise", True, "delay"), ("cell_fall", False, "delay"),
                                               ("rise_transition", True, "slew"), ("fall_transition", False, "slew")):
                 candidates = {}
@@ -520,7 +517,7 @@ def assemble(spec, corner, grid, results, leaks, area):
                 setattr(entry, name, Table(worst(candidates)))
             timing.append(entry)
 
-        # internal energy: mean over the side states at each point
+        # internal energy: mean over the side states at each point, all present once the timing tables are
         energy = PowerArc(pin, output)
         for name, output_rising in (("rise", True), ("fall", False)):
             table = [[0.0] * shape[1] for _ in range(shape[0])]

@@ -66,8 +66,8 @@ def cell_lines(model):
              f"    area : {number(model.area)};",
              f"    cell_leakage_power : {number(sum(leak) / len(leak))};"]
     for inputs, outputs, power in model.leakage:
-        levels = [(name, inputs[name]) for name in spec.inputs] + [(name, outputs[name]) for name in spec.outputs]
-        when = "&".join(name if level else f"!{name}" for name, level in levels)
+        levels = tuple((name, inputs[name]) for name in spec.inputs) + tuple((name, outputs[name]) for name in spec.outputs)
+        when = liberty_when([levels])
         lines += ["    leakage_power () {", f"      value : {number(power)};", f'      when : "{when}";', "    }"]
 
     for output in spec.outputs:
