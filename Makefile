@@ -8,7 +8,7 @@ CELLS ?= MAJ3_1
 JOBS ?= $(shell nproc)
 CONFIG := signoff/sulvo.toml
 
-.PHONY: all install layout extract lib views check test signoff bench update-views clean
+.PHONY: all install layout extract lib views check test signoff cases bench update-views clean
 
 all: install layout extract lib views
 
@@ -41,7 +41,12 @@ test: install
 signoff:
 	signoff run $(CONFIG)
 
-check: test all signoff
+# the project's own layout test cases, which are not library cells: drawn checks only
+cases: install
+	$(VENV)/bin/python tests/edge_case.py --out build
+	signoff run signoff/cases.toml --only drc,lvs,pex,lef,abutment
+
+check: test all signoff cases
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

@@ -125,7 +125,10 @@ class Bench:
         expected = len(self.walk) * len(self.spec.outputs)
         if result.returncode != 0 or len(samples) != expected:
             raise SulvoError(f"{log}: ngspice exit {result.returncode}, {len(samples)} of {expected} samples")
-        return judge(self.spec, self.walk, vdd, samples)
+        try:
+            return judge(self.spec, self.walk, vdd, samples)
+        except SulvoError as error:
+            raise SulvoError(f"{log}: {error}") from None
 
     def search(self, corner, temperature):
         steps = []

@@ -19,22 +19,22 @@ The architecture had one design review before any design work, looking for three
      - covered by
    * - 1
      - high
-     - Ten cells at two corners on the kit's full 7x7 grid, with a search for the slowest side state, need about 120 core-minutes of simulation. CI on two cores runs out of its 60 minutes before sign-off starts.
+     - Ten cells at two corners on the kit's full 7x7 grid, with a search for the slowest side state, need more simulation than CI on two cores can run in its 60 minutes before sign-off starts. The review's estimate of that time names no run in this repository and is left out. The measured projection in the last column already uses one transient for all side states, and a grid of 25 points for small cells and 9 for the compressors where the full grid has 49.
      - One transient per input and grid point walks the input through all side states with the outputs loaded alike. Tables use a 5x5 subset of the kit's index, the time step is set for 2 ps, and the budget is set from times measured on two cores.
-     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. Cells of up to three inputs take a 5x5 grid and larger cells a 3x3 one, chosen from the measured budget. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``. Its projection for ten cells at two corners is 28.9 minutes against 25, so the budget does not hold yet and the miss is listed in ``signoff/pending``.
+     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. Cells of up to three inputs take a 5x5 grid and larger cells a 3x3 one, chosen from the measured budget. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``. Its run of 2026-12-20 at commit ce9af8e (Run-time budget, section Characterisation of the release) projects 28.9 minutes for ten cells at two corners against a budget of 25, so the budget does not hold yet and the miss is listed in ``signoff/pending``.
    * - 2
      - high
-     - In XX2 the slowest side state of the A to X rising arc changes across the grid (B=0 at the smallest input slew, B=1 at the largest). A table taken from the state that is worst at the grid corners comes out 6 to 10 % low in between, past the 5 % that the arcs check allows.
+     - In a pass-transistor cell such as XX2 the slowest side state of an arc (A to X rising, with B=0 or B=1) can change across the grid. A table taken from the state that is worst at the grid corners then comes out low in between, and can miss by more than the 5 % that the arcs check allows. No run of XX2 is recorded in this repository and XX2_1 is not built yet, so the case is stated without figures.
      - Each table takes the slowest side state at each grid point, and a non-unate arc is split by ``when``.
-     - ``tests/test_characterise.py`` builds a table from two side states whose delays cross inside the grid, given in both orders, and requires the larger at every point. A static XOR test cell is split by ``when`` into its unate parts. Sign-off's arcs check passes on MAJ3_1 at both CI corners. XX2_1, the cell of the failing case, is not built yet.
+     - ``tests/test_characterise.py`` builds a table from two side states whose delays cross inside the grid, given in both orders, and requires the larger at every point. A static XOR test cell is split by ``when`` into its unate parts. Sign-off's arcs check passed on MAJ3_1 at both CI corners in the ``signoff run signoff/sulvo.toml`` recorded in the MAJ3_1 notes (section Characterisation). XX2_1, the cell of the failing case, is not built yet.
    * - 3
      - medium
      - A template test that asks all kit cells to share all edges can never pass, because some kit cells draw the NWell and the ties differently.
      - The test holds each template number to the kit cells that share it and names the others with their values, so a new difference fails it.
-     - ``tests/test_template.py``. Reading the kit gave these exceptions. The NWell lower edge is at 1.75 um in 72 of the 84 cells and between 1.595 and 1.74 um in the other 12. Besides the fill cells, 16 cells join device Activ to the VSS tie and 19 to the VDD tie. Four flip-flops and latches (sdfbbp_1, dlhr_1, dlhrq_1, dllrq_1) keep the NWell edge at 1.75 um. The test names all of these.
+     - ``tests/test_template.py``, whose tables pass against the installed kit (``.venv/bin/python -m pytest -q tests/test_template.py``), gives these exceptions. The NWell lower edge is at 1.75 um in 72 of the 84 cells and between 1.595 and 1.74 um in the other 12. Besides the fill cells, 16 cells join device Activ to the VSS tie and 19 to the VDD tie. Four flip-flops and latches (sdfbbp_1, dlhr_1, dlhrq_1, dllrq_1) keep the NWell edge at 1.75 um, and dlhrq_1 matches the template in every measure. The test names all of these, the four in a table of their own.
    * - 4
      - medium
-     - A transmission-gate column (in MUX2T_1, NMOS gate S and PMOS gate S_N) needs 0.92 um to stack two gate contacts with the poly cut between them, but the band between the diffusion rows is 0.62 um.
+     - A transmission-gate column (in MUX2T_1, NMOS gate S and PMOS gate S_N) must stack two gate contacts with the poly cut between them. The band between the diffusion rows is 0.62 um (``Template(Rules())``, as in Architecture, section Row template), which cannot hold two poly contact pads and the poly space between them.
      - The two contacts of a split column are staggered sideways and the column is drawn wider. The placer's width estimate and the router's grid both allow for it.
      - Not built yet. It comes with the pass-transistor issue (XX2_1, MUX2T_1).
    * - 5
@@ -49,14 +49,14 @@ The architecture had one design review before any design work, looking for three
      - ``tests/test_pins.py`` on the committed LEFs, and ``tests/test_pin_access.py``, which places a row of every committed cell beside the kit's inv_1 in OpenROAD with the block's tracks and requires an access point on every pin. That run showed that a pin split over several LEF PORTs (as Magic writes one for each label) stops OpenROAD's pin access, so the build merges each pin into one PORT. A 0.16 um pin strip between two track columns still got access points off the columns there, so the test plants a Metal2 obstruction over a pin instead to show that it can fail.
    * - 7
      - medium
-     - The MUX2T_1 and CMPR42_1 faults patch a schematic. A fault build through the ordinary ``make`` chain would re-characterise CMPR42_1 in the copy, about 48 core-minutes and more than the whole sign-off run.
+     - The MUX2T_1 and CMPR42_1 faults patch a schematic. A fault build through the ordinary ``make`` chain would re-characterise CMPR42_1 in the copy. In the ``make bench`` run at ce9af8e (Run-time budget) the 60-device stand-in for a compressor took 585 core-seconds at the typical corner and 817 at the slow one, more than the 435 of the whole sign-off run.
      - A fault's build stops at layout and extraction (``make layout CELLS=NAME``).
      - Not built yet. The faults come with the pass-transistor and compressor issues. The Makefile already has ``make layout CELLS=...``, which stops after layout and extraction.
    * - 8
      - high
      - A cell stops routing after a router change, but its old GDS and LEF are still in build/. Sign-off passes it and ``sulvo misses`` counts it as clean.
-     - ``sulvo/build.py`` builds each cell in a temporary folder and moves the result into build/cells/NAME only when all outputs exist. A failure removes the old outputs and leaves build/cells/NAME/FAILED. ``make check`` starts from an empty build/.
-     - ``tests/test_build.py``.
+     - ``sulvo/build.py`` builds each cell in a temporary folder and moves the result into build/cells/NAME only when all outputs exist. A failure, an unreadable netlist or a stop from outside included, removes every output of that cell. build/cells/NAME then holds only FAILED, and build/lef/NAME.lef, build/extracted/NAME.spice, build/verilog/NAME.v, the cell's characterisation folders, every Liberty file in build/lib that holds the cell and the last sign-off report (build/signoff) are removed. A temporary folder left by a killed build is swept at the next build, and ``sulvo misses`` exits 1 when a cell has no layout. ``make check`` does not empty build/ itself, but ``.ci/run`` removes it (``rm -rf build``) before running ``make check``.
+     - ``tests/test_build.py`` plants each of these outputs before a failing build, stops a build with SIGTERM (to the process alone and to its group), and sweeps a folder of a finished process.
    * - 9
      - medium
      - After a cell is resized, the committed fast-corner (-40 C) Liberty keeps its old tables, because CI builds and signs off only the typical and slow corners.
@@ -69,9 +69,9 @@ The architecture had one design review before any design work, looking for three
      - ``sulvo/spice.py`` writes such a .spiceinit into each run folder for the characteriser and the MAJ3_1 sizing benches. ``tests/test_characterise.py`` simulates an inverter with PDK=sky130A and with PDK unset.
    * - 11
      - medium
-     - With a faster vector rate above 1 V than below it, pass and fail are not monotonic across 1 V. XX2NF_1 at -40 C passes at 0.95 V, yet bisection reports about 1.05 V.
+     - With a faster vector rate above 1 V than below it, pass and fail need not be monotonic across 1 V. A cell can pass just below 1 V at the slower rate and fail just above it at the faster one, and a bisection over the whole range then reports a minimum above a supply that passes. The case was raised for XX2NF_1 at -40 C. No run of it is recorded in this repository and XX2NF_1 is not built, so the case is stated without figures.
      - One criterion (10 MHz) at all supplies. The search steps down from 1.32 V by 50 mV, bisects inside the first failing bracket, confirms a pass and a fail, and reports the range ends as such.
-     - Not built yet for the study. The MAJ3_1 sizing runner (``benches/lowvdd.py``) steps down by 50 mV and then by 10 mV. The study's search and its unit tests come with the studies issue.
+     - Not built yet for the study. The MAJ3_1 sizing runner (``benches/lowvdd.py``) steps down by 50 mV and then by 10 mV, and its unit tests list one known miss (a failure that lies between two coarse steps is never run). The study's search and its unit tests come with the studies issue.
 
 Second review
 -------------

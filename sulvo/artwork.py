@@ -146,7 +146,7 @@ def _grow_contact(art, terminal, pads, grid):
     ceiling = terminal.cut_high + cut_half + cap
     x1, x2 = pads[0].x1, pads[0].x2
     best = Rect(x1, low, x2, high)
-    step = 5
+    step = rules.grid
     while True:
         grown = False
         if best.y1 - step >= floor and _others_clear(art, M1, terminal.net, Rect(x1, best.y1 - step, x2, best.y1), grid):
@@ -165,7 +165,7 @@ def _grow_contact(art, terminal, pads, grid):
         raise ArtworkError(f"contact of {terminal.net} at x = {terminal.x / 1000:g} um has no room for one cut")
     middle = (low + high) // 2
     y1 = min(max(middle - height // 2, best.y1), best.y2 - height)
-    y1 -= y1 % 5
+    y1 -= y1 % rules.grid
     area = Rect(x1, y1, x2, y1 + height)
     # pads placed by the router stay covered
     for pad in pads:
@@ -264,9 +264,10 @@ def _extend(art, layer, net, shape, least, grid):
         need = -(-least // across)
         along = shape.height if vertical else shape.width
         extra = need - along
-        for before in range(0, extra + 1, 5):
+        step = grid.rules.grid
+        for before in range(0, extra + 1, step):
             after = extra - before
-            after += (-after) % 5
+            after += (-after) % step
             if vertical:
                 grown = Rect(shape.x1, shape.y1 - before, shape.x2, shape.y2 + after)
             else:
@@ -277,8 +278,11 @@ def _extend(art, layer, net, shape, least, grid):
                 continue
             if layer == POLY and not _clear_of_activ(art, grown, grid.rules):
                 continue
-            margin = grid.space(layer) - grid.space(layer) // 2
-            if grown.x1 < margin or grown.x2 > art.width - margin:
+            if layer in (M1, M2) and not grid.inside(layer, grown):
                 continue
+            if layer == POLY:
+                margin = grid.space(layer) - grid.space(layer) // 2
+                if grown.x1 < margin or grown.x2 > art.width - margin:
+                    continue
             return grown
     return None

@@ -3,6 +3,7 @@
 import concurrent.futures
 import os
 import shutil
+import sys
 import traceback
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +12,7 @@ from . import ROOT, SulvoError, library
 from . import artwork as artwork_module
 from . import magic, netlist
 from .floorplan import build as floorplan
+from .geometry import nm
 from .groups import groups as find_groups
 from .placement import candidates
 from .routing import Grid, RouteError, Router, M2
@@ -46,6 +48,14 @@ class Attempt:
     def key(self):
         return (self.width, self.vias, self.wire, self.index)
 
+    def progress(self, name):
+        """One line for the user: which placement, how wide, and how it ended."""
+        where = f"{name}: placement {self.index} ({self.offset})"
+        width = f", {self.width / 1000:g} um" if self.width else ""
+        if self.error:
+            return f"{where}{width}: not routed: {self.error}"
+        return f"{where}{width}: routed, Magic DRC {self.drc}"
+
 
 def port_table(spec):
     table = {name: ("input", "signal") for name in spec.inputs}
@@ -70,6 +80,8 @@ def _attempt(job):
                 plan, grid, routes = _route(columns, template, signal_ports, offset, spread, outputs)
                 break
             except RouteError as error:
+                if getattr(error, "plan", None) is not None:
+                    attempt.width = error.plan.width
                 if round_number == SPREAD_ROUNDS or not _widen(spread, error.plan, error.hot, template):
                     raise
         attempt.spread = dict(spread)
@@ -92,8 +104,8 @@ def _attempt(job):
 def _spread_step(template):
     """Extra space each side of a gate that makes its column a Metal1 track beside two contacts."""
     rules = template.rules
-    step = int(round(rules.pitch("Metal1") * 1000)) - int(round(rules.contacted_gate_pitch() * 1000)) // 2
-    return step + (-step) % 5
+    step = nm(rules.pitch("Metal1")) - nm(rules.contacted_gate_pitch()) // 2
+    return step + (-step) % nm(rules.grid)
 
 
 def _route(columns, template, ports, offset, spread, outputs=()):
@@ -133,7 +145,7 @@ def _widen(spread, plan, hot, template):
 def _align(columns, template, ports, spread, outputs):
     """The offset that puts the first output's diffusion column on a Metal2 track, if the slack allows."""
     plan = floorplan(columns, template, ports, 0, spread)
-    pitch = int(round(template.tracks["x_pitch"] * 1000))
+    pitch = nm(template.tracks["x_pitch"])
     for index, column in enumerate(columns):
         if column.kind == "diff" and (column.n in outputs or column.p in outputs):
             shift = (-plan.xs[index]) % pitch
@@ -165,13 +177,71 @@ def _check_access(art, grid):
                         raise RouteError(f"Metal2 of {owner} blocks the access column of pin {net}")
 
 
-def build_cell(name, jobs=None, build_root=None, cells=None, library_path=None):
+def cell_outputs(name, build_root=None):
+    """Every file or folder that a build, extraction, characterisation or view of the cell writes."""
+    build_root = Path(build_root or BUILD)
+    paths = [
+        build_root / "cells" / name,
+        build_root / "lef" / f"{name}.lef",
+        build_root / "extracted" / f"{name}.spice",
+        build_root / "extracted" / f"{name}.gds",
+        build_root / "verilog" / f"{name}.v",
+    ]
+    paths += sorted((build_root / "characterise").glob(f"*/{name}"))
+    # the libraries hold every cell, so one that holds this cell goes as a whole
+    for liberty in sorted((build_root / "lib").glob("*.lib")):
+        try:
+            if f"cell ({name})" in liberty.read_text(errors="replace"):
+                paths.append(liberty)
+        except OSError:
+            paths.append(liberty)
+    # a sign-off report predates this build
+    paths.append(build_root / "signoff")
+    return paths
+
+
+def _remove(path):
+    if path.is_dir() and not path.is_symlink():
+        shutil.rmtree(path, ignore_errors=True)
+    else:
+        path.unlink(missing_ok=True)
+
+
+def sweep(build_root=None):
+    """Remove temporary folders of builds whose process is gone (killed, or stopped from outside)."""
+    folder = Path(build_root or BUILD) / "cells"
+    removed = []
+    for work in sorted(folder.glob(".*.tmp*")):
+        pid = work.name.rpartition(".tmp")[2]
+        if pid.isdigit() and int(pid) != os.getpid() and _alive(int(pid)):
+            continue
+        shutil.rmtree(work, ignore_errors=True)
+        removed.append(work)
+    return removed
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def build_cell(name, jobs=None, build_root=None, cells=None, library_path=None, log=None):
     """Build one cell into build/cells/NAME; on failure leave only a FAILED record there.
 
-    cells and library_path default to the project's cells/ and cells/library.toml.
+    cells and library_path default to the project's cells/ and cells/library.toml. A progress
+    line for each placement attempt goes to log (default stderr).
     """
     build_root = Path(build_root or BUILD)
     cells = Path(cells or ROOT / "cells")
+    log = log or sys.stderr
+    sweep(build_root)
+    # a name outside the library is no cell: it gets no record
+    spec = library.cell(name, library_path)
     final = build_root / "cells" / name
     lef_copy = build_root / "lef" / f"{name}.lef"
     work = build_root / "cells" / f".{name}.tmp{os.getpid()}"
@@ -179,19 +249,19 @@ def build_cell(name, jobs=None, build_root=None, cells=None, library_path=None):
     try:
         shutil.rmtree(work, ignore_errors=True)
         work.mkdir(parents=True)
-        spec = library.cell(name, library_path)
         rules = Rules()
+        template = Template(rules)
         cell = netlist.read(cells / f"{name}.spice", name, rules, spec.ports)
+        netlist.check_fit(cell, template)
         step = "group"
         stacks = find_groups(cell)
         step = "place"
-        template = Template(rules)
-        options = candidates(stacks, template.widest_finger("n"), template.widest_finger("p"))
+        options = candidates(stacks, template.widest_finger("n"), template.widest_finger("p"), rules.grid)
         step = "route"
         ports = port_table(spec)
         ordered = {port: ports[port] for port in spec.ports}
         variants = [(index, offset) for index in range(min(len(options), PLACEMENTS)) for offset in OFFSETS]
-        chosen, tried = _search(name, options, variants, work, ordered, jobs)
+        chosen, tried = _search(name, options, variants, work, ordered, jobs, log)
         if chosen is None:
             counts = {}
             for attempt in tried:
@@ -216,15 +286,23 @@ def build_cell(name, jobs=None, build_root=None, cells=None, library_path=None):
         lef_copy.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(final / f"{name}.lef", lef_copy)
         return chosen
-    except Exception as error:
-        message = str(error) if isinstance(error, SulvoError) else traceback.format_exc()
+    except BaseException as error:
+        if isinstance(error, SulvoError):
+            message = str(error)
+        elif isinstance(error, (KeyboardInterrupt, SystemExit)):
+            message = f"interrupted ({type(error).__name__}{': ' + str(error) if str(error) else ''})"
+        else:
+            message = traceback.format_exc()
         record = work / "failed"
         shutil.rmtree(record, ignore_errors=True)
         record.mkdir(parents=True)
         (record / "FAILED").write_text(f"cell: {name}\nstep: {step}\nmessage: {message}\n")
+        for path in cell_outputs(name, build_root):
+            _remove(path)
         _replace(final, record)
-        lef_copy.unlink(missing_ok=True)
-        raise SulvoError(f"{name}: {step}: {message}") from None
+        if isinstance(error, Exception):
+            raise SulvoError(f"{name}: {step}: {message}") from None
+        raise
     finally:
         shutil.rmtree(work, ignore_errors=True)
 
@@ -235,27 +313,53 @@ def _replace(final, fresh):
     os.replace(fresh, final)
 
 
-def _search(name, options, variants, work, ports, jobs):
+def _search(name, options, variants, work, ports, jobs, log=None):
     """Try the variants a fixed batch at a time; the narrowest clean one of the first clean batch wins."""
     jobs = jobs or len(os.sched_getaffinity(0))
+    log = log or sys.stderr
     tried = []
+    outputs = [port for port, (direction, _) in ports.items() if direction == "output"]
     for start in range(0, len(variants), BATCH):
         batch = variants[start:start + BATCH]
-        outputs = [port for port, (direction, _) in ports.items() if direction == "output"]
         tasks = [(name, index, offset, options[index], str(work), ports, outputs) for index, offset in batch]
         if jobs > 1:
-            with concurrent.futures.ProcessPoolExecutor(max_workers=min(jobs, len(tasks))) as pool:
-                results = list(pool.map(_attempt, tasks))
+            pool = concurrent.futures.ProcessPoolExecutor(max_workers=min(jobs, len(tasks)))
+            try:
+                futures = [pool.submit(_attempt, task) for task in tasks]
+                for future in concurrent.futures.as_completed(futures):
+                    print(future.result().progress(name), file=log, flush=True)
+                results = [future.result() for future in futures]
+            except BaseException:
+                # a stopped build must not wait for the attempts still running
+                for process in list(getattr(pool, "_processes", {}).values()):
+                    process.terminate()
+                pool.shutdown(wait=True, cancel_futures=True)
+                raise
+            pool.shutdown()
         else:
-            results = [_attempt(task) for task in tasks]
+            results = []
+            for task in tasks:
+                results.append(_attempt(task))
+                print(results[-1].progress(name), file=log, flush=True)
         tried += results
-        clean = [attempt for attempt in results if attempt.clean]
-        if clean:
-            return min(clean, key=Attempt.key), tried
+        chosen = narrowest(results)
+        if chosen is not None:
+            return chosen, tried
     return None, tried
 
 
+def narrowest(results):
+    """The clean attempt of least width, then fewest Via1, then least wire, then first tried."""
+    clean = [attempt for attempt in results if attempt.clean]
+    return min(clean, key=Attempt.key) if clean else None
+
+
 def failure(name, build_root=None):
-    """The failure record of a cell, or None."""
-    path = Path(build_root or BUILD) / "cells" / name / "FAILED"
-    return path.read_text() if path.exists() else None
+    """Why a cell has no layout (its FAILED record, or that it was never built), or None when it has one."""
+    folder = Path(build_root or BUILD) / "cells" / name
+    record = folder / "FAILED"
+    if record.exists():
+        return record.read_text()
+    if not (folder / f"{name}.gds").exists():
+        return f"cell: {name}\nmessage: never built (no {folder / (name + '.gds')})\n"
+    return None

@@ -1,6 +1,7 @@
 """The sulvo command."""
 
 import argparse
+import signal
 import sys
 from pathlib import Path
 
@@ -13,6 +14,9 @@ def main(argv=None):
     make = commands.add_parser("build", help="build cells into build/cells")
     make.add_argument("cells", nargs="+")
     make.add_argument("--jobs", type=int, default=None, help="worker processes (default: the cores given)")
+    make.add_argument("--cells", dest="source", default=None, help="folder of the netlists (default: cells)")
+    make.add_argument("--library", default=None, help="library file (default: cells/library.toml)")
+    make.add_argument("--out", default=None, help="build folder (default: build)")
     model = commands.add_parser("views", help="write Verilog models")
     model.add_argument("cells", nargs="+")
     model.add_argument("--out", default="build/verilog")
@@ -23,15 +27,18 @@ def main(argv=None):
     lib.add_argument("--out", default="build/lib")
     lib.add_argument("--work", default="build/characterise", help="run folders")
     lib.add_argument("--jobs", type=int, default=None, help="ngspice processes (default: the cores given)")
-    misses = commands.add_parser("misses", help="list cells whose build failed")
+    misses = commands.add_parser("misses", help="list cells that have no layout; exit 1 if any")
     misses.add_argument("cells", nargs="+")
+    misses.add_argument("--out", default=None, help="build folder (default: build)")
     args = parser.parse_args(argv)
 
     if args.command == "build":
+        # a signal from outside ends the build through its clean-up, not around it
+        signal.signal(signal.SIGTERM, _stop)
         failed = 0
         for name in args.cells:
             try:
-                chosen = build.build_cell(name, args.jobs)
+                chosen = build.build_cell(name, args.jobs, args.out, args.source, args.library)
                 print(f"{name}: built, {chosen.width / 1000:g} um wide, placement {chosen.index} ({chosen.offset})")
             except SulvoError as error:
                 failed += 1
@@ -56,13 +63,17 @@ def main(argv=None):
     if args.command == "misses":
         missing = 0
         for name in args.cells:
-            record = build.failure(name)
+            record = build.failure(name, args.out)
             if record is not None:
                 missing += 1
                 print(f"{name}: not built\n  " + record.strip().replace("\n", "\n  "))
         print(f"{len(args.cells) - missing} of {len(args.cells)} cells built")
-        return 0
+        return 1 if missing else 0
     return 2
+
+
+def _stop(number, frame):
+    raise SystemExit(128 + number)
 
 
 if __name__ == "__main__":

@@ -79,6 +79,7 @@ class RulesNm:
     def __init__(self, rules):
         self.rules = rules
         self.cache = {}
+        self.grid = nm(rules.grid)
 
     def __getitem__(self, name):
         if name not in self.cache:

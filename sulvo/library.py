@@ -214,7 +214,7 @@ def load(path=None):
 def cell(name, path=None):
     cells = load(path)
     if name not in cells:
-        raise SulvoError(f"{Path(path or LIBRARY)}: no cell {name}")
+        raise SulvoError(f"{Path(path or LIBRARY)}: no cell {name}; its cells are {' '.join(sorted(cells))}")
     return cells[name]
 
 

@@ -66,6 +66,8 @@ def script(art, ports, template, generator="sulvo build"):
     # a signal pin is all Metal1 of its net, the rectangle with the Via1 landings first,
     # so that none of the net's own metal is left as obstruction beside the landings
     for order, (net, (direction, use)) in enumerate(ports.items(), 1):
+        if net not in art.rails and net not in art.pins:
+            raise MagicError(f"{art.name}: port {net} has no pin or rail in the artwork")
         shapes = [art.rails[net]] if net in art.rails else art.pin_shapes(net)
         for rect in shapes:
             lines += [

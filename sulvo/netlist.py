@@ -1,5 +1,6 @@
 """Reading a cell's SPICE netlist in the kit's form, flattened."""
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,7 +10,7 @@ from .rules import Rules
 
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 RAILS = {"n": "VSS", "p": "VDD"}
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "": 1.0}
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12, "": 1.0}
 
 
 class NetlistError(SulvoError):
@@ -69,7 +70,8 @@ class _Subckt:
 
 
 def parse_value(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg]?)[a-z]*", text.lower())
+    """A number as the kit's netlists write it (640.00n, 1.000u, 2.176e-13); a bare number is in SI units."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumkgt]?)", text.lower())
     if not match:
         raise ValueError(text)
     return float(match.group(1)) * SCALE[match.group(2)]
@@ -221,6 +223,17 @@ def read(path, cell=None, rules=None, ports=None):
     return result
 
 
+def check_fit(cell, template):
+    """Every device must fold into the template's diffusion band in at most its finger limit."""
+    limit = template.max_fingers
+    for device in cell.devices:
+        widest = template.widest_finger(device.kind)
+        fingers = max(device.ng, math.ceil(round(device.w / widest, 6)))
+        if fingers > limit:
+            raise NetlistError(cell.path, device.line, f"device {device.name} (w = {device.w:g} um) needs {fingers} fingers "
+                               f"of at most {widest:g} um, more than the template's {limit}")
+
+
 def _check(cell, top, ports):
     path = cell.path
     seen = {}
@@ -233,8 +246,11 @@ def _check(cell, top, ports):
     for rail in ("VDD", "VSS"):
         if rail not in cell.ports:
             raise NetlistError(path, top.line, f"{cell.name} has no {rail} port")
-    if ports is not None and sorted(ports) != sorted(cell.ports):
-        raise NetlistError(path, top.line, f"ports {' '.join(cell.ports)} differ from the library's {' '.join(ports)}")
+    if ports is not None and list(ports) != cell.ports:
+        # benches and sign-off decks connect the subcircuit by position
+        what = "are not in" if sorted(ports) == sorted(cell.ports) else "differ from"
+        raise NetlistError(path, top.line, f"ports {' '.join(cell.ports)} {what} the library's order "
+                           f"{' '.join(ports)} (inputs, outputs, VDD, VSS)")
     terminals = set()
     channels = set()
     for device in cell.devices:

@@ -33,8 +33,8 @@ class Column:
     p: object = None
 
 
-def fingers(device, widest, grid=0.005):
-    """Fingers of equal width on the grid, the remainder spread one grid step at a time."""
+def fingers(device, widest, grid):
+    """Fingers of equal width on the manufacturing grid (um), the remainder spread one grid step at a time."""
     count = max(device.ng, math.ceil(round(device.w / widest, 6)))
     steps = int(round(device.w / grid))
     base, extra = divmod(steps, count)
@@ -114,10 +114,10 @@ def dual_trails(nmos, pmos, breaks_allowed=0, limit=TRAIL_LIMIT):
     return results
 
 
-def stack_orders(group, widest_n, widest_p):
+def stack_orders(group, widest_n, widest_p, grid):
     """Every dual trail of a stack with the fewest breaks."""
-    nmos = [f for device in group.row("n") for f in fingers(device, widest_n)]
-    pmos = [f for device in group.row("p") for f in fingers(device, widest_p)]
+    nmos = [f for device in group.row("n") for f in fingers(device, widest_n, grid)]
+    pmos = [f for device in group.row("p") for f in fingers(device, widest_p, grid)]
     for breaks in range(len(nmos)):
         trails = dual_trails(nmos, pmos, breaks)
         if trails:
@@ -160,11 +160,11 @@ def _span_cost(columns):
     return sum(max(spots) - min(spots) for spots in where.values())
 
 
-def candidates(groups, widest_n, widest_p, limit=CANDIDATE_LIMIT):
+def candidates(groups, widest_n, widest_p, grid, limit=CANDIDATE_LIMIT):
     """Column orders for the cell, fewest breaks and shortest nets first, in a fixed order."""
     per_group = []
     for group in groups:
-        trails = stack_orders(group, widest_n, widest_p)
+        trails = stack_orders(group, widest_n, widest_p, grid)
         options = []
         for trail in trails:
             options.append(trail)

@@ -127,11 +127,24 @@ class Grid:
             elif layer == CONT:
                 if any(rect.overlaps(activ) or rect.closer_than(activ, rules["Cnt.e"]) for activ in self.activ):
                     return False
-            elif layer in (M1, M2):
-                space = self.space(layer)
-                margin = space - space // 2
-                if rect.x1 < margin or rect.x2 > self.width - margin:
-                    return False
+            elif layer in (M1, M2, VIA1) and not self.inside(layer, rect):
+                return False
+        return True
+
+    def margin(self, layer):
+        """Half the layer's spacing, on the grid, kept from a cell edge that another cell may abut."""
+        space = {M1: self.rules["M1.b"], M2: self.rules["M2.b"], VIA1: self.rules["V1.b"]}[layer]
+        half = space - space // 2
+        return half + (-half) % self.rules.grid
+
+    def inside(self, layer, rect):
+        """Whether a shape keeps its margin from the cell's sides, and for Metal2 and Via1 from the
+        top and bottom too, where a mirrored row draws the same layers. Metal1 meets the rails there."""
+        margin = self.margin(layer)
+        if rect.x1 < margin or rect.x2 > self.width - margin:
+            return False
+        if layer != M1 and (rect.y1 < margin or rect.y2 > self.height - margin):
+            return False
         return True
 
     def _owner(self, shapes, net=None):
@@ -227,7 +240,8 @@ class Grid:
                                 self.adjacency.setdefault((M1, i, j), []).append(((POLY, i, j), via))
                 if (M1, i, j) in self.nodes and (M2, i, j) in self.nodes and 0 < j < len(self.ys) - 1:
                     shapes = [(M1, Rect.centred(x, y, *via_m1)), (M2, Rect.centred(x, y, *via_m1))]
-                    if self._legal(shapes):
+                    via_cut = Rect.centred(x, y, rules["V1.a"], rules["V1.a"])
+                    if self._legal(shapes) and self.inside(VIA1, via_cut):
                         via = self._add(("via1", i, j), shapes, VIA1_COST)
                         if via is not None:
                             self.adjacency.setdefault((M1, i, j), []).append(((M2, i, j), via))

@@ -42,6 +42,7 @@ class Template:
             self.psd = data["psd"]
             self.tracks = data["tracks"]
             self.devices = data["devices"]
+            self.max_fingers = self.devices["max_fingers"]
         except KeyError as error:
             raise SulvoError(f"template {self.path} has no entry {error}") from None
 

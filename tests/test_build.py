@@ -1,10 +1,16 @@
+import io
+import os
 import re
+import signal
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from sulvo import SulvoError, build, cli
+from sulvo import ROOT, SulvoError, build, cli
 
 CASES = Path(__file__).parent / "cases" / "build_lib"
 LIBRARY = CASES / "library.toml"
@@ -85,8 +91,147 @@ def test_other_cells_build(tmp_path, monkeypatch, capsys):
 
     # the miss is listed
     monkeypatch.setattr(build, "BUILD", tmp_path)
-    assert cli.main(["misses", "BADT_1", "INVT_1"]) == 0
+    assert cli.main(["misses", "BADT_1", "INVT_1"]) == 1
     printed = capsys.readouterr().out
     assert "BADT_1: not built" in printed
     assert "INVT_1: not built" not in printed
     assert "1 of 2 cells built" in printed
+
+    # every cell built, and a cell never built
+    assert cli.main(["misses", "INVT_1"]) == 0
+    assert "1 of 1 cells built" in capsys.readouterr().out
+    assert cli.main(["misses", "INVT_1", "MAJ3_1"]) == 1
+    printed = capsys.readouterr().out
+    assert "MAJ3_1: not built" in printed and "never built" in printed
+
+
+# every output of a failed cell goes, and other cells' outputs stay
+
+def test_failed_cell_removes_every_output(tmp_path):
+    plant_old_outputs(tmp_path, "BADT_1")
+    stale = [
+        tmp_path / "extracted" / "BADT_1.spice",
+        tmp_path / "verilog" / "BADT_1.v",
+        tmp_path / "characterise" / "typ_1p20V_27C" / "BADT_1" / "A_s0_l0" / "deck.sp",
+        tmp_path / "signoff" / "sulvo" / "report.json",
+        tmp_path / "lib" / "sulvo_typ_1p20V_27C.lib",
+    ]
+    kept = [
+        tmp_path / "extracted" / "INVT_1.spice",
+        tmp_path / "verilog" / "INVT_1.v",
+        tmp_path / "lib" / "other_typ.lib",
+    ]
+    for path in stale + kept:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(OLD)
+    stale[-1].write_text("library (sulvo) {\n  cell (BADT_1) {\n  }\n}\n")
+    kept[-1].write_text("library (other) {\n  cell (INVT_1) {\n  }\n}\n")
+
+    with pytest.raises(SulvoError):
+        make("BADT_1", tmp_path)
+    assert [path for path in stale if path.exists()] == []
+    assert [path for path in kept if not path.exists()] == []
+    assert sorted(path.name for path in (tmp_path / "cells" / "BADT_1").iterdir()) == ["FAILED"]
+
+
+# a name outside the library leaves nothing and names the cells there are
+
+def test_unknown_cell(tmp_path, capsys):
+    with pytest.raises(SulvoError, match="no cell NOSUCHCELL; its cells are BADT_1 INVT_1"):
+        make("NOSUCHCELL", tmp_path)
+    assert not (tmp_path / "cells" / "NOSUCHCELL").exists()
+
+    code = cli.main(["build", "--out", str(tmp_path), "--cells", str(CASES), "--library", str(LIBRARY), "NOSUCHCELL"])
+    assert code == 1
+    assert "NOSUCHCELL: FAILED: " in capsys.readouterr().err
+    assert list(tmp_path.rglob("*NOSUCHCELL*")) == []
+
+
+# a line on stderr for each placement attempt
+
+def test_progress_lines(tmp_path):
+    log = io.StringIO()
+    chosen = build.build_cell("INVT_1", jobs=1, build_root=tmp_path, cells=CASES, library_path=LIBRARY, log=log)
+    lines = log.getvalue().splitlines()
+    assert len(lines) == build.BATCH
+    assert f"INVT_1: placement {chosen.index} ({chosen.offset}), 1.44 um: routed, Magic DRC 0" in lines
+    for line in lines:
+        assert re.fullmatch(r"INVT_1: placement \d+ \((centre|left|align)\), [\d.]+ um: (routed, Magic DRC \d+|not routed: .+)", line)
+
+
+def test_progress_line_of_a_failed_attempt():
+    attempt = build.Attempt(3, "left", width=2400, error="congestion left after 4 starts")
+    assert attempt.progress("CELL") == "CELL: placement 3 (left), 2.4 um: not routed: congestion left after 4 starts"
+
+
+# the narrowest clean attempt wins, whatever the order it came in
+
+def attempt(index, width, vias=0, drc=0, error=""):
+    return build.Attempt(index, "centre", width=width, vias=vias, wire=100, drc=drc, error=error)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_narrowest_clean(reverse):
+    tried = [attempt(0, 2880), attempt(1, 2400), attempt(2, 1920, drc=3), attempt(3, 1440, error="net A cannot be routed")]
+    if reverse:
+        tried.reverse()
+    assert build.narrowest(tried).index == 1
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_narrowest_fewer_vias(reverse):
+    tried = [attempt(0, 2400, vias=2), attempt(1, 2400, vias=1)]
+    if reverse:
+        tried.reverse()
+    assert build.narrowest(tried).index == 1
+
+
+def test_narrowest_none_clean():
+    assert build.narrowest([attempt(0, 1440, drc=1), attempt(1, 960, error="no room for pin A")]) is None
+
+
+# a build stopped from outside leaves no temporary folder, and a stale one is swept
+
+def start(tmp_path):
+    command = [sys.executable, "-m", "sulvo.cli", "build", "--jobs", "2", "--out", str(tmp_path),
+               "--cells", str(CASES), "--library", str(LIBRARY), "INVT_1"]
+    process = subprocess.Popen(command, cwd=ROOT, start_new_session=True, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    for _ in range(2000):
+        if list((tmp_path / "cells").glob(".INVT_1.tmp*")) or process.poll() is not None:
+            break
+        time.sleep(0.005)
+    assert process.poll() is None, "the build ended before it could be stopped"
+    return process
+
+
+@pytest.mark.parametrize("group", [True, False])
+def test_interrupted_build(tmp_path, group):
+    process = start(tmp_path)
+    if group:
+        os.killpg(process.pid, signal.SIGTERM)
+    else:
+        process.send_signal(signal.SIGTERM)
+    _, err = process.communicate(timeout=120)
+    assert process.returncode != 0
+    assert list((tmp_path / "cells").glob(".*")) == []
+    record = build.failure("INVT_1", tmp_path)
+    assert record and "interrupted (SystemExit: 143)" in record, err
+    assert not (tmp_path / "lef" / "INVT_1.lef").exists()
+
+
+def test_stale_folder_swept(tmp_path):
+    gone = subprocess.Popen(["true"])
+    gone.wait()
+    stale = tmp_path / "cells" / f".INVT_1.tmp{gone.pid}"
+    (stale / "try00_centre").mkdir(parents=True)
+    garbled = tmp_path / "cells" / f".INVT_1.tmp{os.getpid()}x"
+    garbled.mkdir()
+    sleeper = subprocess.Popen(["sleep", "30"])
+    try:
+        live = tmp_path / "cells" / f".INVT_1.tmp{sleeper.pid}"
+        live.mkdir()
+        assert sorted(build.sweep(tmp_path)) == sorted([stale, garbled])
+        assert list((tmp_path / "cells").iterdir()) == [live]
+    finally:
+        sleeper.kill()
+        sleeper.wait()

@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import pytest
@@ -179,7 +180,7 @@ def test_first_and_last_samples_are_judged():
 
 def test_no_measurement_lines_fail():
     text = "Circuit: * MAJ3_1 at low supply\nError: no such subcircuit MAJ3_1\n"
-    with pytest.raises(SulvoError):
+    with pytest.raises(SulvoError, match="no sample s_x_000"):
         lowvdd.judge(SPEC, WALK, VDD, lowvdd.read_samples(text))
 
 
@@ -201,13 +202,7 @@ def test_failed_measurement_fails():
 
 def test_nan_sample_fails():
     text = ngspice_text(ideal()).replace("s_x_000             =  0.000000e+00", "s_x_000             =  nan")
-    with pytest.raises(SulvoError):
-        lowvdd.judge(SPEC, WALK, VDD, lowvdd.read_samples(text))
-
-
-def test_negative_nan_sample_fails_with_the_run_named():
-    text = ngspice_text(ideal()).replace("s_x_000             =  0.000000e+00", "s_x_000             =  -nan")
-    with pytest.raises(SulvoError):
+    with pytest.raises(SulvoError, match="sample s_x_000 is not a number"):
         lowvdd.judge(SPEC, WALK, VDD, lowvdd.read_samples(text))
 
 
@@ -245,3 +240,11 @@ def test_run_fails_without_samples(bench, tmp_path):
 def test_run_fails_on_exit_code(bench):
     with pytest.raises(SulvoError, match="ngspice exit 1, 57 of 57"):
         bench(ngspice_text(ideal()), code=1).run("ss", -40, 490)
+
+
+def test_negative_nan_sample_fails_with_the_run_named(bench, tmp_path):
+    text = ngspice_text(ideal()).replace("s_x_000             =  0.000000e+00", "s_x_000             =  -nan")
+    log = tmp_path / "runs" / "ss_-40C" / "490mV" / "ngspice.log"
+    with pytest.raises(SulvoError, match=re.escape(f"{log}: sample s_x_000 is not a number")):
+        bench(text).run("ss", -40, 490)
+    assert log.read_text() == text

@@ -140,5 +140,5 @@ def test_every_port_is_labelled():
 
 def test_port_without_metal_fails():
     ports = dict(PORTS, B=("input", "signal"))
-    with pytest.raises(KeyError, match="B"):
+    with pytest.raises(MagicError, match=r"\bport B\b"):
         magic.script(tiny_artwork(), ports, SimpleNamespace(site="CoreSite"))

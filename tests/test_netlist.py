@@ -1,10 +1,12 @@
+import re
 from pathlib import Path
 
 import pytest
 
-from sulvo import SulvoError
-from sulvo.netlist import Cell, Device, NetlistError, read
+from sulvo import ROOT, SulvoError, kit_root, library
+from sulvo.netlist import Cell, Device, NetlistError, check_fit, parse_value, read
 from sulvo.rules import Rules
+from sulvo.template import Template
 
 CASES = Path(__file__).parent / "cases"
 
@@ -118,7 +120,80 @@ def test_bad_netlist(rules, case, line, text):
 
 def test_library_ports_differ(rules):
     error = failure(CASES / "netlist_inv.spice", rules=rules, ports=["A", "B", "Y", "VDD", "VSS"])
-    assert "netlist_inv.spice:2: ports Y A VDD VSS differ from the library's" in str(error)
+    assert "netlist_inv.spice:2: ports Y A VDD VSS differ from the library's order A B Y VDD VSS" in str(error)
+
+
+# ports by position, as the benches connect them
+
+def test_library_port_order(rules):
+    assert read(CASES / "netlist_inv.spice", rules=rules, ports=["Y", "A", "VDD", "VSS"]).ports == ["Y", "A", "VDD", "VSS"]
+    error = failure(CASES / "netlist_inv.spice", rules=rules, ports=["A", "Y", "VDD", "VSS"])
+    assert "netlist_inv.spice:2: ports Y A VDD VSS are not in the library's order A Y VDD VSS" in str(error)
+
+
+def test_maj3_reordered_ports(tmp_path, rules):
+    text = (ROOT / "cells" / "MAJ3_1.spice").read_text().replace(".subckt MAJ3_1 A B C X VDD VSS", ".subckt MAJ3_1 X A B C VDD VSS")
+    path = tmp_path / "MAJ3_1.spice"
+    path.write_text(text)
+    error = failure(path, rules=rules, ports=library.cell("MAJ3_1").ports)
+    assert "MAJ3_1.spice:2: ports X A B C VDD VSS are not in the library's order A B C X VDD VSS" in str(error)
+
+
+# values as the kit writes them; a bare number is in metres
+
+@pytest.mark.parametrize("text, value", [
+    ("640.00n", 640e-9), ("1.000u", 1e-6), ("2.176e-13", 2.176e-13), ("1.96E-06", 1.96e-6), ("1", 1.0), ("3meg", 3e6),
+])
+def test_values(text, value):
+    assert parse_value(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["960.00x", "1.0um", "abc", "", "1e", "n"])
+def test_values_refused(text):
+    with pytest.raises(ValueError):
+        parse_value(text)
+
+
+def test_unknown_suffix(tmp_path, rules):
+    error = failure(inverter(tmp_path, "w=960.00x l=130.00n"), rules=rules)
+    assert str(error) == f"{tmp_path / 'inv.spice'}:4: cannot read w=960.00x on XN0"
+
+
+# a device must fold into the band within the finger limit
+
+@pytest.fixture(scope="module")
+def template(rules):
+    return Template(rules)
+
+
+def fold(tmp_path, rules, template, size):
+    cell = read(inverter(tmp_path, size), rules=rules)
+    check_fit(cell, template)
+    return cell
+
+
+def test_unitless_width(tmp_path, rules, template):
+    with pytest.raises(NetlistError) as caught:
+        fold(tmp_path, rules, template, "w=960 l=130.00n")
+    assert str(caught.value).startswith(f"{tmp_path / 'inv.spice'}:4: device XN0 (w = 9.6e+08 um) needs ")
+    assert f"more than the template's {template.max_fingers}" in str(caught.value)
+
+
+def test_fold_limit(tmp_path, rules, template):
+    widest = template.widest_finger("n")
+    limit = template.max_fingers
+    at_limit = round(widest * limit, 3)
+    cell = fold(tmp_path, rules, template, f"w={at_limit}u l=130.00n")
+    assert cell.devices[1].w == at_limit
+    past = round(at_limit + rules.grid, 3)
+    with pytest.raises(NetlistError, match=f"inv.spice:4: device XN0 .* needs {limit + 1} fingers"):
+        fold(tmp_path, rules, template, f"w={past}u l=130.00n")
+
+
+def test_fold_limit_is_the_kits_widest(template):
+    kit = kit_root() / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    fingers = [int(value) for value in re.findall(r"\bng=(\d+)", kit.read_text())]
+    assert max(fingers) == template.max_fingers
 
 
 def test_not_utf8(tmp_path, rules):

@@ -34,7 +34,7 @@ def template():
 
 
 def widest(template):
-    return template.widest_finger("n"), template.widest_finger("p")
+    return template.widest_finger("n"), template.widest_finger("p"), template.rules.grid
 
 
 def shuffled(path, tmp_path):
@@ -58,8 +58,8 @@ def stack_of(cell, names):
     return found[0]
 
 
-def row_fingers(group, kind, width):
-    return [finger for device in group.row(kind) for finger in fingers(device, width)]
+def row_fingers(group, kind, width, grid):
+    return [finger for device in group.row(kind) for finger in fingers(device, width, grid)]
 
 
 def best(cell, template):
@@ -77,8 +77,8 @@ def test_device_order(case, template, tmp_path):
     for source in (path, shuffled(path, tmp_path)):
         cell = read(source, name, template.rules)
         stack = stack_of(cell, stack_devices)
-        widest_n, widest_p = widest(template)
-        trails = dual_trails(row_fingers(stack, "n", widest_n), row_fingers(stack, "p", widest_p), breaks_allowed=0)
+        widest_n, widest_p, grid = widest(template)
+        trails = dual_trails(row_fingers(stack, "n", widest_n, grid), row_fingers(stack, "p", widest_p, grid), breaks_allowed=0)
         assert bool(trails) == (breaks == 0)
         results.append(best(cell, template))
     assert results[0] == results[1]
@@ -113,11 +113,11 @@ def check_columns(columns, cell, template):
                 assert {getattr(left, row), getattr(right, row)} == {finger.drain, finger.source}
             assert column.n.gate == column.p.gate
 
-    widest_n, widest_p = widest(template)
+    widest_n, widest_p, grid = widest(template)
     placed = {row: Counter(getattr(column, row) for column in columns if column.kind == "gate") for row in ("n", "p")}
     expected = {
-        "n": Counter(finger for device in cell.devices if device.kind == "n" for finger in fingers(device, widest_n)),
-        "p": Counter(finger for device in cell.devices if device.kind == "p" for finger in fingers(device, widest_p)),
+        "n": Counter(finger for device in cell.devices if device.kind == "n" for finger in fingers(device, widest_n, grid)),
+        "p": Counter(finger for device in cell.devices if device.kind == "p" for finger in fingers(device, widest_p, grid)),
     }
     assert placed == expected
 
@@ -134,17 +134,17 @@ def test_candidate_columns(case, template):
 
 def test_folded_fingers(template):
     cell = read(CASES / "placement_inv_folded.spice", "placement_inv_folded", template.rules)
-    widest_n, widest_p = widest(template)
+    widest_n, widest_p, grid = widest(template)
     nmos, pmos = sorted(cell.devices, key=lambda device: device.kind)
-    assert [finger.w for finger in fingers(nmos, widest_n)] == [0.74, 0.74]
-    assert [finger.w for finger in fingers(pmos, widest_p)] == [1.12, 1.12]
+    assert [finger.w for finger in fingers(nmos, widest_n, grid)] == [0.74, 0.74]
+    assert [finger.w for finger in fingers(pmos, widest_p, grid)] == [1.12, 1.12]
 
 
 def test_fold_just_past_the_widest(template):
     widest_n = template.widest_finger("n")
     grid = template.rules.grid
-    assert len(fingers(single_nmos(widest_n), widest_n)) == 1
-    folded = fingers(single_nmos(round(widest_n + grid, 3)), widest_n)
+    assert len(fingers(single_nmos(widest_n), widest_n, grid)) == 1
+    folded = fingers(single_nmos(round(widest_n + grid, 3)), widest_n, grid)
     # equal but for one grid step, and the total kept
     assert len(folded) == 2 and abs(folded[0].w - folded[1].w) <= grid + 1e-9
     assert round(sum(finger.w for finger in folded), 6) == round(widest_n + grid, 6)
@@ -153,7 +153,7 @@ def test_fold_just_past_the_widest(template):
 def test_folded_fingers_on_grid(template):
     widest_n = template.widest_finger("n")
     grid = round(template.rules.grid * 1000)
-    folded = fingers(single_nmos(round(widest_n + template.rules.grid, 3)), widest_n)
+    folded = fingers(single_nmos(round(widest_n + template.rules.grid, 3)), widest_n, template.rules.grid)
     assert all(round(finger.w * 1000) % grid == 0 for finger in folded), [finger.w for finger in folded]
 
 

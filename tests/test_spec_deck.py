@@ -208,8 +208,8 @@ def runnable(text, kit):
         ".param vdd=1.2",
         f".include {ROOT / 'cells' / 'MAJ3_1.spice'}",
     ]
-    # We cap the time step at 1 ns instead of the deck's 20 ps so the run takes seconds rather than
-    # over a minute. On this machine the 57 samples moved by less than 1 mV at 1.2 V.
+    # We cap the time step at 1 ns instead of the deck's 20 ps to keep the run short. The test only counts
+    # the samples that miss their rail, and sign-off's own run of the deck keeps its 20 ps step.
     body = rest.replace(".tran 20p 5700n\n", ".tran 20p 5700n 0 1n\n")
     assert body != rest
     return "\n".join(header) + "\n" + body

@@ -225,7 +225,7 @@ def differences(kit, template, item):
     return {name: value for name, value in values.items() if value != expected}
 
 
-# Kit cells that differ from the template, listed by reading each cell of the kit's GDS, LEF and
+# Kit cells that differ from the template, as the measures above find them in the kit's GDS, LEF and
 # SPICE netlist. Values are in um as the measure gives them: (bottom, top) of a shape,
 # (left, right) overhangs past the cell sides, site numbers counted from the left.
 EXCEPTIONS = {
@@ -300,6 +300,15 @@ EXCEPTIONS = {
     },
 }
 
+FLIP_FLOPS_AND_LATCHES = (
+    "dfrbp_1", "dfrbp_2", "dfrbpq_1", "dfrbpq_2", "dlhq_1", "dlhr_1", "dlhrq_1", "dllr_1", "dllrq_1",
+    "sdfbbp_1", "sdfrbp_1", "sdfrbp_2", "sdfrbpq_1", "sdfrbpq_2",
+)
+
+# Flip-flops and latches that keep the template's NWell edge, unlike the others of their kind.
+# dlhrq_1 differs from the template in no measure, so it is named here and in no table above.
+NWELL_KEPT = {"dlhr_1": 1.75, "dlhrq_1": 1.75, "dllrq_1": 1.75, "sdfbbp_1": 1.75}
+
 
 # template against the kit's cells
 
@@ -311,6 +320,13 @@ def test_every_item_has_a_table(template):
 def test_kit_cells(kit, template, item):
     assert differences(kit, template, item) == EXCEPTIONS[item]
     assert "inv_1" not in EXCEPTIONS[item]
+
+
+def test_flip_flops_and_latches_keeping_the_nwell_edge(kit, template):
+    measure, expected = items(template)["NWell bottom"]
+    kept = {name: measure(kit[name]) for name in FLIP_FLOPS_AND_LATCHES if name not in EXCEPTIONS["NWell bottom"]}
+    assert kept == NWELL_KEPT
+    assert set(NWELL_KEPT.values()) == {expected}
 
 
 def test_one_step_off_is_seen(kit, rules, tmp_path):

@@ -1,0 +1,102 @@
+Architecture
+============
+
+Sulvo takes the sized transistor netlist of one cell and draws it as a row cell for IHP SG13G2 that abuts the cells of sg13g2_stdcell. The devices are placed in two diffusion rows, NMOS below and PMOS above, in an order that shares diffusion along dual Euler trails. A grid router joins them on poly, Metal1 and Metal2, and Magic 8.3 paints the result from a Tcl script, writes GDS and LEF and extracts it. Every rule value, the manufacturing grid included, is read from the kit's rule file (``libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json``, whose ``grid`` entry gives the grid) when a build starts, so no rule value is written into the code. ``sulvo/rules.py`` translates a rule manual name such as M1.b or M2.a into the file's key (M1_b, Mn_a), and a missing or non-numeric rule stops the build.
+
+Row template
+------------
+
+The row numbers are the kit's and are written once in ``tech/template.toml``. ``tests/test_template.py`` measures each of them in the kit's GDS, LEF and SPICE netlist and names every kit cell that differs, with its value.
+
+============  ==============================================================================
+item          value
+============  ==============================================================================
+height        3.78 um, nine Metal1 tracks of 0.42 um
+site          CoreSite, 0.48 um, cell width a whole number of sites
+rails         Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 3.78 um (VDD)
+ties          tap Activ 0.30 um high under each rail, full width, one cut per site from x = 0.24 um
+NWell         1.75 um to 4.17 um, 0.24 um past each side
+pSD           over the VSS tie (-0.18 um to 0.18 um) and over the PMOS row (1.76 um to 3.60 um)
+tracks        0.48 um in x and 0.42 um in y from the cell origin, pin rows j = 2 to 7
+devices       sg13_lv_nmos and sg13_lv_pmos, L = 0.13 um
+============  ==============================================================================
+
+The two diffusion bands follow from the template and the rules (``sulvo/template.py``). The NMOS band starts above the VSS tie, far enough for pSD.j, Act.b and a gate end cap (Gat.c plus Gat.d), and ends NW.d below the NWell and pSD.j below the PMOS pSD. The PMOS band starts NW.c inside the NWell and ends below the VDD tie and rail by the same kinds of rule. NMOS fingers sit at the top of their band and PMOS fingers at the bottom, so the two rows face each other across the gate band. With the rule file installed here, ``Template(Rules()).nmos_band()`` gives 0.48 um to 1.44 um and ``pmos_band()`` gives 2.06 um to 3.30 um, so the widest fingers are 0.96 um and 1.24 um.
+
+Reading the netlist
+-------------------
+
+A cell is a subcircuit in ``cells/NAME.spice`` written in the kit's own form (``XN0 Y A VSS VSS sg13_lv_nmos w=740n l=130n``), and ``cells/library.toml`` gives its inputs, outputs and the Liberty function of each output. ``sulvo/netlist.py`` flattens any hierarchy, keeping the instance path as a hint, and checks what the later steps rely on. The subcircuit's ports must be in the library's order.
+
+=========  ==============  =====================
+position   ports           Magic port class, use
+=========  ==============  =====================
+first      the inputs      input, signal
+then       the outputs     output, signal
+then       VDD             inout, power
+last       VSS             inout, ground
+=========  ==============  =====================
+
+Values are read as the kit writes them (``640.00n``, ``1.000u``, ``2.176e-13``): a number with at most one scale suffix, so ``w=960.00x`` is refused and a bare ``w=960`` means 960 m. Every device must also fold into its diffusion band in at most 16 fingers (``max_fingers`` in the template, the most that any device of the kit's library has, in sg13g2_inv_16), which stops such a width at once. Any problem stops that cell with the file and line in the message. Examples are an unknown model, a finger narrower than Act.a, a length below Gat.a, a bulk that is not on its rail, a port on no device and a gate that no port or device drives.
+
+Channel-connected groups
+------------------------
+
+``sulvo/groups.py`` joins devices that share a channel net other than the rails. A group is a static CMOS stack when its NMOS devices never touch VDD, its PMOS devices never touch VSS, both halves have the same gate nets, and they share exactly one net (the output), which reaches VSS through NMOS and VDD through PMOS. One NMOS and one PMOS on the same two channel nets form a transmission gate, and anything else is a pass group. Only stacks are placed today, and a cell with another kind of group stops with the names of its devices. MAJ3_1 is two stacks, the mirror majority and the output inverter.
+
+Placement
+---------
+
+Each device is cut into fingers of equal width on the grid, as many as its ``ng`` or as the band needs, and the drain and source swap from one finger to the next. ``sulvo/placement.py`` then builds one graph per row in networkx, with nets as nodes and fingers as edges, and walks the two graphs together, taking a step only where the NMOS and PMOS fingers have the same gate. A walk that uses every finger is a dual Euler trail, and the gate order is the same in both rows. The search tries the odd-degree nets first as starting points, keeps up to 64 trails, and allows diffusion breaks only when no trail without them exists.
+
+The candidates for the whole cell are every order of the groups combined with the trails of each group, forwards and reversed (up to 4096 combinations for each order). Where two neighbours end and start on the same pair of nets, their diffusion is shared, and otherwise a break is put in. The candidates are ranked by breaks, then by the total column span of the nets, then by a seeded random number, and the first 24 distinct ones are kept. The fixed seed makes every build of a netlist give the same list.
+
+Floorplan
+---------
+
+``sulvo/floorplan.py`` turns a column order into positions in nanometres. A diffusion that carries a rail, a port or a net used elsewhere gets a contact, and the gates on either side keep Cnt.f from it. Between two series gates without a contact, the poly keeps Gat.b and leaves room for a poly contact pad, and a break keeps Act.b. Each finger's Activ is drawn from its band's inner edge, and a wider device stops Gat.d short of a narrower neighbour's poly. The cell is the placement plus half of Act.b on each side, rounded up to whole sites, and the placement can be shifted inside the spare width (left, centred, or with the first output's diffusion on a Metal2 track).
+
+Routing
+-------
+
+``sulvo/routing.py`` routes on a grid whose columns are the placement's columns and whose rows lie on a quarter of the Metal1 pitch from the middle of the gate band. Rows are added for the rails, the ends of each contact's cut range, and two poly channels just clear of the ties. Every node, edge, poly contact and Via1 is a resource with its real shapes, and a resource whose shapes would break a rule to Activ or to the cell's sides is dropped. Shapes within spacing of a rail or a gate stripe may only be used by that net. Two resources conflict when their shapes on one layer come closer than that layer's spacing rule, and Metal1 keeps M1.e from the rails.
+
+Each net is grown as a tree by A* searches from the tree to the nearest remaining terminal: diffusion contacts, gate stripes, the rail, and a set of pin candidates. Metal1 is the cheapest layer, poly costs twice as much a nanometre and Metal2 twenty times, and a Via1 costs as much as 4 um of Metal1, so the router turns to Metal2 only where the lower layers are blocked or much longer. Conflicts are settled by negotiated congestion. The cost of a resource grows with the number of other nets near it and with a history term that rises every round in which it is still shared. When the conflicts stop shrinking the router starts again from a shuffled net order, three times at most, and a clean result is polished by rerouting each net alone where that is cheaper. If a conflict remains, the build gives the gates nearest to it extra room for a wire and tries again, up to seven times.
+
+Pins
+----
+
+A signal pin is a Metal1 rectangle that holds the tech LEF's Via1 landing (0.29 um by 0.21 um) on two track points, x = 0.48 k and y = 0.42 j with j from 2 to 7, with Metal1 spacing clear around it. Each candidate carries its Metal2 access columns. These are the track's Metal2 wire over the whole cell height and the Via1's Metal2 over the pin, on every track column whose landing fits inside the pin. While a pin candidate is in use, any Metal2 near its columns counts as a conflict, and after drawing the build refuses a layout whose Metal2 comes within M2.b of them. This keeps a way in for the block router, which drops a Via1 onto the pin from its own Metal2 track. The pin's LEF port holds all Metal1 of its net, with the landing rectangle first, so none of that metal is left as obstruction beside the landing. Magic writes one LEF PORT for each label and OpenROAD takes each PORT as a pin of its own, so the build merges them into one PORT a pin. ``tests/test_pin_access.py`` places a row of every committed cell in OpenROAD and requires an access point on every pin.
+
+In-cell Metal2 and Via1 keep half their spacing rule (M2.b, V1.b), rounded up to the manufacturing grid, from every cell edge, top and bottom included. Rows are placed mirrored against each other and cells are placed side by side, so this keeps both kinds of neighbour clean. Metal1 keeps half of M1.b from the sides only, because along the top and bottom it meets the rails, which the neighbour shares. The test case EDGE_1 (``tests/cases/edge``) is built by ``tests/edge_case.py`` with the poly and Metal1 of its routing grid cut between its two gates and Metal2 across the cut kept only on the topmost and bottommost rows, so that its inputs cross on Metal2 over both rails. ``make cases`` builds it and runs the drawn checks of ``signoff/cases.toml`` on it, abutment included.
+
+Artwork and the Magic script
+----------------------------
+
+``sulvo/artwork.py`` collects every shape by layer and net: the fingers' Activ, the gate stripes, the rails, the ties with their cuts, NWell, pSD and the routed resources. Each diffusion contact is grown along its column as far as other nets allow, to the height at which Magic's own cut pitch leaves M1.c1 at both ends. Gaps, notches and narrow necks within one net are then filled, and shapes below their minimum area (Gat.e, M1.d, M2.d) are lengthened.
+
+``sulvo/magic.py`` writes this as a Tcl script of ``box`` and ``paint`` commands. Ties are painted as psd with psc and nsd with nsc, one cut at a time on the site grid, and pSD is given by the ``MASKHINTS_PSD`` property rather than grown by Magic around the diffusion. Each port is labelled on Metal1 with ``port make``, ``port class`` and ``port use`` in the library's order, and ``FIXED_BBOX``, ``LEFclass CORE``, ``LEFsite CoreSite`` and ``LEFsymmetry "X Y"`` are set. The script then runs Magic's DRC over the cell and prints ``SULVO DRC`` with the count, and it saves the cell, writes GDS and ``lef write -pinonly``, and extracts with ``ext2spice``. It is run as ``magic -dnull -noconsole -rcfile`` with the kit's magicrc and a 300 s time-out. The log is kept, and an error line in it or a missing count fails the attempt. Magic's DRC is a quick screen for the search, and sign-off judges the layout on its own.
+
+The build
+---------
+
+``sulvo build NAME`` (``sulvo/build.py``) reads the cell, groups and places it, and tries the first eight placements with each of the three shifts, in batches of three worker processes. Each attempt routes, draws and paints in its own folder, and ``sulvo build`` prints a line for each attempt on stderr. An attempt is clean when it has no error and Magic counts no DRC error. The first batch that holds a clean attempt ends the search, and its narrowest attempt wins, with fewer Via1, less wire and the earlier placement breaking ties. The winner's files are copied into a temporary folder and moved into place only when all of them exist.
+
+==============================  ========================================================  ===================
+path under build/               contents                                                  written by
+==============================  ========================================================  ===================
+``cells/NAME/``                 NAME.tcl, .mag, .gds, .lef, .pex.spice (Magic's           ``sulvo build``
+                                extraction), .magic.log and NAME.choice.txt
+``lef/NAME.lef``                a copy of the cell's LEF                                  ``sulvo build``
+``extracted/NAME.spice``        the sign-off extraction, which characterisation uses      ``signoff extract``
+``lib/``                        Liberty, one file a corner                                ``sulvo characterise``
+``characterise/CORNER/CELL/``   ngspice run folders                                       ``sulvo characterise``
+``verilog/NAME.v``              the Verilog model                                         ``sulvo views``
+==============================  ========================================================  ===================
+
+A cell that fails loses every output, so nothing stale can pass for it. ``build/cells/NAME`` then holds only ``FAILED`` (the cell, the step and the message), and ``build/lef/NAME.lef``, ``build/extracted/NAME.spice``, ``build/verilog/NAME.v``, the cell's characterisation folders, every Liberty file in ``build/lib`` that holds the cell and the last sign-off report in ``build/signoff`` are removed. A build stopped by SIGTERM or Ctrl-C fails the same way, with the message ``interrupted``, and a temporary folder whose process is gone (after a SIGKILL, say) is removed at the next build. A name that is not in the library file is refused before anything is written, and the message lists the cells there are. ``sulvo misses NAME...`` prints the record of each cell without a layout and exits 1 if there is one. The committed views in ``lef/``, ``lib/`` and ``verilog/`` are copied from build/ by ``make update-views``.
+
+Characterisation
+----------------
+
+``sulvo characterise`` simulates the sign-off extraction of each cell in ngspice at the corners that sign-off uses and writes Liberty, and ``sulvo views`` writes the Verilog models with path delays from the typical Liberty. Both are described in Characterisation (``doc/characterisation.rst``).

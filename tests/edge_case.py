@@ -1,0 +1,106 @@
+"""Build the mirrored-row case EDGE_1 with its inputs forced onto Metal2 beside the top and bottom edges.
+
+The case is a NAND2 (devices XNA, XPA) beside a NOR2 (devices XNO, XPO) on the same two inputs. The
+build here is the product's own, except that the routing grid loses every poly and Metal1 edge
+across the gap between the two gates and keeps Metal2 across it only on its topmost and bottommost
+rows. Both inputs must then cross on Metal2, one next to each edge, as close as the grid allows.
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from sulvo import build, routing
+from sulvo.geometry import nm
+from sulvo.routing import M1, M2, POLY
+from sulvo.rules import Rules
+from sulvo.template import Template
+
+CASE = Path(__file__).resolve().parent / "cases" / "edge"
+NAME = "EDGE_1"
+
+
+def _group(finger):
+    return finger.device[2]
+
+
+class EdgeGrid(routing.Grid):
+    def _build(self):
+        super()._build()
+        cut = self.cut()
+        rows = sorted(j for (layer, i, j) in self.nodes if layer == M2 and i == cut and (M2, cut + 1, j) in self.nodes)
+        keep = {rows[0], rows[-1]}
+        self.edge_rows = sorted(keep)
+        for node, links in self.adjacency.items():
+            layer, i, j = node
+            kept = []
+            for other, edge in links:
+                across = {i, other[1]} == {cut, cut + 1}
+                rail = not self.resources[edge].shapes
+                if across and not rail and (layer in (POLY, M1) or (layer == M2 and j not in keep)):
+                    continue
+                kept.append((other, edge))
+            links[:] = kept
+        # a pin over the gap would join the two sides on Metal1
+        for net, groups in self.groups.items():
+            for group in groups:
+                group[:] = [virtual for virtual in group if not self._straddles(virtual, cut)]
+
+    def _straddles(self, virtual, cut):
+        if virtual[0] != "pin":
+            return False
+        columns = {node[1] for node, _ in self.virtual[virtual]}
+        return min(columns) <= cut < max(columns)
+
+    def cut(self):
+        """Grid column just left of the gap between the last NAND2 gate and the first NOR2 gate, or the reverse."""
+        gates = [index for index, column in enumerate(self.plan.columns) if column.kind == "gate"]
+        for left, right in zip(gates, gates[1:]):
+            if _group(self.plan.columns[left].n) != _group(self.plan.columns[right].n):
+                return self.xs.index(self.plan.xs[left])
+        raise AssertionError("EDGE_1 placed without a gap between its two gates")
+
+
+def make(build_root, jobs=1):
+    """Build EDGE_1 into build_root with the cut grid; jobs stay in this process so the grid applies."""
+    original = build.Grid
+    build.Grid = EdgeGrid
+    try:
+        return build.build_cell(NAME, jobs=jobs, build_root=build_root, cells=CASE, library_path=CASE / "library.toml")
+    finally:
+        build.Grid = original
+
+
+def metal2_span(tcl):
+    """Lowest and highest y (nm) of the Metal2 that a Magic script paints."""
+    boxes = re.findall(r"^box (\S+)um (\S+)um (\S+)um (\S+)um\npaint m2$", Path(tcl).read_text(), re.M)
+    if not boxes:
+        raise ValueError(f"{tcl} paints no Metal2")
+    return min(nm(float(box[1])) for box in boxes), max(nm(float(box[3])) for box in boxes)
+
+
+def over_both_rails(tcl, template):
+    """Whether the Metal2 reaches over the VSS and the VDD rail."""
+    low, high = metal2_span(tcl)
+    half = nm(template.rail_width) // 2
+    return low < nm(template.vss_y) + half and high > nm(template.vdd_y) - half
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default="build", help="build folder")
+    args = parser.parse_args(argv)
+    chosen = make(Path(args.out))
+    tcl = Path(args.out) / "cells" / NAME / f"{NAME}.tcl"
+    low, high = metal2_span(tcl)
+    print(f"{NAME}: built, {chosen.width / 1000:g} um wide, placement {chosen.index} ({chosen.offset}); "
+          f"Metal2 from y = {low / 1000:g} to {high / 1000:g} um")
+    if not over_both_rails(tcl, Template(Rules())):
+        print(f"{NAME}: its Metal2 does not reach over both rails, so the case does not test the edges", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -2,7 +2,7 @@
 
 Sulvo is a row-cell layout synthesiser for IHP SG13G2, and a small library of multiplier-tree cells made with it. A sized transistor netlist goes in; Sulvo places the devices in two diffusion rows along dual Euler paths, routes them on poly, Metal1 and Metal2, and writes a Magic Tcl script. Magic 8.3 then paints the cell, labels its ports and writes GDS, LEF and an extraction. Every rule value is read from the kit's own rule file when Sulvo starts. The cells abut the rows of sg13g2_stdcell.
 
-The design is described in shared/architecture.md of the team's workspace, and the project's own notes are in doc/.
+The design is described in doc/architecture.rst, and the other notes are in doc/.
 
 ## Set-up
 
@@ -23,6 +23,8 @@ Run the unit tests, build, and sign off:
 | Python 3.11 | the synthesiser and characteriser (networkx, numpy, klayout from PyPI, installed by `make`) |
 | Magic 8.3 | painting, GDS, LEF and extraction |
 | ngspice | sizing benches and characterisation |
+| OpenROAD (`openroad`) | the pin-access test, tests/test_pin_access.py |
+| Netgen (`netgen`) | the netlist comparison in sign-off's lvs check |
 | `signoff` | the project's sign-off; it judges what was built and builds nothing |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2`. Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -44,7 +46,8 @@ The other cells of the library, the fast corner's Liberty, the routed 6x6 multip
 | `make lib` | characterises the extractions in ngspice at the corners of signoff/sulvo.limits.toml, into build/lib |
 | `make update-views` | copies the freshly built LEF and Liberty over the committed ones and writes the Verilog from the new typical Liberty |
 | `make bench` | times every part on two cores and writes doc/bench.md |
+| `make cases` | builds the layout test case EDGE_1 and runs the drawn checks of signoff/cases.toml on it |
 
 The characterisation is described in doc/characterisation.rst.
 
-A cell that fails to build leaves only `build/cells/NAME/FAILED`, with the step and the message; `sulvo misses NAME...` lists such cells.
+`sulvo build` prints a line for each placement attempt on stderr. A netlist outside cells/ is built with `sulvo build --cells FOLDER --library FILE NAME`, and `--out` sets the build folder. A cell that fails to build, or is stopped, leaves only `build/cells/NAME/FAILED`, with the step and the message, and its other outputs in build/ are removed. `sulvo misses NAME...` lists cells without a layout and exits 1 if there is one.

@@ -33,10 +33,9 @@ Every device is sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um and one finger. Th
 
 The output inverter is fixed, so only the ten mirror devices were sized. The bench (benches/lowvdd_MAJ3_1.spice, run by benches/lowvdd.py) drives A, B and C with ideal 0.1 ns ramps and loads X with 5 fF. It applies 57 vectors, 100 ns each, in an order that contains every one of the 56 ordered pairs of distinct input vectors. X is sampled 0.5 ns before each next vector and must lie within 10 % of the expected rail. Models come from the kit's cornerMOSlv.lib (sections mos_tt, mos_ss, mos_ff, mos_sf, mos_fs) at -40 C and 125 C.
 
-For each corner and temperature the supply steps down from 1.32 V by 50 mV to the first failure, then by 10 mV from the last pass. The minimum is the lowest supply at which that step and every step above it passed, so the cell passes there and fails 10 mV below. The search stops at 0.15 V. Each run is one ngspice process with one thread, at most three at once, in its own folder under build/benches/lowvdd/ with a .spiceinit that loads the PSP models by absolute path.
+For each corner and temperature the supply steps down from 1.32 V by 50 mV to the first failure, then by 10 mV from the last pass. The minimum is the lowest supply at which that step and every step above it passed, so the cell passes there and fails 10 mV below. The search stops at 0.15 V. Each run is one ngspice process with one thread, at most three at once, in its own folder under build/benches/lowvdd/ with a .spiceinit that loads the PSP models by absolute path. The sweeps are run from the repository root.
 
 ```
-cd /work/main
 python3 benches/lowvdd.py --nmos 0.64 --pmos 1.0
 python3 benches/lowvdd.py --nmos 0.64 --pmos 1.24
 python3 benches/lowvdd.py --nmos 0.96 --pmos 1.24
@@ -44,7 +43,7 @@ python3 benches/lowvdd.py --nmos 0.96 --pmos 1.0
 python3 benches/lowvdd.py
 ```
 
-The last line runs the committed netlist and gave the same table as the fourth. Each sweep is about 240 runs and took about 4 minutes here.
+The last line runs the committed netlist and gave the same table as the fourth. Run again on 2026-12-20 as `time taskset -c 4-7 .venv/bin/python benches/lowvdd.py`, it printed the lowest supplies of the chosen sizing's table below and X at 0.389 V at 0.48 V, ss, -40 C, made 239 runs and took 1 min 57 s of wall time with its default of three jobs.
 
 | inner NMOS / PMOS (um) | highest minimum | X at 0.48 V, ss, -40 C | fs, -40 C | ff, 125 C |
 |---|---|---|---|---|
