@@ -7,8 +7,9 @@ PYTEST := $(VENV)/bin/python -m pytest
 CELLS ?= MAJ3_1
 JOBS ?= $(shell nproc)
 CONFIG := signoff/sulvo.toml
+SCALING := SCALE14 SCALE28 SCALE42 SCALE56
 
-.PHONY: all install layout extract lib views check test signoff cases bench update-views clean
+.PHONY: all install layout extract lib views check test signoff cases scaling bench update-views clean
 
 all: install layout extract lib views
 
@@ -43,10 +44,15 @@ signoff:
 
 # the project's own layout test cases, which are not library cells: drawn checks only
 cases: install
-	$(VENV)/bin/python tests/edge_case.py --out build
+	$(VENV)/bin/python tests/edge_case.py --out build/cases
 	signoff run signoff/cases.toml --only drc,lvs,pex,lef,abutment
 
-check: test all signoff cases
+# the synthesiser's scaling cases: built like cells, drawn checks only
+scaling: install
+	$(SULVO) build --jobs $(JOBS) --out build/cases --cells tests/cases/scaling --library tests/cases/scaling/library.toml $(SCALING)
+	signoff run signoff/scaling.toml --only drc,lvs,pex,lef,abutment
+
+check: test all signoff cases scaling
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

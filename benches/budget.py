@@ -3,7 +3,9 @@
 
 import argparse
 import datetime
+import math
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -18,6 +20,8 @@ sys.path.insert(0, str(ROOT))
 from sulvo import characterise  # noqa: E402
 
 STANDIN = BENCHES / "standin"
+SCALING = ROOT / "tests" / "cases" / "scaling"
+SCALING_CASES = ["SCALE14", "SCALE28", "SCALE42", "SCALE56"]
 WORK = ROOT / "build" / "bench"
 PYTHON = sys.executable
 SULVO = str(Path(PYTHON).parent / "sulvo")
@@ -28,6 +32,12 @@ CHECK_BUDGET = 50
 CELLS_IN_RELEASE = 10
 COMPRESSORS = 2
 
+# cell build targets on two cores: seconds, and width as sites or as a multiple of the lower bound
+BUILD_SECONDS = {"MAJ3_1": 10}
+BUILD_SITES = {"MAJ3_1": 8}
+SCALING_SECONDS = 60
+SCALING_RATIO = 1.3
+
 
 @dataclass
 class Part:
@@ -37,13 +47,16 @@ class Part:
     core: float
 
 
-def timed(name, command, env=None):
+def timed(name, command, env=None, may_fail=False):
     """Run a command to completion; its wall time and the CPU time of it and everything it waited for."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
     wall = time.monotonic() - start
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if done.returncode != 0 and may_fail:
+        core = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        return Part(name, " ".join(command), wall, core), None
     if done.returncode != 0:
         raise SystemExit(f"budget: {name} failed ({' '.join(command)}):\n{(done.stdout + done.stderr)[-3000:]}")
     core = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
@@ -107,6 +120,103 @@ def accuracy(cell, corner_name, reference_step=0.25e-12):
     print(f"accuracy {cell} {pin} {corner_name}: {worst:.3f} ps at most over {len(points)} grid points")
 
 
+@dataclass
+class Build:
+    name: str
+    wall: float
+    core: float
+    sites: int
+    columns: int
+    bound: int
+
+    def limits(self):
+        """Seconds and sites allowed."""
+        if self.name in BUILD_SECONDS:
+            return BUILD_SECONDS[self.name], BUILD_SITES[self.name]
+        return SCALING_SECONDS, math.floor(SCALING_RATIO * self.bound + 1e-9)
+
+    def misses(self):
+        seconds, sites = self.limits()
+        found = []
+        if not self.sites:
+            found.append(f"{self.name} did not build in {self.wall:.0f} s")
+            return found
+        if self.wall > seconds:
+            found.append(f"{self.name} took {self.wall:.0f} s, more than {seconds}")
+        if self.sites > sites:
+            found.append(f"{self.name} is {self.sites} sites wide, more than {sites}")
+        return found
+
+
+def lower_bound(netlist_path, name, library_path=None):
+    """Gate columns of a static cell, and those columns at the contacted gate pitch in whole sites."""
+    from sulvo import library, netlist
+    from sulvo.rules import Rules
+    from sulvo.template import Template
+
+    rules = Rules()
+    template = Template(rules)
+    cell = netlist.read(netlist_path, name, rules, library.cell(name, library_path).ports)
+    count = {"n": 0, "p": 0}
+    for device in cell.devices:
+        widest = template.widest_finger(device.kind)
+        count[device.kind] += device.m * max(device.ng, math.ceil(round(device.w / widest, 6)))
+    columns = max(count.values())
+    site = round(template.site_width / rules.grid)
+    span = round(columns * rules.contacted_gate_pitch() / rules.grid)
+    return columns, -(-span // site)
+
+
+def lef_sites(path):
+    """Width of a LEF macro in sites of the template."""
+    from sulvo.rules import Rules
+    from sulvo.template import Template
+
+    text = Path(path).read_text()
+    found = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+\S+\s*;", text, re.M)
+    if not found:
+        raise SystemExit(f"budget: no SIZE in {path}")
+    template = Template(Rules())
+    sites = float(found.group(1)) / template.site_width
+    if abs(sites - round(sites)) > 1e-6:
+        raise SystemExit(f"budget: {path} is {found.group(1)} um wide, not whole sites")
+    return round(sites)
+
+
+def build_cells(cores):
+    """Build MAJ3_1 and each scaling case alone on the cores given, into a folder of the bench."""
+    out = WORK / "builds"
+    found = []
+    for name, folder in [("MAJ3_1", ROOT / "cells")] + [(case, SCALING) for case in SCALING_CASES]:
+        part, printed = timed(f"build {name}", [SULVO, "build", "--jobs", str(cores), "--cells", str(folder),
+                                                "--library", str(folder / "library.toml"), "--out", str(out), name],
+                              may_fail=True)
+        columns, bound = lower_bound(folder / f"{name}.spice", name, folder / "library.toml")
+        sites = lef_sites(out / "lef" / f"{name}.lef") if printed is not None else 0
+        found.append(Build(name, part.wall, part.core, sites, columns, bound))
+        print(f"build {name}: {part.wall:.0f} s, {sites or 'no'} sites", flush=True)
+    return found
+
+
+def build_report(builds):
+    lines = [
+        "## Cell build",
+        "",
+        "Each cell is built alone with `sulvo build --jobs 2`. The lower bound is the gate columns at the "
+        "contacted gate pitch, rounded up to whole sites.",
+        "",
+        "| cell | wall (s) | core-seconds | width (sites) | gate columns | lower bound (sites) | allowed (s, sites) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for item in builds:
+        seconds, sites = item.limits()
+        lines.append(f"| {item.name} | {item.wall:.0f} | {item.core:.0f} | {item.sites or 'not built'} | "
+                     f"{item.columns} | {item.bound} | {seconds}, {sites} |")
+    misses = [miss for item in builds for miss in item.misses()]
+    lines += ["", "Every build target is met." if not misses else "Targets missed: " + "; ".join(misses) + ".", ""]
+    return lines, misses
+
+
 def revision():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
@@ -115,7 +225,7 @@ def revision():
     return text + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def report(parts, cells, corners, grids, cores, accuracy_lines=()):
+def report(parts, cells, corners, grids, cores, accuracy_lines=(), builds=()):
     def row(part):
         return f"| {part.name} | {part.wall:.0f} | {part.core:.0f} |"
 
@@ -173,6 +283,8 @@ def report(parts, cells, corners, grids, cores, accuracy_lines=()):
         f"together, against {CHECK_BUDGET} for the whole release.",
         "",
     ]
+    if builds:
+        lines += build_report(builds)[0]
     if accuracy_lines:
         lines += ["## Time step",
                   "",
@@ -190,7 +302,12 @@ def main():
     parser.add_argument("--cells", nargs="+", default=["MAJ3_1"])
     parser.add_argument("--standin", help=argparse.SUPPRESS)
     parser.add_argument("--accuracy", help=argparse.SUPPRESS)
+    parser.add_argument("--builds", action="store_true", help="only build and time the cells; print the table")
     args = parser.parse_args()
+    if args.builds:
+        lines, misses = build_report(build_cells(len(os.sched_getaffinity(0))))
+        print("\n".join(lines))
+        return 1 if misses else 0
     if args.standin:
         standin(args.standin)
         return 0
@@ -226,11 +343,12 @@ def main():
     print(f"{part.name}: {part.wall:.0f} s, {part.core:.0f} core-s", flush=True)
     _, printed = timed("accuracy", [PYTHON, str(Path(__file__).resolve()), "--accuracy", args.cells[0]], env)
     print(printed, end="", flush=True)
+    builds = build_cells(cores)
 
     small = characterise.SMALL_INPUTS
     grids = [(f"up to {small} inputs", characterise.default_grid(inputs=small)),
              (f"more than {small} inputs", characterise.default_grid(inputs=small + 1))]
-    text, holds = report(parts, args.cells, corners, grids, cores, printed.splitlines())
+    text, holds = report(parts, args.cells, corners, grids, cores, printed.splitlines(), builds)
     args.out.write_text(text)
     print(f"wrote {args.out}; the characterisation budget {'holds' if holds else 'does not hold'}")
     return 0

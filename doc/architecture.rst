@@ -66,14 +66,14 @@ Each net is grown as a tree by A* searches from the tree to the nearest remainin
 Pins
 ----
 
-A signal pin is a Metal1 rectangle that holds the tech LEF's Via1 landing (0.29 um by 0.21 um) on two track points, x = 0.48 k and y = 0.42 j with j from 2 to 7, with Metal1 spacing clear around it. Each candidate carries its Metal2 access columns. These are the track's Metal2 wire over the whole cell height and the Via1's Metal2 over the pin, on every track column whose landing fits inside the pin. While a pin candidate is in use, any Metal2 near its columns counts as a conflict, and after drawing the build refuses a layout whose Metal2 comes within M2.b of them. This keeps a way in for the block router, which drops a Via1 onto the pin from its own Metal2 track. The pin's LEF port holds all Metal1 of its net, with the landing rectangle first, so none of that metal is left as obstruction beside the landing. Magic writes one LEF PORT for each label and OpenROAD takes each PORT as a pin of its own, so the build merges them into one PORT a pin. ``tests/test_pin_access.py`` places a row of every committed cell in OpenROAD and requires an access point on every pin.
+A signal pin is a Metal1 rectangle that holds the tech LEF's Via1 landing (0.29 um by 0.21 um) on two track points, x = 0.48 k and y = 0.42 j with j from 2 to 7, with Metal1 spacing clear around it. Each candidate carries its Metal2 access columns. These are the track's Metal2 wire from the pin to one edge of the cell and the Via1's Metal2 over the pin, on every track column whose landing fits inside the pin. Every pin rectangle is offered twice, once kept free up to the top edge and once down to the bottom edge, and the router picks one, so in-cell Metal2 can cross a pin's column on its other side. While a pin candidate is in use, any Metal2 near its columns counts as a conflict, and after drawing the build refuses a layout whose Metal2 comes within M2.b of them. This keeps a way in for the block router, which drops a Via1 onto the pin from its own Metal2 track. The pin's LEF port holds all Metal1 of its net, with the landing rectangle first, so none of that metal is left as obstruction beside the landing. Magic writes one LEF PORT for each label and OpenROAD takes each PORT as a pin of its own, so the build merges them into one PORT a pin. ``tests/test_pin_access.py`` places a row of every committed cell in OpenROAD and requires an access point on every pin.
 
-In-cell Metal2 and Via1 keep half their spacing rule (M2.b, V1.b), rounded up to the manufacturing grid, from every cell edge, top and bottom included. Rows are placed mirrored against each other and cells are placed side by side, so this keeps both kinds of neighbour clean. Metal1 keeps half of M1.b from the sides only, because along the top and bottom it meets the rails, which the neighbour shares. The test case EDGE_1 (``tests/cases/edge``) is built by ``tests/edge_case.py`` with the poly and Metal1 of its routing grid cut between its two gates and Metal2 across the cut kept only on the topmost and bottommost rows, so that its inputs cross on Metal2 over both rails. ``make cases`` builds it and runs the drawn checks of ``signoff/cases.toml`` on it, abutment included.
+In-cell Metal2 and Via1 keep half their spacing rule (M2.b, V1.b), rounded up to the manufacturing grid, from every cell edge, top and bottom included. Rows are placed mirrored against each other and cells are placed side by side, so this keeps both kinds of neighbour clean. Metal1 keeps half of M1.b from the sides only, because along the top and bottom it meets the rails, which the neighbour shares. The test case EDGE_1 (``tests/cases/edge``) is built by ``tests/edge_case.py`` with the poly and Metal1 of its routing grid cut between its two gates, Metal2 across the cut kept only on the topmost and bottommost rows, and every pin's access column kept free over the whole cell height, so that its inputs cross on Metal2 over both rails. ``make cases`` builds it and runs the drawn checks of ``signoff/cases.toml`` on it, abutment included.
 
 Artwork and the Magic script
 ----------------------------
 
-``sulvo/artwork.py`` collects every shape by layer and net: the fingers' Activ, the gate stripes, the rails, the ties with their cuts, NWell, pSD and the routed resources. Each diffusion contact is grown along its column as far as other nets allow, to the height at which Magic's own cut pitch leaves M1.c1 at both ends. Gaps, notches and narrow necks within one net are then filled, and shapes below their minimum area (Gat.e, M1.d, M2.d) are lengthened.
+``sulvo/artwork.py`` collects every shape by layer and net: the fingers' Activ, the gate stripes, the rails, the ties with their cuts, NWell, pSD and the routed resources. Each diffusion contact is grown along its column as far as other nets allow, to the height at which Magic's own cut pitch leaves M1.c1 at both ends. The router keeps Via1 of different nets apart but may drop two of one net on neighbouring grid points. Two such vias closer than V1.b are joined into one via area, covered on Metal1 and Metal2 from one landing to the other, where that cover keeps its spacing to other nets. Gaps, notches and narrow necks within one net are then filled, and shapes below their minimum area (Gat.e, M1.d, M2.d) are lengthened.
 
 ``sulvo/magic.py`` writes this as a Tcl script of ``box`` and ``paint`` commands. Ties are painted as psd with psc and nsd with nsc, one cut at a time on the site grid, and pSD is given by the ``MASKHINTS_PSD`` property rather than grown by Magic around the diffusion. Each port is labelled on Metal1 with ``port make``, ``port class`` and ``port use`` in the library's order, and ``FIXED_BBOX``, ``LEFclass CORE``, ``LEFsite CoreSite`` and ``LEFsymmetry "X Y"`` are set. The script then runs Magic's DRC over the cell and prints ``SULVO DRC`` with the count, and it saves the cell, writes GDS and ``lef write -pinonly``, and extracts with ``ext2spice``. It is run as ``magic -dnull -noconsole -rcfile`` with the kit's magicrc and a 300 s time-out. The log is kept, and an error line in it or a missing count fails the attempt. Magic's DRC is a quick screen for the search, and sign-off judges the layout on its own.
 
@@ -100,3 +100,20 @@ Characterisation
 ----------------
 
 ``sulvo characterise`` simulates the sign-off extraction of each cell in ngspice at the corners that sign-off uses and writes Liberty, and ``sulvo views`` writes the Verilog models with path delays from the typical Liberty. Both are described in Characterisation (``doc/characterisation.rst``).
+
+Scaling
+-------
+
+The release needs cells of 26 to 60 devices (FA_1, CMPR42_1, CMPR42_2). Nearly all of a build's time is spent negotiating routes, and most of that in negotiations that fail and lead to a wider gate spread. We keep the router's model (real shapes as resources, conflicts by spacing rule, negotiated congestion) and made four changes, each measured on MAJ3_1 and on the scaling cases in ``tests/cases/scaling`` (static cells of 14, 28, 42 and 56 devices). ``make bench`` times them (Run-time budget, section Cell build).
+
+Cheaper rounds. The cost of every resource for a net is now computed at once with numpy before the net's search, the occupancy of a route is added and removed as whole arrays, and the conflicts of a shape are found by a sorted sweep over arrays of the shapes on its layer. The search itself runs over integer node ids. These keep every tie in the same order as before, so MAJ3_1 is drawn exactly as it was (the same Magic script).
+
+Windows. Each net is searched inside a window of grid columns that spans its diffusion contacts and gate stripes, widened by three columns on each side (``WINDOW``), over the full cell height. A net still in conflict after two more rounds gets a window twice as wide, and then the whole cell, and it keeps the wider window for the rest of the attempt. If nothing joins inside the window (every pin candidate outside it, say), the window grows at once. A net that is routable at all is therefore never lost to its window. The polish pass searches over the whole cell.
+
+A batch that can stop early. The three offsets of a placement are one batch, tried with ``align`` first. An attempt that is clean at its placement's own width (no spread that added a site) cannot be beaten by a later variant, because the choice is the narrowest clean attempt and then the earliest variant. Once every earlier variant has ended, the batch stops and its other workers are stopped. The choice no longer looks at Via1 count or wire length, so that it stays the same whatever order the workers finish in.
+
+Group order. A cell whose group orders times trail choices are at most 5,000 is still enumerated. A larger one (the 42- and 56-device cases have 7 and 8 groups) is ordered by a local search. Each group's trails are cut down to one for each pair of end diffusions, and for a given group order a dynamic programme picks the trails with the fewest breaks. The search starts from greedy chains that append the group sharing most signal nets with the last one (rails do not count), keeps the four best, and moves single groups and reverses runs of groups while that lowers the score (breaks, then total net span), for 4,000 evaluations at most. No random numbers are drawn, and the result does not depend on Python's hash seed. The best orders are then offered again with one group's trail changed, so a cell still gets 24 distinct candidates.
+
+Two more changes came from the scaling cases. The spread now prefers gates whose extra room still fits in the cell's present width, so a site is added only when no such gate is near the conflicts. And a Metal1 or Metal2 piece that the artwork cannot bring to its minimum area no longer fails the attempt outright. It is treated like a routing conflict at that place, so the nearest gates get room and the cell is routed again, and the artwork may also grow such a piece a little across as well as along.
+
+We did not split the cell into clusters routed apart and joined later. The cells in view are one row of stacks that share their inputs (a full adder's A, B and CI reach gates in every stack), so most of the nets a cluster would hold cross its boundary, and the join would be the whole routing problem again. The windows give the locality that clusters would, without a join step. We also left the track assignment in Python. A CP-SAT model of the real shapes and their spacing would be large, and the negotiation already finds clean routes, so what it needed was to find them sooner.

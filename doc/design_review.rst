@@ -45,7 +45,7 @@ The architecture had one design review before any design work, looking for three
    * - 6
      - high
      - The block router reaches a Metal1 pin from Metal2 through a Via1 whose Metal1 landing is 0.29 by 0.21 um. A narrow pin over one track point, a pin on the track next to a rail, or in-cell Metal2 near the access column leaves no legal access point.
-     - Pins are Metal1 rectangles that hold the tech LEF's Via1 landing on two track points in rows j = 2 to 7 (y = 0.42 j um), with Metal1 spacing clear around them. The router reserves the Metal2 access column of each pin (the track's wire over the cell and the Metal2 of the Via1 over the pin) against in-cell Metal2, and the build refuses a layout whose Metal2 enters it.
+     - Pins are Metal1 rectangles that hold the tech LEF's Via1 landing on two track points in rows j = 2 to 7 (y = 0.42 j um), with Metal1 spacing clear around them. The router reserves the Metal2 access column of each pin (the track's wire from the pin to the top or to the bottom edge, and the Metal2 of the Via1 over the pin) against in-cell Metal2, and the build refuses a layout whose Metal2 enters it. The column first ran over the whole cell height. It was cut to one side when the scaling cases needed Metal2 across it (section Scaling review).
      - ``tests/test_pins.py`` on the committed LEFs, and ``tests/test_pin_access.py``, which places a row of every committed cell beside the kit's inv_1 in OpenROAD with the block's tracks and requires an access point on every pin. That run showed that a pin split over several LEF PORTs (as Magic writes one for each label) stops OpenROAD's pin access, so the build merges each pin into one PORT. A 0.16 um pin strip between two track columns still got access points off the columns there, so the test plants a Metal2 obstruction over a pin instead to show that it can fail.
    * - 7
      - medium
@@ -106,3 +106,63 @@ A second review read the architecture and the specification again and raised fiv
      - For a compressor, 1024 random draws reach only about 63 % of its 1024 transitions (1 - 1/e for uniform draws), so the worst one can be missed.
      - Each compressor of the pair runs all 1024 transitions of its own five inputs, with the CIN of the second cell set through the COUT of the first. Random vectors are only an addition.
      - Not built yet. Listed in ``signoff/pending``.
+
+Scaling review
+--------------
+
+Before the changes for compressor-sized cells were built, a reviewer who had no part in them read the requirement (a build of up to 60 devices in 60 s on two cores, at most 1.3 times the width's lower bound) and the design as first written, and tried to break it. The reviewer prototyped the design on static netlists of 14 to 60 devices of their own and timed the code of that day on cores of their own. Those prototype figures are the reviewer's and are not repeated here. The last column says what was built. Figures in it come from ``make bench`` (Run-time budget, section Cell build).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30
+
+   * - no.
+     - severity
+     - case
+     - what was built
+   * - 1
+     - high
+     - A window only falls back to the whole cell when the search finds no path at all. A congested resource still has a finite cost, so a net whose only clean path leaves its window (and crosses the window's edge twice) is routed through the conflict inside it, and the fallback never fires.
+     - A net still in conflict after two rounds gets a window twice as wide, and after two more the whole cell, for the rest of the attempt. A net that cannot be joined inside its window (all its pin candidates outside it, say) is widened at once. ``tests/test_scaling.py`` checks the growth and the widening of a net that does not join.
+   * - 2
+     - high
+     - The time goes to negotiations that fail and lead to another spread round, and a batch waits for all three of its attempts. Rerouting only the nets in conflict saves little, because in a congested cell nearly every net is in conflict.
+     - A batch stops as soon as an attempt is clean at its placement's own width and every earlier variant has ended. The choice is the narrowest clean attempt and then the earliest variant, so the result does not depend on which worker finishes first. There are now four rounds of targeted spread instead of seven. In a cell of more than eight gates each round has two starts instead of four, and a last round spreads every gate with four starts. Rerouting only the conflicting nets was built and measured. It left MAJ3_1 at 9 sites, where rerouting every net gives 8, so every net is rerouted in each round again. The time targets of the larger cases are still missed and are listed in ``signoff/pending``.
+   * - 3
+     - high
+     - Nothing in the design aims at the width target. A diffusion break costs a whole contacted gate pitch, and a spread that adds a site can push a small case past 1.3 times its bound.
+     - The spread now picks, among the gates near the conflicts, those whose room still fits in the cell's present width first. ``make bench`` reports each case's width against its bound. The order search still scores breaks and then net span, not the floorplan width. The cases that miss the width target are listed in ``signoff/pending``.
+   * - 4
+     - high
+     - Enumerating every order of up to five groups with every trail is too slow (the reviewer measured 25 s for five groups), and with seven groups it ran out of memory. The design left open how trails are chosen, whether rails count as shared nets, and how ties break.
+     - Enumeration is kept only up to 5,000 combinations of order and trail. Above that, each group keeps one trail for each pair of end diffusions, a dynamic programme chooses the trails with the fewest breaks for each order, rails do not count in the greedy chain, and ties go to the lower group index. ``tests/test_scaling.py`` runs the search on the 42- and 56-device cases and under two hash seeds.
+   * - 5
+     - medium
+     - MAJ3_1's 8 sites depend on which gates the spread happens to pick, and with the first prototype it ended at 9.
+     - The search keeps every tie in the order of the old code, and the spread prefers gates that keep the width. MAJ3_1 is rebuilt at 8 sites. Its drawing changed once the pins could be reached from one side (next paragraph), so its LEF, Liberty and Verilog were made again from the new layout.
+   * - 6
+     - medium
+     - The compressors also need transmission-gate and pass groups, which the grouping still refuses.
+     - Placing those groups belongs to the pass-transistor cells, which are listed in ``signoff/pending``. The scaling cases are static.
+   * - 7
+     - medium
+     - Not clustering needs written reasons, because windows give locality but not failure isolation.
+     - The reasons are in Architecture, section Scaling.
+   * - 8
+     - low
+     - The nets to reroute come from sets, so their order could depend on the hash seed, and a windowed polish cannot find a cheaper path outside its window.
+     - Every net is rerouted in the fixed net order, and the polish searches the whole cell. ``tests/test_scaling.py`` compares the order search under two hash seeds.
+   * - 9
+     - low
+     - A bucket lookup of fixed shapes must reach as far as the widest rule (M1.e beside the rails, Gat.d and Cnt.e to Activ).
+     - The grid's fixed-shape and Activ scans were left as they are. Only the conflicts between resources moved to a sorted sweep over arrays of exact shapes, which gives the same lists as before, and MAJ3_1's Magic script came out the same with it.
+   * - 10
+     - low
+     - A pin that straddles a window's edge, pins outside every window, and the EDGE_1 case, whose grid is cut after it is built.
+     - A pin candidate is seen through its links inside the window. The router takes its node ids when it first routes, so EDGE_1's cut still applies.
+   * - 11
+     - low to medium
+     - The artwork grows contacts in 5 nm steps against every shape, which grows with the square of the cell.
+     - Left as it is. Artwork and Magic are inside the build times that ``make bench`` reports.
+
+The scaling cases showed one more limit that the review did not name. Every pin kept its Metal2 access column free over the whole cell height, so in-cell Metal2 could never cross a pin's column, and the long input nets of the 42-device case had no way across. A pin is now reached from one side, either the top edge or the bottom edge, and the router chooses which. In-cell Metal2 may cross the column on the other side of the pin. The block router can still drop a Via1 on the pin from the free side. ``tests/test_access.py`` checks both sides, and the pin-access test still finds an access point on every pin in OpenROAD.

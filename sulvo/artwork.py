@@ -9,10 +9,14 @@ from .geometry import Rect, nm
 from .routing import CONT, M1, M2, POLY
 
 FIX_PASSES = 8
+# how far (nm) a small landing may grow across as well as along to reach its minimum area
+GROW_LIMIT = 200
 
 
 class ArtworkError(SulvoError):
-    pass
+    def __init__(self, message, hot=()):
+        super().__init__(message)
+        self.hot = list(hot)        # x of each place where the wiring has no room
 
 
 @dataclass
@@ -27,6 +31,7 @@ class Artwork:
     poly_contacts: list = field(default_factory=list)   # (net, Rect of the contact area)
     vias: list = field(default_factory=list)            # (net, Rect)
     pins: dict = field(default_factory=dict)            # net -> Rect
+    pin_sides: dict = field(default_factory=dict)       # net -> "up" or "down", the edge kept free of Metal2
     rails: dict = field(default_factory=dict)           # net -> Rect
     ties: dict = field(default_factory=dict)            # net -> (Activ Rect, list of cut Rect)
     nwell: Rect = None
@@ -97,6 +102,7 @@ def build(name, plan, grid, routes):
             if kind == "pin":
                 # the rest of a pin's shapes mark its access columns, not metal
                 art.pins[net] = resource.shapes[0][1]
+                art.pin_sides[net] = resource.name[3]
                 art.add(M1, net, resource.shapes[0][1])
                 continue
             if kind in ("pc", "pcv"):
@@ -120,9 +126,49 @@ def build(name, plan, grid, routes):
         art.diff_contacts.append((terminal.row, terminal.net, Rect(pad.x1, pad.y1 + cap, pad.x2, pad.y2 - cap)))
         art.add(M1, terminal.net, pad)
 
+    _merge_vias(art, grid)
     _fix_same_net(art, grid)
     _fix_area(art, grid)
     return art
+
+
+def _merge_vias(art, grid):
+    """Join two Via1 of one net that sit closer than V1.b into one via area.
+
+    The router keeps Via1 of different nets apart but may drop two of one net on neighbouring
+    grid points. The joined area is covered on Metal1 and Metal2 from one landing to the other,
+    so Magic fills it with cuts at its own pitch; where that cover would crowd another net the
+    vias are left, and Magic's DRC turns the attempt down.
+    """
+    rules = grid.rules
+    space = rules["V1.b"] - 2 * rules["M2.c"]
+    land_x, land_y = (nm(value) for value in grid.template.rules.via1_pad())
+    merged = True
+    while merged:
+        merged = False
+        for first, (net, one) in enumerate(art.vias):
+            for second in range(first + 1, len(art.vias)):
+                other_net, other = art.vias[second]
+                if other_net != net or not (one.touches(other) or one.closer_than(other, space)):
+                    continue
+                if not (one.x1 == other.x1 and one.x2 == other.x2) and not (one.y1 == other.y1 and one.y2 == other.y2):
+                    continue
+                area = one.union(other)
+                cover = Rect.centred(*_centre(one), land_x, land_y).union(Rect.centred(*_centre(other), land_x, land_y))
+                if not all(grid.inside(layer, cover) and _others_clear(art, layer, net, cover, grid) for layer in (M1, M2)):
+                    continue
+                art.add(M1, net, cover)
+                art.add(M2, net, cover)
+                art.vias[first] = (net, area)
+                del art.vias[second]
+                merged = True
+                break
+            if merged:
+                break
+
+
+def _centre(rect):
+    return (rect.x1 + rect.x2) // 2, (rect.y1 + rect.y2) // 2
 
 
 def _others_clear(art, layer, net, rect, grid):
@@ -253,7 +299,8 @@ def _fix_area(art, grid):
                 shape = Rect(box.left, box.bottom, box.right, box.top)
                 grown = _extend(art, layer, net, shape, least, grid)
                 if grown is None:
-                    raise ArtworkError(f"{layer} of {net} near {shape.um()} um is below its minimum area")
+                    raise ArtworkError(f"{layer} of {net} near {shape.um()} um is below its minimum area",
+                                       [(shape.x1 + shape.x2) // 2])
                 art.add(layer, net, grown)
 
 
@@ -285,4 +332,25 @@ def _extend(art, layer, net, shape, least, grid):
                 if grown.x1 < margin or grown.x2 > art.width - margin:
                     continue
             return grown
+    # a landing boxed in along both axes may still fit when it grows a little in both
+    return _extend_both(art, layer, net, shape, least, grid)
+
+
+def _extend_both(art, layer, net, shape, least, grid):
+    step = grid.rules.grid
+    trials = []
+    for wide in range(0, GROW_LIMIT + 1, step):
+        for tall in range(0, GROW_LIMIT + 1, step):
+            if (shape.width + wide) * (shape.height + tall) >= least:
+                trials.append((wide + tall, wide, tall))
+    for _, wide, tall in sorted(trials):
+        for left in sorted({0, wide // 2 - (wide // 2) % step, wide}):
+            for below in sorted({0, tall // 2 - (tall // 2) % step, tall}):
+                grown = Rect(shape.x1 - left, shape.y1 - below, shape.x2 + wide - left, shape.y2 + tall - below)
+                if layer in (M1, M2) and not grid.inside(layer, grown):
+                    continue
+                if layer == POLY:
+                    continue
+                if _others_clear(art, layer, net, grown, grid):
+                    return grown
     return None

@@ -12,6 +12,11 @@ from . import SulvoError
 SEED = 1
 TRAIL_LIMIT = 64
 CANDIDATE_LIMIT = 24
+# orders times trail choices that are still tried one by one, and the local search's bounds
+ENUMERATION_LIMIT = 5000
+SEARCH_STARTS = 4
+SEARCH_MOVES = 4000
+RAILS = {"VDD", "VSS"}
 
 
 @dataclass(frozen=True)
@@ -161,7 +166,11 @@ def _span_cost(columns):
 
 
 def candidates(groups, widest_n, widest_p, grid, limit=CANDIDATE_LIMIT):
-    """Column orders for the cell, fewest breaks and shortest nets first, in a fixed order."""
+    """Column orders for the cell, fewest breaks and shortest nets first, in a fixed order.
+
+    Every order of the groups is tried with every trail of each group when that makes at most
+    ENUMERATION_LIMIT combinations; a larger cell is ordered by a local search instead.
+    """
     per_group = []
     for group in groups:
         trails = stack_orders(group, widest_n, widest_p, grid)
@@ -170,20 +179,25 @@ def candidates(groups, widest_n, widest_p, grid, limit=CANDIDATE_LIMIT):
             options.append(trail)
             options.append(_reverse(trail))
         per_group.append(options)
+    combinations = math.factorial(len(groups)) * math.prod(len(options) for options in per_group)
+    if combinations > ENUMERATION_LIMIT:
+        return _searched(groups, per_group, limit)
     rng = random.Random(SEED)
     pool = []
     for order in itertools.permutations(range(len(groups))):
         choices = [per_group[index] for index in order]
-        product = itertools.product(*choices)
-        combos = list(itertools.islice(product, 4096))
-        for combo in combos:
+        for combo in itertools.product(*choices):
             segments = [segment for trail in combo for segment in trail]
             columns = _columns(segments)
             breaks = sum(column.kind == "break" for column in columns)
             pool.append((breaks, _span_cost(columns), rng.random(), columns))
     pool.sort(key=lambda item: item[:3])
+    return _distinct([columns for _, _, _, columns in pool], limit)
+
+
+def _distinct(ordered, limit):
     unique, seen = [], set()
-    for _, _, _, columns in pool:
+    for columns in ordered:
         key = tuple(
             (c.kind, c.n if c.kind == "diff" else (c.n.device if c.n else None),
              c.p if c.kind == "diff" else (c.p.device if c.p else None))
@@ -195,3 +209,110 @@ def candidates(groups, widest_n, widest_p, grid, limit=CANDIDATE_LIMIT):
         if len(unique) >= limit:
             break
     return unique
+
+
+def _ends(trail):
+    first, last = trail[0], trail[-1]
+    return (first[0][0], first[1][0]), (last[0][-1], last[1][-1])
+
+
+def _arrange(order, classes):
+    """The trail of each group, in this group order, with the fewest breaks (first option on a tie)."""
+    previous = {start_end: (0, None) for start_end in [None]}
+    table = []
+    for index in order:
+        current = {}
+        for option, trail in enumerate(classes[index]):
+            start, end = _ends(trail)
+            best = None
+            for key, (breaks, _) in previous.items():
+                cost = breaks + (0 if key is None or key[1] == start else 1)
+                if best is None or cost < best[0]:
+                    best = (cost, key)
+            current[(option, end)] = best
+        table.append(current)
+        previous = current
+    # back from the cheapest last choice
+    key = min(previous, key=lambda item: (previous[item][0], item[0]))
+    breaks = previous[key][0]
+    chosen = []
+    for index, current in zip(reversed(order), reversed(table)):
+        chosen.append(classes[index][key[0]])
+        key = current[key][1]
+    chosen.reverse()
+    return breaks, chosen
+
+
+def _searched(groups, per_group, limit):
+    """Candidates of a cell with many groups: a greedy chain improved by moving and reversing groups."""
+    # per group, the first trail of each pair of ends is all that the joins need
+    classes = []
+    for options in per_group:
+        kept = {}
+        for trail in options:
+            kept.setdefault(_ends(trail), trail)
+        classes.append(list(kept.values()))
+
+    nets = [{net for device in group.devices for net in (device.drain, device.source, device.gate)} - RAILS
+            for group in groups]
+    pool = {}
+
+    def evaluate(order):
+        breaks, chosen = _arrange(order, classes)
+        columns = _columns([segment for trail in chosen for segment in trail])
+        score = (breaks, _span_cost(columns), tuple(order))
+        pool.setdefault(score, columns)
+        return score
+
+    # greedy chain from each first group, joining the group that shares most signal nets with the last
+    starts = []
+    for first in range(len(groups)):
+        order = [first]
+        while len(order) < len(groups):
+            last = order[-1]
+            order.append(max((index for index in range(len(groups)) if index not in order),
+                             key=lambda index: (len(nets[index] & nets[last]), -index)))
+        starts.append((evaluate(order), order))
+    starts.sort()
+
+    evaluations = len(starts)
+    for score, order in starts[:SEARCH_STARTS]:
+        improved = True
+        while improved and evaluations < SEARCH_MOVES:
+            improved = False
+            for moved in _moves(order):
+                evaluations += 1
+                trial = evaluate(moved)
+                if trial < score:
+                    score, order, improved = trial, moved, True
+                    break
+                if evaluations >= SEARCH_MOVES:
+                    break
+    # the best orders again with one group's trail swapped for another of its choices
+    for score in sorted(pool)[:limit]:
+        order = list(score[2])
+        _, chosen = _arrange(order, classes)
+        for place, index in enumerate(order):
+            for option, trail in enumerate(classes[index]):
+                if trail is chosen[place]:
+                    continue
+                swapped = chosen[:place] + [trail] + chosen[place + 1:]
+                columns = _columns([segment for each in swapped for segment in each])
+                breaks = sum(column.kind == "break" for column in columns)
+                pool.setdefault((breaks, _span_cost(columns), tuple(order), place, option), columns)
+    ranked = [pool[score] for score in sorted(pool, key=lambda score: score[:3] + (score[3:],))]
+    return _distinct(ranked, limit)
+
+
+def _moves(order):
+    """Each group moved to every other place, then each run of groups reversed."""
+    count = len(order)
+    for source in range(count):
+        for target in range(count):
+            if target != source:
+                moved = order[:source] + order[source + 1:]
+                moved.insert(target, order[source])
+                yield moved
+    for first in range(count):
+        for last in range(first + 2, count + 1):
+            yield order[:first] + order[first:last][::-1] + order[last:]

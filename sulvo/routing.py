@@ -2,8 +2,11 @@
 
 import heapq
 import itertools
+import math
 import random
 from dataclasses import dataclass
+
+import numpy
 
 from . import SulvoError
 from .geometry import Rect, RulesNm, nm
@@ -26,6 +29,13 @@ RESTARTS = 3
 SEED = 7
 ROW_DIVISION = 4
 PIN_COST = 2000.0
+# added to every resource's cost, so that a path of fewer steps is cheaper
+NODE_COST = 50.0
+# grid columns each side of a net's terminals, and the conflicted rounds before a window grows
+WINDOW = 3
+WINDOW_STRIKES = 2
+# the edge of the cell from which the block router may reach a pin on Metal2
+SIDES = ("down", "up")
 CONTACT_COST = 500.0
 
 
@@ -313,11 +323,6 @@ class Grid:
                 continue
             candidates = []
             for number, rect in enumerate(self.pin_rects()):
-                virtual = ("pin", net, number)
-                shapes = [(M1, rect)] + [(M2, band) for band in self.access_bands(rect)]
-                resource = self._add(("pin", net, number), shapes, PIN_COST, net)
-                if resource is None:
-                    continue
                 links = []
                 wire = self.wire(M1)
                 for i, x in enumerate(self.xs):
@@ -329,11 +334,16 @@ class Grid:
                         foot = Rect.centred(x, y, wire, wire)
                         common = foot.intersection(rect)
                         if common and (common.width >= foot.width or common.height >= foot.height) and common.area:
-                            links.append(((M1, i, j), resource))
-                if links:
-                    self.virtual[virtual] = links
-                    self.joins[virtual] = [node for node, _ in links]
-                    candidates.append(virtual)
+                            links.append((M1, i, j))
+                # the block router reaches the pin on Metal2 from above or from below, whichever is kept free
+                for side in SIDES:
+                    virtual = ("pin", net, number, side)
+                    shapes = [(M1, rect)] + [(M2, band) for band in self.access_bands(rect, side)]
+                    resource = self._add(virtual, shapes, PIN_COST, net)
+                    if resource is not None and links:
+                        self.virtual[virtual] = [(node, resource) for node in links]
+                        self.joins[virtual] = list(links)
+                        candidates.append(virtual)
             if not candidates:
                 raise RouteError(f"no room for pin {net}")
             self.groups.setdefault(net, []).append(candidates)
@@ -341,8 +351,9 @@ class Grid:
         if missing:
             raise RouteError("ports on no device: " + " ".join(missing))
 
-    def access_bands(self, pin):
-        """Metal2 track columns on which the block router may reach a pin, full cell height."""
+    def access_bands(self, pin, side=None):
+        """Metal2 track columns on which the block router may reach a pin: from the pin to the top
+        edge (side "up"), to the bottom edge ("down"), or the full cell height (None)."""
         pitch_x = nm(self.template.tracks["x_pitch"])
         land_x = nm(self.template.rules.via1_pad()[0])
         bands = []
@@ -351,7 +362,9 @@ class Grid:
             if pin.x1 <= x - land_x // 2 and x + land_x // 2 <= pin.x2:
                 # the track's wire over the whole cell, and the Via1's Metal2 over the pin
                 half = self.wire(M2) // 2
-                bands.append(Rect(x - half, 0, x + half, self.height))
+                low = pin.y1 if side == "up" else 0
+                high = pin.y2 if side == "down" else self.height
+                bands.append(Rect(x - half, low, x + half, high))
                 bands.append(Rect(x - land_x // 2, pin.y1, x + land_x // 2, pin.y2))
         return bands
 
@@ -375,171 +388,266 @@ class Grid:
 
     # conflicts between resources of different nets
 
-    BUCKET = 500
-
     def _conflicts(self):
-        """A bucket table of every shape; each resource's conflicts are found when first asked."""
-        bucket = self.BUCKET
-        self.table = {}
+        """Every shape in arrays by layer; each resource's conflicts are found when first asked."""
         self.cache = {}
+        by_layer = {}
         for index, resource in enumerate(self.resources):
             for layer, rect in resource.shapes:
-                for bx in range(rect.x1 // bucket, rect.x2 // bucket + 1):
-                    for by in range(rect.y1 // bucket, rect.y2 // bucket + 1):
-                        self.table.setdefault((layer, bx, by), []).append(index)
+                by_layer.setdefault(layer, []).append((rect.x1, rect.y1, rect.x2, rect.y2, index))
+        self.table = {}
+        for layer, rows in by_layer.items():
+            array = numpy.array(rows, dtype=numpy.int64)
+            order = numpy.argsort(array[:, 0], kind="stable")
+            array = array[order]
+            # the widest shape bounds how far left of a query a shape can start and still reach it
+            widest = int((array[:, 2] - array[:, 0]).max())
+            self.table[layer] = (array, widest)
 
     def conflicts(self, index):
         """Resources whose shapes come closer than the layer's space to this one's."""
         found = self.cache.get(index)
         if found is not None:
             return found
-        bucket = self.BUCKET
         resource = self.resources[index]
-        owner = resource.allowed
         result = set()
         for layer, rect in resource.shapes:
             space = self.space(layer)
-            seen = set()
-            for bx in range((rect.x1 - space) // bucket, (rect.x2 + space) // bucket + 1):
-                for by in range((rect.y1 - space) // bucket, (rect.y2 + space) // bucket + 1):
-                    for other in self.table.get((layer, bx, by), ()):
-                        if other == index or other in result or other in seen:
-                            continue
-                        seen.add(other)
-                        other_resource = self.resources[other]
-                        if owner is not None and other_resource.allowed == owner:
-                            continue
-                        for other_layer, shape in other_resource.shapes:
-                            if other_layer != layer:
-                                continue
-                            dx = max(rect.x1, shape.x1) - min(rect.x2, shape.x2)
-                            dy = max(rect.y1, shape.y1) - min(rect.y2, shape.y2)
-                            dx, dy = max(dx, 0), max(dy, 0)
-                            if dx * dx + dy * dy < space * space or (dx == 0 and dy == 0):
-                                result.add(other)
-                                break
+            array, widest = self.table[layer]
+            first = numpy.searchsorted(array[:, 0], rect.x1 - space - widest, side="left")
+            last = numpy.searchsorted(array[:, 0], rect.x2 + space, side="right")
+            near = array[first:last]
+            dx = numpy.maximum(numpy.maximum(rect.x1, near[:, 0]) - numpy.minimum(rect.x2, near[:, 2]), 0)
+            dy = numpy.maximum(numpy.maximum(rect.y1, near[:, 1]) - numpy.minimum(rect.y2, near[:, 3]), 0)
+            hit = (dx * dx + dy * dy < space * space) | ((dx == 0) & (dy == 0))
+            result.update(near[hit, 4].tolist())
+        result.discard(index)
+        if resource.allowed is not None:
+            result = {other for other in result if self.resources[other].allowed != resource.allowed}
         found = sorted(result)
         self.cache[index] = found
         return found
 
 
 class Router:
+    """Negotiated congestion over the grid's resources.
+
+    Every round reroutes every net, each inside a window of grid columns around its fixed terminals.
+    A net that is still in conflict after WINDOW_STRIKES rounds gets a window twice as wide, and then
+    the whole cell.
+    """
+
     def __init__(self, grid):
         self.grid = grid
         count = len(grid.resources)
-        self.history = [0.0] * count
-        self.users = [set() for _ in range(count)]
+        self.count = count
+        self.base = numpy.array([resource.base + NODE_COST for resource in grid.resources])
+        owners = sorted({resource.allowed for resource in grid.resources if resource.allowed is not None})
+        self.owner_code = {net: code for code, net in enumerate(owners, 1)}
+        self.owners = numpy.array([self.owner_code.get(resource.allowed, 0) for resource in grid.resources])
+        self.history = numpy.zeros(count)
         # uses of each resource and of its conflicting neighbours, in all and by net
-        self.load = [0] * count
+        self.load = numpy.zeros(count, dtype=numpy.int64)
         self.own = {}
         # Metal2 inside the access columns of the pins in use, whatever its net
-        self.keep = [0] * count
+        self.keep = numpy.zeros(count, dtype=numpy.int64)
         self.routes = {}
-        nets = sorted(grid.groups, key=lambda net: (-len(grid.groups[net]), net))
-        self.order = nets
+        self.order = sorted(grid.groups, key=lambda net: (-len(grid.groups[net]), net))
+        self.reach = {}
+        self.strikes = {}
+        self._touched = {}
+        self._kept = {}
+        self._spans = {}
 
-    def _occupy(self, resource, net, sign):
-        own = self.own.setdefault(net, {})
+    # windows
+
+    def _span(self, net):
+        """Lowest and highest grid column of the net's diffusion contacts and gate stripes."""
+        if net not in self._spans:
+            columns = [node[1] for group in self.grid.groups[net] for virtual in group
+                       if virtual[0] in ("diff", "gate") for node, _ in self.grid.virtual[virtual]]
+            self._spans[net] = (min(columns), max(columns)) if columns else None
+        return self._spans[net]
+
+    def window(self, net):
+        """Grid columns the net is searched in: its span widened by its reach, or the whole cell."""
+        last = len(self.grid.xs) - 1
+        span = self._span(net)
+        reach = self.reach.get(net, WINDOW)
+        if span is None or reach is None:
+            return 0, last
+        return max(0, span[0] - reach), min(last, span[1] + reach)
+
+    def _grow(self, net):
+        reach = self.reach.get(net, WINDOW)
+        if reach is None:
+            return
+        low, high = self.window(net)
+        self.reach[net] = None if (low, high) == (0, len(self.grid.xs) - 1) or reach >= 2 * WINDOW else 2 * reach
+
+    # occupancy
+
+    def _conflicting(self, resource):
+        found = self._touched.get(resource)
+        if found is None:
+            found = numpy.array([resource, *self.grid.conflicts(resource)], dtype=numpy.int64)
+            self._touched[resource] = found
+        return found
+
+    def _kept_metal2(self, resource):
+        found = self._kept.get(resource)
+        if found is None:
+            grid = self.grid
+            found = numpy.array([other for other in grid.conflicts(resource)
+                                 if any(layer == M2 for layer, _ in grid.resources[other].shapes)], dtype=numpy.int64)
+            self._kept[resource] = found
+        return found
+
+    def _take(self, net, resources, sign):
+        if not resources:
+            return
+        own = self.own.get(net)
+        if own is None:
+            own = self.own[net] = numpy.zeros(self.count, dtype=numpy.int64)
+        touched = numpy.concatenate([self._conflicting(resource) for resource in resources])
+        numpy.add.at(self.load, touched, sign)
+        numpy.add.at(own, touched, sign)
+        pins = [resource for resource in resources if self.grid.resources[resource].name[0] == "pin"]
+        if pins:
+            numpy.add.at(self.keep, numpy.concatenate([self._kept_metal2(pin) for pin in pins]), sign)
+
+    def _costs(self, net, factor, history=True):
+        """Cost of every resource for this net; infinite where another net owns it."""
+        own = self.own.get(net)
+        pressure = self.load + self.keep - (own if own is not None else 0)
+        weight = (1.0 + self.history) if history else 1.0
+        costs = self.base * weight * (1.0 + factor * pressure)
+        costs[(self.owners != 0) & (self.owners != self.owner_code.get(net, -1))] = math.inf
+        return costs.tolist()
+
+    # search
+
+    def _index(self):
+        """Integer ids for the grid's nodes and virtual nodes, made when first routed.
+
+        A subclass may still change the grid's adjacency and groups after building it, so the
+        ids are taken here and not in the grid.
+        """
+        if getattr(self, "ids", None) is not None:
+            return
         grid = self.grid
-        for touched in (resource, *grid.conflicts(resource)):
-            self.load[touched] += sign
-            own[touched] = own.get(touched, 0) + sign
-        if grid.resources[resource].name[0] == "pin":
-            for touched in grid.conflicts(resource):
-                if any(layer == M2 for layer, _ in grid.resources[touched].shapes):
-                    self.keep[touched] += sign
+        # ids follow the nodes' names as text, so that ties in the search break as they always have
+        real = sorted(grid.nodes, key=str)
+        virtual = sorted(grid.virtual, key=str)
+        self.ids = {node: number for number, node in enumerate(real + virtual)}
+        self.names = real + virtual
+        self.first_virtual = len(real)
+        self.column = [node[1] for node in real]
+        self.at_x = [grid.xs[node[1]] for node in real]
+        self.at_y = [grid.ys[node[2]] for node in real]
+        self.node_resource = [grid.nodes[node] for node in real]
+        self.next_to = [[(self.ids[other], edge) for other, edge in grid.adjacency.get(node, ())] for node in real]
+        self.links = [[(self.ids[node], -1 if resource is None else resource) for node, resource in grid.virtual[name]]
+                      for name in virtual]
+        self.joined = [[self.ids[node] for node in grid.joins[name]] for name in virtual]
 
-    def _pressure(self, resource, net):
-        return self.load[resource] - self.own.get(net, {}).get(resource, 0) + self.keep[resource]
-
-    def _cost(self, resource, net, factor):
-        if resource is None:
-            return 0.0
-        item = self.grid.resources[resource]
-        if item.allowed is not None and item.allowed != net:
-            return None
-        return (item.base + 50.0) * (1.0 + self.history[resource]) * (1.0 + factor * self._pressure(resource, net))
-
-    def _route_net(self, net, factor):
+    def _route_net(self, net, factor, window=None, history=True):
+        self._index()
         grid = self.grid
-        groups = [list(group) for group in grid.groups[net]]
+        low, high = window or self.window(net)
+        costs = self._costs(net, factor, history)
+        costs.append(0.0)  # resource -1: a link with nothing drawn
+        groups = []
+        for group in grid.groups[net]:
+            inside = [self.ids[virtual] for virtual in group if self._links(self.ids[virtual], low, high)]
+            if not inside:
+                return None
+            groups.append(inside)
         # start from a group with one choice, pins last
-        groups.sort(key=lambda group: (len(group) > 1, str(group[0])))
+        groups.sort(key=lambda group: (len(group) > 1, group[0]))
         sources = set(groups.pop(0))
         tree = set()
         used = []
         while groups:
-            found = self._search(net, tree, sources, groups, factor)
+            found = self._search(tree, sources, groups, costs, low, high)
             if found is None:
                 return None
             target, steps = found
             for node, resources in steps:
-                used.extend(resources)
-                if node in grid.virtual:
-                    tree.update(grid.joins[node])
+                used.extend(resource for resource in resources if resource >= 0)
+                if node >= self.first_virtual:
+                    tree.update(other for other in self.joined[node - self.first_virtual]
+                                if low <= self.column[other] <= high)
                 else:
                     tree.add(node)
             groups = [group for group in groups if target not in group]
             sources = set()
         return used
 
-    def _search(self, net, tree, sources, groups, factor):
-        grid = self.grid
-        targets = {virtual for group in groups for virtual in group}
-        spots = set()
-        entry = {}
-        for virtual in sorted(targets, key=str):
-            for node, resource in grid.virtual[virtual]:
-                spots.add((grid.xs[node[1]], grid.ys[node[2]]))
-                entry.setdefault(node, []).append((virtual, resource))
-        low_x = min(x for x, _ in spots)
-        high_x = max(x for x, _ in spots)
-        low_y = min(y for _, y in spots)
-        high_y = max(y for _, y in spots)
+    def _links(self, virtual, low, high):
+        column = self.column
+        return [(node, resource) for node, resource in self.links[virtual - self.first_virtual]
+                if low <= column[node] <= high]
 
-        def estimate(node):
-            x, y = grid.xs[node[1]], grid.ys[node[2]]
-            return (max(0, low_x - x, x - high_x) + max(0, low_y - y, y - high_y)) * 0.9
+    def _search(self, tree, sources, groups, costs, low, high):
+        first_virtual = self.first_virtual
+        column, at_x, at_y = self.column, self.at_x, self.at_y
+        node_resource, next_to = self.node_resource, self.next_to
+        inf = math.inf
+        targets = {virtual for group in groups for virtual in group}
+        entry = {}
+        for virtual in sorted(targets):
+            for node, resource in self._links(virtual, low, high):
+                entry.setdefault(node, []).append((virtual, resource))
+        low_x = min(at_x[node] for node in entry)
+        high_x = max(at_x[node] for node in entry)
+        low_y = min(at_y[node] for node in entry)
+        high_y = max(at_y[node] for node in entry)
 
         counter = itertools.count()
         best, came, frontier = {}, {}, []
+        push = heapq.heappush
 
-        def push(node, total, link):
-            if total < best.get(node, float("inf")):
+        def visit(node, total, link):
+            if total < best.get(node, inf):
                 best[node] = total
                 came[node] = link
-                guess = 0.0 if node in grid.virtual else estimate(node)
-                heapq.heappush(frontier, (total + guess, next(counter), node))
+                if node >= first_virtual:
+                    guess = 0.0
+                else:
+                    x, y = at_x[node], at_y[node]
+                    guess = ((low_x - x if x < low_x else x - high_x if x > high_x else 0)
+                             + (low_y - y if y < low_y else y - high_y if y > high_y else 0)) * 0.9
+                push(frontier, (total + guess, next(counter), node))
 
-        for node in sorted(tree, key=str):
-            push(node, 0.0, None)
-        for virtual in sorted(sources, key=str):
-            for node, resource in grid.virtual[virtual]:
-                link_cost = self._cost(resource, net, factor)
-                node_cost = self._cost(grid.nodes[node], net, factor)
-                if link_cost is None or node_cost is None:
-                    continue
-                push(node, link_cost + node_cost, (virtual, [r for r in (resource, grid.nodes[node]) if r is not None]))
+        for node in sorted(tree):
+            visit(node, 0.0, None)
+        for virtual in sorted(sources):
+            for node, resource in self._links(virtual, low, high):
+                total = costs[resource] + costs[node_resource[node]]
+                if total < inf:
+                    visit(node, total, (virtual, (resource, node_resource[node])))
         done = set()
+        pop = heapq.heappop
         while frontier:
-            _, _, node = heapq.heappop(frontier)
+            _, _, node = pop(frontier)
             if node in done:
                 continue
             done.add(node)
             if node in targets:
                 return node, self._backtrack(came, node)
-            if node in grid.virtual:
+            if node >= first_virtual:
                 continue
+            here = best[node]
             for virtual, resource in entry.get(node, ()):
-                cost = self._cost(resource, net, factor)
-                if cost is not None:
-                    push(virtual, best[node] + cost, (node, [resource] if resource is not None else []))
-            for other, edge in grid.adjacency.get(node, ()):
-                edge_cost = self._cost(edge, net, factor)
-                node_cost = self._cost(grid.nodes[other], net, factor)
-                if edge_cost is None or node_cost is None:
-                    continue
-                push(other, best[node] + edge_cost + node_cost, (node, [edge, grid.nodes[other]]))
+                cost = costs[resource]
+                if cost < inf:
+                    visit(virtual, here + cost, (node, (resource,)))
+            for other, edge in next_to[node]:
+                if low <= column[other] <= high:
+                    total = here + costs[edge] + costs[node_resource[other]]
+                    if total < inf:
+                        visit(other, total, (node, (edge, node_resource[other])))
         return None
 
     def _backtrack(self, came, node):
@@ -547,22 +655,24 @@ class Router:
         while True:
             link = came.get(node)
             if link is None:
-                steps.append((node, []))
+                steps.append((node, ()))
                 break
             previous, resources = link
             steps.append((node, resources))
-            if previous in self.grid.virtual:
-                steps.append((previous, []))
+            if previous >= self.first_virtual:
+                steps.append((previous, ()))
                 break
             node = previous
         steps.reverse()
         return steps
 
-    def run(self):
+    # negotiation
+
+    def run(self, restarts=RESTARTS):
         """Negotiate until no two nets conflict; restart from a shuffled net order when it stalls."""
         shuffle = random.Random(SEED)
         first_order = list(self.order)
-        for restart in range(RESTARTS + 1):
+        for restart in range(restarts + 1):
             if restart:
                 self._reset()
                 self.order = list(first_order)
@@ -570,38 +680,51 @@ class Router:
             if self._negotiate():
                 self._polish()
                 return self.routes
-        clashes = sorted(self.clashes())
+        clashes, _ = self.clashes()
+        clashes = sorted(clashes)
         hot = []
         for resource in clashes:
             shapes = self.grid.resources[resource].shapes
             if shapes:
                 rect = shapes[0][1]
                 hot.append((rect.x1 + rect.x2) // 2)
-        raise RouteError(f"congestion left after {RESTARTS + 1} starts at " + ", ".join(
+        raise RouteError(f"congestion left after {restarts + 1} starts at " + ", ".join(
             str(self.grid.resources[resource].name) for resource in clashes[:6]), hot)
 
     def _reset(self):
         for net, resources in self.routes.items():
             self._take(net, resources, -1)
         self.routes = {}
-        self.history = [0.0] * len(self.history)
+        self.history[:] = 0.0
+        self.strikes = {}
+
+    def _reroute(self, net, factor):
+        self._take(net, self.routes.get(net, ()), -1)
+        used = self._route_net(net, factor)
+        while used is None and self.reach.get(net, WINDOW) is not None:
+            # nothing joins inside the window: widen it for good
+            self._grow(net)
+            used = self._route_net(net, factor)
+        if used is None:
+            raise RouteError(f"net {net} cannot be routed")
+        self.routes[net] = sorted(set(used))
+        self._take(net, self.routes[net], +1)
 
     def _negotiate(self):
         best, since = float("inf"), 0
         for iteration in range(ITERATIONS):
             factor = GROWTH_START * (GROWTH ** iteration)
             for net in self.order:
-                self._take(net, self.routes.get(net, ()), -1)
-                used = self._route_net(net, factor)
-                if used is None:
-                    raise RouteError(f"net {net} cannot be routed")
-                self.routes[net] = sorted(set(used))
-                self._take(net, self.routes[net], +1)
-            clashes = self.clashes()
+                self._reroute(net, factor)
+            clashes, nets = self.clashes()
             if not clashes:
                 return True
-            for resource in clashes:
-                self.history[resource] += HISTORY_STEP
+            self.history[numpy.array(sorted(clashes), dtype=numpy.int64)] += HISTORY_STEP
+            # a net still in conflict after a few rounds looks further afield
+            for net in sorted(nets):
+                self.strikes[net] = self.strikes.get(net, 0) + 1
+                if self.strikes[net] % WINDOW_STRIKES == 0:
+                    self._grow(net)
             # stop when the conflicts stop shrinking
             if len(clashes) < best:
                 best, since = len(clashes), iteration
@@ -610,51 +733,38 @@ class Router:
         return False
 
     def _polish(self):
-        """Reroute each net alone against the others, forgetting the history, where that is cheaper."""
-        saved = self.history
-        self.history = [0.0] * len(saved)
+        """Reroute each net alone over the whole cell, without the history, where that is cheaper."""
+        whole = (0, len(self.grid.xs) - 1)
         for _ in range(POLISH_PASSES):
             for net in self.order:
                 old = self.routes[net]
                 self._take(net, old, -1)
-                used = self._route_net(net, 1e6)
+                used = self._route_net(net, 1e6, whole, history=False)
                 fresh = sorted(set(used)) if used is not None else None
                 keep = old
-                if fresh is not None and self._cost_of(fresh, net) < self._cost_of(old, net):
+                if fresh is not None and self._cost_of(fresh) < self._cost_of(old):
+                    self.routes[net] = fresh
                     self._take(net, fresh, +1)
-                    clean = not self.clashes()
+                    clean = not self.clashes()[0]
                     self._take(net, fresh, -1)
                     if clean:
                         keep = fresh
                 self.routes[net] = keep
                 self._take(net, keep, +1)
-        self.history = saved
 
-    def _take(self, net, resources, sign):
-        for resource in resources:
-            if sign > 0:
-                self.users[resource].add(net)
-            else:
-                self.users[resource].discard(net)
-            self._occupy(resource, net, sign)
-
-    def _cost_of(self, resources, net):
-        return sum(self.grid.resources[resource].base + 50.0 for resource in resources)
+    def _cost_of(self, resources):
+        return float(self.base[numpy.array(resources, dtype=numpy.int64)].sum()) if resources else 0.0
 
     def clashes(self):
-        found = set()
-        for resource, users in enumerate(self.users):
-            if not users:
+        """Resources in conflict, and the nets that hold them."""
+        found, nets = set(), set()
+        for net, resources in self.routes.items():
+            if not resources:
                 continue
-            if len(users) > 1:
-                found.add(resource)
-                continue
-            net = next(iter(users))
-            if self.keep[resource]:
-                found.add(resource)
-                continue
-            for neighbour in self.grid.conflicts(resource):
-                if any(user != net for user in self.users[neighbour]):
-                    found.add(resource)
-                    break
-        return found
+            used = numpy.array(resources, dtype=numpy.int64)
+            pressure = self.load[used] - self.own[net][used] + self.keep[used]
+            bad = used[pressure > 0]
+            if len(bad):
+                found.update(bad.tolist())
+                nets.add(net)
+        return found, nets

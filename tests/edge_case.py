@@ -3,7 +3,8 @@
 The case is a NAND2 (devices XNA, XPA) beside a NOR2 (devices XNO, XPO) on the same two inputs. The
 build here is the product's own, except that the routing grid loses every poly and Metal1 edge
 across the gap between the two gates and keeps Metal2 across it only on its topmost and bottommost
-rows. Both inputs must then cross on Metal2, one next to each edge, as close as the grid allows.
+rows, and that every pin keeps its Metal2 access column free over the whole cell height. Both
+inputs must then cross on Metal2, one next to each edge, as close as the grid allows.
 """
 
 import argparse
@@ -64,12 +65,12 @@ class EdgeGrid(routing.Grid):
 
 def make(build_root, jobs=1):
     """Build EDGE_1 into build_root with the cut grid; jobs stay in this process so the grid applies."""
-    original = build.Grid
-    build.Grid = EdgeGrid
+    original = build.Grid, routing.SIDES
+    build.Grid, routing.SIDES = EdgeGrid, (None,)
     try:
         return build.build_cell(NAME, jobs=jobs, build_root=build_root, cells=CASE, library_path=CASE / "library.toml")
     finally:
-        build.Grid = original
+        build.Grid, routing.SIDES = original
 
 
 def metal2_span(tcl):

@@ -27,7 +27,7 @@ class FixedGrid:
             raise KeyError(layer)
         return SPACE
 
-    def access_bands(self, pin):
+    def access_bands(self, pin, side=None):
         return self.bands[pin]
 
 
@@ -46,8 +46,8 @@ class TrackGrid(FixedGrid):
         return RulesNm(RULES)["M2.a"]
 
 
-def artwork(wires, pins=None):
-    return SimpleNamespace(pins=pins or {"A": PIN}, wires=wires)
+def artwork(wires, pins=None, sides=None):
+    return SimpleNamespace(pins=pins or {"A": PIN}, wires=wires, pin_sides=sides or {})
 
 
 def beside(band, side, gap):
@@ -127,6 +127,34 @@ def test_bands_of_a_pin_holding_one_landing():
 
     across = Rect(pin.x1, pin.y1, pin.x2 + 480, pin.y1 + 210)
     assert len(grid.access_bands(across)) == 4
+
+
+def test_bands_kept_free_on_one_side():
+    grid = TrackGrid()
+    land_x = round(RULES.via1_pad()[0] * 1000)
+    half = RulesNm(RULES)["M2.a"] // 2
+    pin = Rect(960 - land_x // 2, 735, 960 + land_x // 2, 1365)
+    landing = Rect(960 - land_x // 2, 735, 960 + land_x // 2, 1365)
+    assert grid.access_bands(pin, "up") == [Rect(960 - half, 735, 960 + half, 3780), landing]
+    assert grid.access_bands(pin, "down") == [Rect(960 - half, 0, 960 + half, 1365), landing]
+
+
+@pytest.mark.parametrize("side, y, fails", [
+    ("down", 1365 + SPACE, False), ("down", 1365 + SPACE - 5, True),
+    ("up", 1365 + SPACE, True), (None, 1365 + SPACE, True),
+])
+def test_metal2_across_the_free_side(side, y, fails):
+    """Metal2 may cross a pin's column on the side that is not kept free."""
+    grid = TrackGrid()
+    land_x = round(RULES.via1_pad()[0] * 1000)
+    pin = Rect(960 - land_x // 2, 735, 960 + land_x // 2, 1365)
+    wire = Rect(500, y, 1500, y + SIDE)
+    art = artwork({(M2, "B"): [wire]}, {"A": pin}, {"A": side} if side else None)
+    if fails:
+        with pytest.raises(RouteError):
+            _check_access(art, grid)
+    else:
+        _check_access(art, grid)
 
 
 @pytest.mark.parametrize("gap, fails", [(SPACE, False), (SPACE - 5, True)])

@@ -36,3 +36,62 @@ def test_budget_just_missed():
 def test_missing_run_fails():
     with pytest.raises(SystemExit, match="STANDIN slow_1p08V_125C"):
         budget.report(parts(600)[:-1], ["MAJ3_1"], CORNERS, GRIDS, 2)
+
+
+# cell build figures
+
+def test_lower_bound_by_hand():
+    # MAJ3_1: five mirror gates and the inverter, 6 x 0.51 um = 3.06 um, 6.4 sites of 0.48 um
+    assert budget.lower_bound(ROOT / "cells" / "MAJ3_1.spice", "MAJ3_1") == (6, 7)
+
+
+def test_lower_bound_counts_folded_fingers(tmp_path):
+    folded = ROOT / "tests" / "cases" / "placement_inv_folded.spice"
+    library = tmp_path / "library.toml"
+    library.write_text('[placement_inv_folded]\ndescription = "folded inverter"\ninputs = ["A"]\noutputs = ["Y"]\n'
+                       'function = { Y = "!A" }\n')
+    # two fingers in each row, 1.02 um, 2.1 sites
+    assert budget.lower_bound(folded, "placement_inv_folded", library) == (2, 3)
+
+
+@pytest.mark.parametrize("wall, sites, misses", [
+    (60, 13, 0), (60.5, 13, 1), (60, 14, 1), (61, 14, 2),
+])
+def test_scaling_limits(wall, sites, misses):
+    # a lower bound of 10 sites allows 13
+    build = budget.Build("SCALE28", wall, wall, sites, 20, 10)
+    assert build.limits() == (60, 13)
+    assert len(build.misses()) == misses
+
+
+@pytest.mark.parametrize("wall, sites, misses", [(10, 8, 0), (10.5, 8, 1), (10, 9, 1)])
+def test_maj3_limits(wall, sites, misses):
+    assert len(budget.Build("MAJ3_1", wall, wall, sites, 6, 7).misses()) == misses
+
+
+def test_build_report_lists_misses():
+    builds = [budget.Build("MAJ3_1", 9, 9, 8, 6, 7), budget.Build("SCALE56", 75, 140, 40, 34, 37)]
+    lines, misses = budget.build_report(builds)
+    assert misses == ["SCALE56 took 75 s, more than 60"]
+    assert "| SCALE56 | 75 | 140 | 40 | 34 | 37 | 60, 48 |" in lines
+
+
+@pytest.mark.parametrize("text, message", [
+    ("MACRO X\n  CLASS CORE ;\nEND X\n", "no SIZE"),
+    ("MACRO X\n  SIZE 3.5 BY 3.78 ;\nEND X\n", "not whole sites"),
+])
+def test_lef_sites_refused(tmp_path, text, message):
+    path = tmp_path / "X.lef"
+    path.write_text(text)
+    with pytest.raises(SystemExit, match=message):
+        budget.lef_sites(path)
+
+
+def test_lef_sites():
+    assert budget.lef_sites(ROOT / "lef" / "MAJ3_1.lef") == 8
+
+
+def test_failed_build_is_a_miss():
+    lines, misses = budget.build_report([budget.Build("SCALE56", 900, 1700, 0, 28, 30)])
+    assert misses == ["SCALE56 did not build in 900 s"]
+    assert "| SCALE56 | 900 | 1700 | not built | 28 | 30 | 60, 39 |" in lines

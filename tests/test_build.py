@@ -153,10 +153,9 @@ def test_progress_lines(tmp_path):
     log = io.StringIO()
     chosen = build.build_cell("INVT_1", jobs=1, build_root=tmp_path, cells=CASES, library_path=LIBRARY, log=log)
     lines = log.getvalue().splitlines()
-    assert len(lines) == build.BATCH
-    assert f"INVT_1: placement {chosen.index} ({chosen.offset}), 1.44 um: routed, Magic DRC 0" in lines
-    for line in lines:
-        assert re.fullmatch(r"INVT_1: placement \d+ \((centre|left|align)\), [\d.]+ um: (routed, Magic DRC \d+|not routed: .+)", line)
+    # the first variant is clean at its own width, so the batch ends with it
+    assert lines == ["INVT_1: placement 0 (align), 1.44 um: routed, Magic DRC 0"]
+    assert (chosen.index, chosen.offset) == (0, "align")
 
 
 def test_progress_line_of_a_failed_attempt():
@@ -164,10 +163,10 @@ def test_progress_line_of_a_failed_attempt():
     assert attempt.progress("CELL") == "CELL: placement 3 (left), 2.4 um: not routed: congestion left after 4 starts"
 
 
-# the narrowest clean attempt wins, whatever the order it came in
+# the narrowest clean attempt wins, then the earliest variant, whatever the order they came in
 
-def attempt(index, width, vias=0, drc=0, error=""):
-    return build.Attempt(index, "centre", width=width, vias=vias, wire=100, drc=drc, error=error)
+def attempt(position, width, drc=0, error="", floor=None):
+    return build.Attempt(position, "centre", width=width, position=position, floor=floor or width, drc=drc, error=error)
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -175,19 +174,36 @@ def test_narrowest_clean(reverse):
     tried = [attempt(0, 2880), attempt(1, 2400), attempt(2, 1920, drc=3), attempt(3, 1440, error="net A cannot be routed")]
     if reverse:
         tried.reverse()
-    assert build.narrowest(tried).index == 1
+    assert build.narrowest(tried).position == 1
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_narrowest_fewer_vias(reverse):
-    tried = [attempt(0, 2400, vias=2), attempt(1, 2400, vias=1)]
+def test_narrowest_earlier_variant(reverse):
+    tried = [attempt(4, 2400), attempt(5, 2400)]
     if reverse:
         tried.reverse()
-    assert build.narrowest(tried).index == 1
+    assert build.narrowest(tried).position == 4
 
 
 def test_narrowest_none_clean():
     assert build.narrowest([attempt(0, 1440, drc=1), attempt(1, 960, error="no room for pin A")]) is None
+
+
+# a batch may stop once nothing after an unbeaten attempt can be chosen
+
+TASKS = [("CELL", 0, offset, None, "", {}, [], position) for position, offset in enumerate(build.OFFSETS)]
+
+
+@pytest.mark.parametrize("results, settled", [
+    ([attempt(1, 2400)], False),                                    # variant 0 still running
+    ([attempt(1, 2400), attempt(0, 2880, floor=2400)], True),         # 0 ended wider, 1 unbeaten
+    ([attempt(0, 2880, floor=2400), attempt(1, 2400)], True),
+    ([attempt(0, 2400)], True),
+    ([attempt(0, 2880, floor=2400)], False),                         # spread past its own width
+    ([attempt(0, 2400, drc=1), attempt(1, 2400, error="congestion")], False),
+])
+def test_settled(results, settled):
+    assert build._settled(results, TASKS) is settled
 
 
 # a build stopped from outside leaves no temporary folder, and a stale one is swept

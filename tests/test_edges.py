@@ -82,9 +82,11 @@ def test_metal1_meets_the_rails(grid):
 # no resource of a real grid reaches into the margins
 
 def test_grid_resources_keep_the_margins(grid):
-    metal2 = [rect for resource in grid.resources for layer, rect in resource.shapes if layer == M2]
+    # a pin's Metal2 shapes are its access columns, kept free and never drawn
+    metal2 = [rect for resource in grid.resources if resource.name[0] != "pin"
+              for layer, rect in resource.shapes if layer == M2]
     assert metal2
-    assert all(grid.inside(M2, rect) for rect in metal2 if rect.height < grid.height)
+    assert all(grid.inside(M2, rect) for rect in metal2)
     vias = [grid.resources[index] for name, index in grid.index.items() if name[0] == "via1"]
     assert vias
     cut = grid.rules["V1.a"]
@@ -92,8 +94,8 @@ def test_grid_resources_keep_the_margins(grid):
         (_, landing), = [(layer, rect) for layer, rect in via.shapes if layer == M2]
         centre = ((landing.x1 + landing.x2) // 2, (landing.y1 + landing.y2) // 2)
         assert grid.inside(VIA1, Rect.centred(*centre, cut, cut))
-    lowest = min(rect.y1 for rect in metal2 if rect.height < grid.height)
-    highest = max(rect.y2 for rect in metal2 if rect.height < grid.height)
+    lowest = min(rect.y1 for rect in metal2)
+    highest = max(rect.y2 for rect in metal2)
     # the closest Metal2 lies within 0.2 um of each margin, so the check above is not empty
     assert grid.margin(M2) <= lowest < grid.margin(M2) + 200
     assert grid.height - grid.margin(M2) - 200 < highest <= grid.height - grid.margin(M2)

@@ -1,0 +1,67 @@
+import pytest
+
+from sulvo import artwork
+from sulvo.artwork import Artwork
+from sulvo.geometry import Rect, nm
+from sulvo.routing import M1, M2
+
+from test_edges import grid  # noqa: F401
+
+
+def via(grid, x, y):
+    border = 2 * grid.rules["M2.c"] + grid.rules["V1.a"]
+    return Rect.centred(x, y, border, border)
+
+
+def art_with(grid, *vias):
+    art = Artwork("CASE", grid.width, grid.height)
+    land = [nm(value) for value in grid.template.rules.via1_pad()]
+    for net, x, y in vias:
+        art.vias.append((net, via(grid, x, y)))
+        for layer in (M1, M2):
+            art.add(layer, net, Rect.centred(x, y, *land))
+    return art
+
+
+# two Via1 of one net closer than V1.b become one via area
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_close_vias_of_one_net_merge(grid, order):
+    x, y = grid.width // 2, 1800
+    pair = [("A", x, y), ("A", x, y + 95)]
+    art = art_with(grid, *(pair if order == 0 else pair[::-1]))
+    artwork._merge_vias(art, grid)
+    assert len(art.vias) == 1
+    net, area = art.vias[0]
+    assert net == "A" and area == via(grid, x, y).union(via(grid, x, y + 95))
+
+
+def test_vias_at_the_spacing_stay(grid):
+    x, y = grid.width // 2, 1800
+    border = via(grid, x, y).height
+    space = grid.rules["V1.b"] - 2 * grid.rules["M2.c"]
+    art = art_with(grid, ("A", x, y), ("A", x, y + border + space))
+    artwork._merge_vias(art, grid)
+    assert len(art.vias) == 2
+
+
+def test_vias_of_two_nets_stay(grid):
+    x, y = grid.width // 2, 1800
+    art = art_with(grid, ("A", x, y), ("B", x, y + 95))
+    artwork._merge_vias(art, grid)
+    assert len(art.vias) == 2
+
+
+def test_no_merge_that_crowds_another_net(grid):
+    """Metal2 of B clear of both landings (diagonally) but not of the cover between them."""
+    x, y = grid.width // 2, 1600
+    art = art_with(grid, ("A", x, y), ("A", x, y + 400))
+    land_x = nm(grid.template.rules.via1_pad()[0])
+    beside = x + land_x // 2 + 190
+    art.add(M2, "B", Rect(beside, y + 195, beside + 100, y + 205))
+    artwork._merge_vias(art, grid)
+    assert len(art.vias) == 2
+    # without B the pair is joined
+    del art.wires[(M2, "B")]
+    artwork._merge_vias(art, grid)
+    assert len(art.vias) == 1

@@ -46,7 +46,8 @@ The other cells of the library, the fast corner's Liberty, the routed 6x6 multip
 | `make lib` | characterises the extractions in ngspice at the corners of signoff/sulvo.limits.toml, into build/lib |
 | `make update-views` | copies the freshly built LEF and Liberty over the committed ones and writes the Verilog from the new typical Liberty |
 | `make bench` | times every part on two cores and writes doc/bench.md |
-| `make cases` | builds the layout test case EDGE_1 and runs the drawn checks of signoff/cases.toml on it |
+| `make cases` | builds the layout test case EDGE_1 into build/cases and runs the drawn checks of signoff/cases.toml on it |
+| `make scaling` | builds the four scaling cases of tests/cases/scaling (14 to 56 devices) into build/cases and runs the drawn checks of signoff/scaling.toml on them |
 
 The characterisation is described in doc/characterisation.rst.
 
