@@ -24,7 +24,7 @@ The time step is limited to 100 ps, and ngspice runs with ``trtol=1`` and ``chgt
 Tables
 ------
 
-The grids are subsets of the kit's 7x7 index (``TIMING_DELAY_7x7ds1`` in the kit's typical Liberty) with both ends kept. A cell of more than three inputs gets the coarse grid, because each of its runs walks 16 side states or more. Even so, ``doc/bench.md`` projects the characterisation of the release at 28.9 minutes on two cores against a budget of 25, and the miss is listed in ``signoff/pending``.
+The grids are subsets of the kit's 7x7 index (``TIMING_DELAY_7x7ds1`` in the kit's typical Liberty) with both ends kept. A cell of more than three inputs gets the coarse grid, because each of its runs walks 16 side states or more. With these grids the ``make bench`` run at 4727dc8 (Run-time budget) projects the characterisation of the release at 10.8 minutes on two cores, against a budget of 25.
 
 ===================  ===========================================  ======================================
 cells                slews (ns)                                   loads (pF)

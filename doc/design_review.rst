@@ -21,7 +21,7 @@ The architecture had one design review before any design work, looking for three
      - high
      - Ten cells at two corners on the kit's full 7x7 grid, with a search for the slowest side state, need more simulation than CI on two cores can run in its 60 minutes before sign-off starts. The review's estimate of that time names no run in this repository and is left out. The measured projection in the last column already uses one transient for all side states, and a grid of 25 points for small cells and 9 for the compressors where the full grid has 49.
      - One transient per input and grid point walks the input through all side states with the outputs loaded alike. Tables use a 5x5 subset of the kit's index, the time step is set for 2 ps, and the budget is set from times measured on two cores.
-     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. Cells of up to three inputs take a 5x5 grid and larger cells a 3x3 one, chosen from the measured budget. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``. Its run of 2026-12-20 at commit ce9af8e (Run-time budget, section Characterisation of the release) projects 28.9 minutes for ten cells at two corners against a budget of 25, so the budget does not hold yet and the miss is listed in ``signoff/pending``.
+     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. Cells of up to three inputs take a 5x5 grid and larger cells a 3x3 one, chosen from the measured budget. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``. Its run at commit 4727dc8 (Run-time budget, section Characterisation of the release) projects 10.8 minutes for ten cells at two corners against a budget of 25, so the budget holds. An earlier run at ce9af8e had projected 28.9 minutes with the same characteriser. The stand-in at the typical corner was then run again on the layout of that time (commit 7385312) and took 230 core-seconds against the 585 recorded in that run, so the earlier run was slowed by something outside the characteriser, which was not found.
    * - 2
      - high
      - In a pass-transistor cell such as XX2 the slowest side state of an arc (A to X rising, with B=0 or B=1) can change across the grid. A table taken from the state that is worst at the grid corners then comes out low in between, and can miss by more than the 5 % that the arcs check allows. No run of XX2 is recorded in this repository and XX2_1 is not built yet, so the case is stated without figures.
@@ -49,7 +49,7 @@ The architecture had one design review before any design work, looking for three
      - ``tests/test_pins.py`` on the committed LEFs, and ``tests/test_pin_access.py``, which places a row of every committed cell beside the kit's inv_1 in OpenROAD with the block's tracks and requires an access point on every pin. That run showed that a pin split over several LEF PORTs (as Magic writes one for each label) stops OpenROAD's pin access, so the build merges each pin into one PORT. A 0.16 um pin strip between two track columns still got access points off the columns there, so the test plants a Metal2 obstruction over a pin instead to show that it can fail.
    * - 7
      - medium
-     - The MUX2T_1 and CMPR42_1 faults patch a schematic. A fault build through the ordinary ``make`` chain would re-characterise CMPR42_1 in the copy. In the ``make bench`` run at ce9af8e (Run-time budget) the 60-device stand-in for a compressor took 585 core-seconds at the typical corner and 817 at the slow one, more than the 435 of the whole sign-off run.
+     - The MUX2T_1 and CMPR42_1 faults patch a schematic. A fault build through the ordinary ``make`` chain would re-characterise CMPR42_1 in the copy. In the ``make bench`` run at 4727dc8 (Run-time budget) the 60-device stand-in for a compressor took 233 core-seconds at the typical corner and 268 at the slow one, more than the 143 of the whole sign-off run.
      - A fault's build stops at layout and extraction (``make layout CELLS=NAME``).
      - Not built yet. The faults come with the pass-transistor and compressor issues. The Makefile already has ``make layout CELLS=...``, which stops after layout and extraction.
    * - 8
@@ -155,7 +155,7 @@ Before the changes for compressor-sized cells were built, a reviewer who had no 
    * - 9
      - low
      - A bucket lookup of fixed shapes must reach as far as the widest rule (M1.e beside the rails, Gat.d and Cnt.e to Activ).
-     - The grid's fixed-shape and Activ scans were left as they are. Only the conflicts between resources moved to a sorted sweep over arrays of exact shapes, which gives the same lists as before, and MAJ3_1's Magic script came out the same with it.
+     - The grid's fixed-shape and Activ scans were left as they are. Only the conflicts between resources moved to a sorted sweep over arrays of exact shapes, which gives the same lists as before. Before the pin change below, MAJ3_1's Magic script came out byte for byte the same with it.
    * - 10
      - low
      - A pin that straddles a window's edge, pins outside every window, and the EDGE_1 case, whose grid is cut after it is built.
