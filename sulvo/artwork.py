@@ -337,6 +337,8 @@ def _extend(art, layer, net, shape, least, grid):
 
 
 def _extend_both(art, layer, net, shape, least, grid):
+    if layer == POLY:
+        return None
     step = grid.rules.grid
     trials = []
     for wide in range(0, GROW_LIMIT + 1, step):
@@ -347,10 +349,6 @@ def _extend_both(art, layer, net, shape, least, grid):
         for left in sorted({0, wide // 2 - (wide // 2) % step, wide}):
             for below in sorted({0, tall // 2 - (tall // 2) % step, tall}):
                 grown = Rect(shape.x1 - left, shape.y1 - below, shape.x2 + wide - left, shape.y2 + tall - below)
-                if layer in (M1, M2) and not grid.inside(layer, grown):
-                    continue
-                if layer == POLY:
-                    continue
-                if _others_clear(art, layer, net, grown, grid):
+                if grid.inside(layer, grown) and _others_clear(art, layer, net, grown, grid):
                     return grown
     return None

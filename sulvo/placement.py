@@ -218,7 +218,7 @@ def _ends(trail):
 
 def _arrange(order, classes):
     """The trail of each group, in this group order, with the fewest breaks (first option on a tie)."""
-    previous = {start_end: (0, None) for start_end in [None]}
+    previous = {None: (0, None)}
     table = []
     for index in order:
         current = {}

@@ -65,3 +65,23 @@ def test_no_merge_that_crowds_another_net(grid):
     del art.wires[(M2, "B")]
     artwork._merge_vias(art, grid)
     assert len(art.vias) == 1
+
+
+# a landing boxed in along both axes grows a little in both to reach its minimum area
+
+def test_landing_grows_across_and_along(grid):
+    least = grid.rules.area("M1.d")
+    space = grid.rules["M1.b"]
+    x, y = grid.width // 2, 1800
+    landing = Rect(x - 145, y - 105, x + 145, y + 105)
+    art = Artwork("CASE", grid.width, grid.height)
+    art.add(M1, "A", landing)
+    # B leaves 40 nm of growth above and below and 50 nm at each side
+    art.add(M1, "B", Rect(x - 600, landing.y2 + space + 40, x + 600, landing.y2 + space + 200))
+    art.add(M1, "B", Rect(x - 600, landing.y1 - space - 200, x + 600, landing.y1 - space - 40))
+    art.add(M1, "B", Rect(landing.x2 + space + 50, y - 60, landing.x2 + space + 210, y + 60))
+    art.add(M1, "B", Rect(landing.x1 - space - 210, y - 60, landing.x1 - space - 50, y + 60))
+    assert landing.width * (landing.height + 80) < least and (landing.width + 100) * landing.height < least
+    grown = artwork._extend(art, M1, "A", landing, least, grid)
+    assert grown is not None and grown.area >= least and grown.contains(landing)
+    assert artwork._others_clear(art, M1, "A", grown, grid)
