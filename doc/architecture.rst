@@ -104,17 +104,17 @@ Characterisation
 Scaling
 -------
 
-The release needs cells of 26 to 60 devices (FA_1, CMPR42_1, CMPR42_2). Nearly all of a build's time is spent negotiating routes, and most of that in negotiations that fail and lead to a wider gate spread. We keep the router's model (real shapes as resources, conflicts by spacing rule, negotiated congestion) and made four changes, each measured on MAJ3_1 and on the scaling cases in ``tests/cases/scaling`` (static cells of 14, 28, 42 and 56 devices). ``make bench`` times them (Run-time budget, section Cell build).
+The release needs cells of 26 to 60 devices (FA_1, CMPR42_1, CMPR42_2). Nearly all of a build's time is spent negotiating routes, and most of that in negotiations that fail and lead to a wider gate spread. We keep the router's model (real shapes as resources, conflicts by spacing rule, negotiated congestion) and made four changes, whose result was measured on MAJ3_1 and on the scaling cases in ``tests/cases/scaling`` (static cells of 14, 28, 42 and 56 devices). ``make bench`` times them (Run-time budget, section Cell build).
 
 Cheaper rounds. The cost of every resource for a net is now computed at once with numpy before the net's search, the occupancy of a route is added and removed as whole arrays, and the conflicts of a shape are found by a sorted sweep over arrays of the shapes on its layer. The search itself runs over integer node ids. These keep every tie in the same order as before. With them alone MAJ3_1's Magic script came out byte for byte the same as before, and it changed only with the pin access from one side (section Pins).
 
-Windows. Each net is searched inside a window of grid columns that spans its diffusion contacts and gate stripes, widened by three columns on each side (``WINDOW``), over the full cell height. A net still in conflict after two more rounds gets a window twice as wide, and then the whole cell, and it keeps the wider window for the rest of the attempt. If nothing joins inside the window (every pin candidate outside it, say), the window grows at once. A net that is routable at all is therefore never lost to its window. The polish pass searches over the whole cell.
+Windows. Each net is searched inside a window of grid columns that spans its diffusion contacts and gate stripes, widened by three columns on each side (``WINDOW``), over the full cell height. A net still in conflict after two rounds gets a window twice as wide, and then the whole cell, and it keeps the wider window for the rest of the attempt. If nothing joins inside the window (every pin candidate outside it, say), the window grows at once. A net that is routable at all is therefore never lost to its window. The polish pass searches over the whole cell.
 
 A batch that can stop early. The three offsets of a placement are one batch, tried with ``align`` first. An attempt that is clean at its placement's own width (no spread that added a site) cannot be beaten by a later variant, because the choice is the narrowest clean attempt and then the earliest variant. Once every earlier variant has ended, the batch stops and its other workers are stopped. The choice no longer looks at Via1 count or wire length, so that it stays the same whatever order the workers finish in.
 
 Group order. A cell whose group orders times trail choices are at most 5,000 is still enumerated. A larger one (the 42- and 56-device cases have 7 and 8 groups) is ordered by a local search. Each group's trails are cut down to one for each pair of end diffusions, and for a given group order a dynamic programme picks the trails with the fewest breaks. The search starts from greedy chains that append the group sharing most signal nets with the last one (rails do not count), keeps the four best, and moves single groups and reverses runs of groups while that lowers the score (breaks, then total net span), for 4,000 evaluations at most. No random numbers are drawn, and the result does not depend on Python's hash seed. The best orders are then offered again with one group's trail changed, so a cell still gets 24 distinct candidates.
 
-More changes came from the scaling cases. A placement now gets four rounds of targeted spread, and then one round in which every gate is spread, which routed every scaling case at a cost in width. In a cell of more than eight gates a targeted round has two starts of the negotiation instead of four, because its rounds are expensive, while a smaller cell and the last round keep four. The spread prefers gates whose extra room still fits in the cell's present width, so a site is added only when no such gate is near the conflicts. A Metal1 or Metal2 piece that the artwork cannot bring to its minimum area is treated like a routing conflict at that place, so the nearest gates get room and the cell is routed again, and the artwork may also grow such a piece a little across as well as along. A pin's access column is kept free on one side only (section Pins), and two Via1 of one net that the router drops too close together are joined (section Artwork and the Magic script).
+More changes came from the scaling cases. A placement now gets four rounds of targeted spread, and then one round in which every gate is spread. That last round is where the two largest scaling cases route, at a cost in width. In a cell of more than eight gates a targeted round has two starts of the negotiation instead of four, because its rounds are expensive, while a smaller cell and the last round keep four. The spread prefers gates whose extra room still fits in the cell's present width, so a site is added only when no such gate is near the conflicts. A Metal1 or Metal2 piece that the artwork cannot bring to its minimum area is treated like a routing conflict at that place, so the nearest gates get room and the cell is routed again, and the artwork may also grow such a piece a little across as well as along. A pin's access column is kept free on one side only (section Pins), and two Via1 of one net that the router drops too close together are joined (section Artwork and the Magic script).
 
 Every scaling case now builds clean. The build times and widths are in Run-time budget (section Cell build), and the targets they still miss are listed in ``signoff/pending``. The two largest cases route only in the round where every gate is spread, so they are wider than the target and slower than 60 s.
 
