@@ -160,7 +160,7 @@ def lower_bound(netlist_path, name, library_path=None):
     count = {"n": 0, "p": 0}
     for device in cell.devices:
         widest = template.widest_finger(device.kind)
-        count[device.kind] += device.m * max(device.ng, math.ceil(round(device.w / widest, 6)))
+        count[device.kind] += device.m * device.fingers_in(widest)
     columns = max(count.values())
     site = round(template.site_width / rules.grid)
     span = round(columns * rules.contacted_gate_pitch() / rules.grid)

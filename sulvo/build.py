@@ -41,7 +41,6 @@ class Attempt:
     position: int = 0
     floor: int = 0
     vias: int = 0
-    wire: int = 0
     drc: int = -1
     folder: Path = None
     error: str = ""
@@ -112,7 +111,6 @@ def _attempt(job):
         _check_access(art, grid)
         attempt.width = plan.width
         attempt.vias = len(art.vias)
-        attempt.wire = sum(grid.resources[r].base for used in routes.values() for r in used)
         folder = Path(work) / f"try{index:02d}_{offset}"
         folder.mkdir(parents=True, exist_ok=True)
         tcl = folder / f"{name}.tcl"

@@ -46,6 +46,10 @@ class Device:
     def channel(self):
         return (self.drain, self.source)
 
+    def fingers_in(self, widest):
+        """Fingers of one copy when no finger may be wider than widest (um): ng, or more if it must fold."""
+        return max(self.ng, math.ceil(round(self.w / widest, 6)))
+
 
 @dataclass
 class Cell:
@@ -228,7 +232,7 @@ def check_fit(cell, template):
     limit = template.max_fingers
     for device in cell.devices:
         widest = template.widest_finger(device.kind)
-        fingers = max(device.ng, math.ceil(round(device.w / widest, 6)))
+        fingers = device.fingers_in(widest)
         if fingers > limit:
             raise NetlistError(cell.path, device.line, f"device {device.name} (w = {device.w:g} um) needs {fingers} fingers "
                                f"of at most {widest:g} um, more than the template's {limit}")

@@ -40,7 +40,7 @@ class Column:
 
 def fingers(device, widest, grid):
     """Fingers of equal width on the manufacturing grid (um), the remainder spread one grid step at a time."""
-    count = max(device.ng, math.ceil(round(device.w / widest, 6)))
+    count = device.fingers_in(widest)
     steps = int(round(device.w / grid))
     base, extra = divmod(steps, count)
     result = []
