@@ -2,9 +2,10 @@
 
 PYTHON ?= python3
 VENV := .venv
-SULVO := $(VENV)/bin/sulvo
+# run from this tree's sources, so that a copy of the project (a planted fault) builds with its own
+SULVO := $(VENV)/bin/python -m sulvo.cli
 PYTEST := $(VENV)/bin/python -m pytest
-CELLS ?= MAJ3_1
+CELLS ?= XX2_1 MUX2T_1 MAJ3_1
 JOBS ?= $(shell nproc)
 CONFIG := signoff/sulvo.toml
 SCALING := SCALE14 SCALE28 SCALE42 SCALE56

@@ -42,24 +42,40 @@ Values are read as the kit writes them (``640.00n``, ``1.000u``, ``2.176e-13``):
 Channel-connected groups
 ------------------------
 
-``sulvo/groups.py`` joins devices that share a channel net other than the rails. A group is a static CMOS stack when its NMOS devices never touch VDD, its PMOS devices never touch VSS, both halves have the same gate nets, and they share exactly one net (the output), which reaches VSS through NMOS and VDD through PMOS. One NMOS and one PMOS on the same two channel nets form a transmission gate, and anything else is a pass group. Only stacks are placed today, and a cell with another kind of group stops with the names of its devices. MAJ3_1 is two stacks, the mirror majority and the output inverter.
+``sulvo/groups.py`` joins devices that share a channel net other than the rails and the cell's inputs. The inputs are driven from outside the cell, so two pass devices that meet only at an input (the two halves of XX2_1 meet at A and B) stay apart. A group is a static CMOS stack when its NMOS devices never touch VDD, its PMOS devices never touch VSS, both halves have the same gate nets, and they share exactly one net (the output), which reaches VSS through NMOS and VDD through PMOS. In any other group, each NMOS and PMOS on the same two channel nets, neither a rail, is taken out as a transmission gate, and what is left is split again into stacks and pass groups.
+
+==========  ==================================  ===========================================
+cell        group                               devices
+==========  ==================================  ===========================================
+MAJ3_1      stack                               the mirror majority
+MAJ3_1      stack                               the output inverter
+XX2_1       pass                                the XOR node: PMOS pass pair, series NMOS pair, feedback NMOS
+XX2_1       pass                                the XNOR node: NMOS pass pair, series PMOS pair, feedback PMOS
+XX2_1       stack                               each of the two output inverters
+MUX2T_1     transmission gate                   each of the two gates into M
+MUX2T_1     stack                               the select inverter and each buffer inverter
+==========  ==================================  ===========================================
 
 Placement
 ---------
 
 Each device is cut into fingers of equal width on the grid, as many as its ``ng`` or as the band needs, and the drain and source swap from one finger to the next. ``sulvo/placement.py`` then builds one graph per row in networkx, with nets as nodes and fingers as edges, and walks the two graphs together, taking a step only where the NMOS and PMOS fingers have the same gate. A walk that uses every finger is a dual Euler trail, and the gate order is the same in both rows. The search tries the odd-degree nets first as starting points, keeps up to 64 trails, and allows diffusion breaks only when no trail without them exists.
 
+A transmission gate or a pass group is placed row by row. Each row gets its own Euler trails with the fewest breaks, and the PMOS trail, forwards or reversed, is slid along the NMOS trail to the offset that gives the fewest columns, then the fewest columns whose two gates differ, then the most columns whose two diffusions carry one net. Where one row has more devices than the other, the extra columns hold one device and leave the other row empty. The XOR half of XX2_1, for example, becomes three columns with the PMOS pass pair over the series NMOS pair, on the same gate nets A and B, and the feedback NMOS alone in the third. A transmission gate is one column whose NMOS and PMOS have different gates, a split column. Two neighbouring groups share a diffusion when each row carries the same net on both sides, or has no device on one of them, so MUX2T_1's two transmission gates share M in both rows.
+
 The candidates for the whole cell are every order of the groups combined with the trails of each group, forwards and reversed (up to 4096 combinations for each order). Where two neighbours end and start on the same pair of nets, their diffusion is shared, and otherwise a break is put in. The candidates are ranked by breaks, then by the total column span of the nets, then by a seeded random number, and the first 24 distinct ones are kept. The fixed seed makes every build of a netlist give the same list.
 
 Floorplan
 ---------
 
-``sulvo/floorplan.py`` turns a column order into positions in nanometres. A diffusion that carries a rail, a port or a net used elsewhere gets a contact, and the gates on either side keep Cnt.f from it. Between two series gates without a contact, the poly keeps Gat.b and leaves room for a poly contact pad, and a break keeps Act.b. Each finger's Activ is drawn from its band's inner edge, and a wider device stops Gat.d short of a narrower neighbour's poly. The cell is the placement plus half of Act.b on each side, rounded up to whole sites, and the placement can be shifted inside the spare width (left, centred, or with the first output's diffusion on a Metal2 track).
+``sulvo/floorplan.py`` turns a column order into positions in nanometres. A diffusion that carries a rail, a port or a net used elsewhere gets a contact, and the gates on either side keep Cnt.f from it. Between two series gates without a contact, the poly keeps Gat.b and leaves room for a poly contact pad, and a break keeps Act.b. Each finger's Activ is drawn from its band's inner edge, and a wider device stops Gat.d short of a narrower neighbour's poly. A split column has its poly cut between the rows, and each half gets its own contact. The band between the rows is 0.62 um (1.44 um to 2.06 um), which cannot hold two poly pads one above the other with Gat.b between them. The NMOS contact is therefore placed to the left of the column and the PMOS contact to the right, each at Cnt.e from its own row's Activ, so the NMOS cut is lower in the band than the PMOS cut. A pad's centre lies half a gate length, Gat.b and half a pad (Cnt.a plus two Cnt.d) from the column, 0.395 um here, and a strap of poly Gat.a high joins it to its own half along the bottom of the NMOS pad and the top of the PMOS pad. The other half's poly then stays Gat.b away, and each half keeps its Gat.c end cap. The neighbouring gates must keep Gat.b from the pads, so a split column pushes the next gate out to L + 2 Gat.b + pad from its own centre (0.79 um against 0.51 um across a contacted diffusion), and the diffusion between moves by half as much. Two split columns side by side keep Gat.b between the pads that face each other. A column with one device only has a stripe over its own row, and its row neighbours end their Activ at their contacts.
+
+The cell is the placement plus half of Act.b on each side (or half of Gat.b beyond a contact pad that reaches further), rounded up to whole sites, and the placement can be shifted inside the spare width (left, centred, or with the first output's diffusion on a Metal2 track).
 
 Routing
 -------
 
-``sulvo/routing.py`` routes on a grid whose columns are the placement's columns and whose rows lie on a quarter of the Metal1 pitch from the middle of the gate band. Rows are added for the rails, the ends of each contact's cut range, and two poly channels just clear of the ties. Every node, edge, poly contact and Via1 is a resource with its real shapes, and a resource whose shapes would break a rule to Activ or to the cell's sides is dropped. Shapes within spacing of a rail or a gate stripe may only be used by that net. Two resources conflict when their shapes on one layer come closer than that layer's spacing rule, and Metal1 keeps M1.e from the rails.
+``sulvo/routing.py`` routes on a grid whose columns are the placement's columns and whose rows lie on a quarter of the Metal1 pitch from the middle of the gate band. Rows are added for the rails, the ends of each contact's cut range, and two poly channels just clear of the ties. Every node, edge, poly contact and Via1 is a resource with its real shapes, and a resource whose shapes would break a rule to Activ or to the cell's sides is dropped. Shapes within spacing of a rail or a gate stripe may only be used by that net. A split column's poly, contacts and their Metal1 landings are drawn with the floorplan, and the grid gets a column and a row through each landing, where the gate's net joins its wiring. Two resources conflict when their shapes on one layer come closer than that layer's spacing rule, and Metal1 keeps M1.e from the rails.
 
 Each net is grown as a tree by A* searches from the tree to the nearest remaining terminal: diffusion contacts, gate stripes, the rail, and a set of pin candidates. Metal1 is the cheapest layer, poly costs twice as much a nanometre and Metal2 twenty times, and a Via1 costs as much as 4 um of Metal1, so the router turns to Metal2 only where the lower layers are blocked or much longer. Conflicts are settled by negotiated congestion. The cost of a resource grows with the number of other nets near it and with a history term that rises every round in which it is still shared. When the conflicts stop shrinking the router starts again from a shuffled net order, three times at most, and a clean result is polished by rerouting each net alone where that is cheaper. If a conflict remains, the build gives the gates nearest to it extra room for a wire and tries again, up to seven times.
 

@@ -24,9 +24,9 @@ The architecture had one design review before any design work, looking for three
      - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. Cells of up to three inputs take a 5x5 grid and larger cells a 3x3 one, chosen from the measured budget. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``. Its run at commit 4727dc8 (Run-time budget, section Characterisation of the release) projects 10.8 minutes for ten cells at two corners against a budget of 25, so the budget holds. An earlier run at ce9af8e had projected 28.9 minutes with the same characteriser. The stand-in at the typical corner was then run again on the layout of that time (commit 7385312) and took 230 core-seconds against the 585 recorded in that run, so the earlier run was slowed by something outside the characteriser, which was not found.
    * - 2
      - high
-     - In a pass-transistor cell such as XX2 the slowest side state of an arc (A to X rising, with B=0 or B=1) can change across the grid. A table taken from the state that is worst at the grid corners then comes out low in between, and can miss by more than the 5 % that the arcs check allows. No run of XX2 is recorded in this repository and XX2_1 is not built yet, so the case is stated without figures.
+     - In a pass-transistor cell such as XX2 the slowest side state of an arc (A to X rising, with B=0 or B=1) can change across the grid. A table taken from the state that is worst at the grid corners then comes out low in between, and can miss by more than the 5 % that the arcs check allows. The review's figures name no run in this repository and are left out. XX2_1 is built now, but no run compares its side states across the grid.
      - Each table takes the slowest side state at each grid point, and a non-unate arc is split by ``when``.
-     - ``tests/test_characterise.py`` builds a table from two side states whose delays cross inside the grid, given in both orders, and requires the larger at every point. A static XOR test cell is split by ``when`` into its unate parts. Sign-off's arcs check passed on MAJ3_1 at both CI corners in the ``signoff run signoff/sulvo.toml`` recorded in the MAJ3_1 notes (section Characterisation). XX2_1, the cell of the failing case, is not built yet.
+     - ``tests/test_characterise.py`` builds a table from two side states whose delays cross inside the grid, given in both orders, and requires the larger at every point. A static XOR test cell is split by ``when`` into its unate parts. Sign-off's arcs check passed on MAJ3_1 at both CI corners in the ``signoff run signoff/sulvo.toml`` recorded in the MAJ3_1 notes (section Characterisation). XX2_1, the cell of the failing case, is built now, and its A and B arcs to X and XN are split by ``when`` on the other input. The arcs check passed on all of them at both CI corners in the sign-off run recorded in the XX2_1 notes (section Characterisation).
    * - 3
      - medium
      - A template test that asks all kit cells to share all edges can never pass, because some kit cells draw the NWell and the ties differently.
@@ -36,7 +36,7 @@ The architecture had one design review before any design work, looking for three
      - medium
      - A transmission-gate column (in MUX2T_1, NMOS gate S and PMOS gate S_N) must stack two gate contacts with the poly cut between them. The band between the diffusion rows is 0.62 um (``Template(Rules())``, as in Architecture, section Row template), which cannot hold two poly contact pads and the poly space between them.
      - The two contacts of a split column are staggered sideways and the column is drawn wider. The placer's width estimate and the router's grid both allow for it.
-     - Not built yet. It comes with the pass-transistor issue (XX2_1, MUX2T_1).
+     - ``sulvo/floorplan.py`` staggers the contacts (Architecture, section Floorplan) and the router's grid gets a column and a row through each landing. ``tests/test_placement.py`` checks that a split column pushes its neighbours out by 0.28 um each, computed from the rules, and that its poly halves keep Gat.b, Gat.c and Cnt.e. Sign-off's drc and lvs passed on MUX2T_1 (two split columns) and XX2_1 in the run recorded in their notes.
    * - 5
      - medium
      - Asking for a rule by its manual name (M1.b) finds nothing, because the kit's rule file uses M1_b and Metal2 to Metal5 share generic keys. Every build would stop at once.
@@ -51,7 +51,7 @@ The architecture had one design review before any design work, looking for three
      - medium
      - The MUX2T_1 and CMPR42_1 faults patch a schematic. A fault build through the ordinary ``make`` chain would re-characterise CMPR42_1 in the copy. In the ``make bench`` run at 4727dc8 (Run-time budget) the 60-device stand-in for a compressor took 233 core-seconds at the typical corner and 268 at the slow one, more than the 143 of the whole sign-off run.
      - A fault's build stops at layout and extraction (``make layout CELLS=NAME``).
-     - Not built yet. The faults come with the pass-transistor and compressor issues. The Makefile already has ``make layout CELLS=...``, which stops after layout and extraction.
+     - The faults xx2_contact and mux2t_select in ``signoff/sulvo.toml`` are built with ``make layout CELLS=NAME``, and the Makefile runs the synthesiser from the tree it is in, so a patched copy builds with its own sources. The compressor's fault comes with CMPR42_1 and is listed in ``signoff/pending``.
    * - 8
      - high
      - A cell stops routing after a router change, but its old GDS and LEF are still in build/. Sign-off passes it and ``sulvo misses`` counts it as clean.
@@ -89,11 +89,11 @@ A second review read the architecture and the specification again and raised fiv
    * - 1
      - In MUX2T_1, XX2_1, FA_1 and the compressors a side input can drive a pin that reaches a channel, so the current of an arc is drawn through that input's driver. Tables that leave out the driver make static timing optimistic.
      - An arc whose current is drawn through a side input's driver is characterised with that input driven by the weakest kit gate the library allows, or the pin is isolated by an input inverter. The extra delay goes into the tables. MAJ3_1 is not affected, because its inputs drive only gates.
-     - Not built yet. Listed in ``signoff/pending``.
+     - Not met. MUX2T_1 and XX2_1 are built, but their tables come from ideal ramps on every input (their notes, section Characterisation). Listed in ``signoff/pending``.
    * - 2
      - When one input edge switches several outputs, the internal energy of the cell is counted once for each switching output.
      - Subtract CV\ :sup:`2` for each output that rises, then split the remaining energy among the outputs that switch, so it is counted once. The total is checked on XX2_1 and CMPR42_1.
-     - The characteriser does this (``doc/characterisation.rst``). The check of the total on XX2_1 and CMPR42_1 waits for those cells and is listed in ``signoff/pending``.
+     - The characteriser does this (``doc/characterisation.rst``). XX2_1, whose A and B edges switch both outputs, is built now, but the check of the total on it is not written yet. That check and the one on CMPR42_1 are listed in ``signoff/pending``.
    * - 3
      - The power comparison counts supply energy alone, so the energy that enters a cell through its input pins is left out.
      - The bench adds the net energy entering through each input pin (the integral of v times i) to the supply energy, for our cells and for the kit's alike. The Liberty includes the part that pin capacitance does not already count.

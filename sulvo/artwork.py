@@ -70,7 +70,11 @@ def build(name, plan, grid, routes):
     for finger, rect in plan.devices:
         (art.ndiff if finger.kind == "n" else art.pdiff).append(rect)
     for stripe in plan.stripes:
-        art.add(POLY, stripe.net, stripe.rect)
+        for rect in [stripe.rect] + stripe.poly:
+            art.add(POLY, stripe.net, rect)
+        if stripe.cut is not None:
+            art.poly_contacts.append((stripe.net, stripe.cut))
+            art.add(M1, stripe.net, stripe.landing)
     art.rails = dict(grid.rails)
     for net, rect in grid.rails.items():
         art.add(M1, net, rect)

@@ -286,7 +286,7 @@ def build_cell(name, jobs=None, build_root=None, cells=None, library_path=None, 
         cell = netlist.read(cells / f"{name}.spice", name, rules, spec.ports)
         netlist.check_fit(cell, template)
         step = "group"
-        stacks = find_groups(cell)
+        stacks = find_groups(cell, spec.inputs)
         step = "place"
         options = candidates(stacks, template.widest_finger("n"), template.widest_finger("p"), rules.grid)
         step = "route"

@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass, field
 
+from . import SulvoError
 from .geometry import Rect, RulesNm, nm
 
 RAIL_NETS = ("VSS", "VDD")
@@ -24,6 +25,39 @@ class Stripe:
     rect: Rect               # poly, end cap to end cap
     low_activ: int           # the part over Activ, kept clear of new poly
     high_activ: int
+    poly: list = field(default_factory=list)   # more poly of a split gate: the strap and the contact pad
+    cut: Rect = None                           # the split gate's own contact
+    landing: Rect = None                       # and its Metal1
+
+
+def length(column):
+    """Drawn gate length (nm) of a gate column."""
+    return max(nm(finger.l) for finger in (column.n, column.p) if finger is not None)
+
+
+def split(column):
+    """A gate column whose two rows have different gate nets, so its poly is cut between them."""
+    return column.kind == "gate" and column.n is not None and column.p is not None and column.n.gate != column.p.gate
+
+
+def stagger(rules, gate_length):
+    """Distance (nm) from a split column to the centre of each of its two gate contacts.
+
+    The band between the rows cannot hold two poly pads one above the other with the cut
+    between them, so the NMOS contact sits to the left and the PMOS contact to the right, each
+    pad Gat.b clear of the other half's poly.
+    """
+    pad = rules["Cnt.a"] + 2 * rules["Cnt.d"]
+    return gate_length // 2 + rules["Gat.b"] + pad // 2
+
+
+def reach(column, rules):
+    """How far (nm) the column's poly reaches each side of its centre in the band between the rows."""
+    half = length(column) // 2
+    if not split(column):
+        return half
+    pad = rules["Cnt.a"] + 2 * rules["Cnt.d"]
+    return stagger(rules, length(column)) + pad // 2
 
 
 @dataclass
@@ -51,7 +85,7 @@ def _needs_contact(columns, index, row, ports):
             for other_row in ("n", "p"):
                 if (other_index, other_row) != (index, row) and getattr(column, other_row) == net:
                     return True
-        elif column.kind == "gate" and net in (column.n.gate, column.p.gate):
+        elif column.kind == "gate" and net in (finger.gate for finger in (column.n, column.p) if finger):
             return True
     return False
 
@@ -66,9 +100,8 @@ def build(columns, template, ports, offset=0, spread=None):
     rules = RulesNm(template.rules)
     cut = rules["Cnt.a"]
     cnt_f, cnt_c = rules["Cnt.f"], rules["Cnt.c"]
-    act_c, act_b, gat_c = rules["Act.c"], rules["Act.b"], rules["Gat.c"]
-    n_band, p_band = template.nmos_band(), template.pmos_band()
-    n_top, p_bottom = nm(n_band.top), nm(p_band.bottom)
+    act_c, act_b, gat_b = rules["Act.c"], rules["Act.b"], rules["Gat.b"]
+    step = nm(template.rules.grid)
 
     contacted = [
         column.kind == "diff" and (_needs_contact(columns, index, "n", ports) or _needs_contact(columns, index, "p", ports))
@@ -80,6 +113,8 @@ def build(columns, template, ports, offset=0, spread=None):
     edges = []          # Activ left and right edge of each strip
     cursor = 0          # x of the last Activ edge or the right edge of the last gate
     strip_start = 0
+    band_right = None   # right end of the last gate's poly between the rows, and whether it was split
+    last_split = False
     for index, column in enumerate(columns):
         if column.kind == "diff":
             at_start = index == 0 or columns[index - 1].kind == "break"
@@ -91,7 +126,7 @@ def build(columns, template, ports, offset=0, spread=None):
                     xs[index] = cursor + act_c // 2
             else:
                 gate = columns[index - 1]
-                half = nm(max(gate.n.l, gate.p.l)) // 2
+                half = length(gate) // 2
                 left = xs[index - 1] + half + spread.get(index - 1, 0)
                 if contacted[index]:
                     xs[index] = left + cnt_f + cut // 2
@@ -110,7 +145,7 @@ def build(columns, template, ports, offset=0, spread=None):
                 edges.append((strip_start, right))
                 cursor = right
         elif column.kind == "gate":
-            half = nm(max(column.n.l, column.p.l)) // 2 + spread.get(index, 0)
+            half = length(column) // 2 + spread.get(index, 0)
             previous = xs[index - 1]
             if contacted[index - 1]:
                 xs[index] = previous + cut // 2 + cnt_f + half
@@ -121,23 +156,37 @@ def build(columns, template, ports, offset=0, spread=None):
                 else:
                     span = _series_gap(prior_gate, column, rules)
                     xs[index] = previous + span - span // 2 + half
+            # a split gate's contact pads keep Gat.b from the poly of the gates beside it
+            if band_right is not None and (split(column) or last_split):
+                push = band_right + gat_b + reach(column, rules) - xs[index]
+                if push > 0:
+                    push += (-push) % (2 * step)
+                    xs[index] += push
+                    if index >= 2 and columns[index - 2].kind != "break":
+                        xs[index - 1] += push // 2
+            band_right = xs[index] + reach(column, rules)
+            last_split = split(column)
         else:
             cursor += act_b
             xs[index] = cursor
-    content = edges[-1][1]
 
-    # cell width: whole sites, Activ half a space from each side
+    # cell width: whole sites, Activ half a space from each side, poly half a space
     margin = act_b - act_b // 2
-    width = nm(template.cell_width((content + 2 * margin) / 1000))
-    slack = width - content - 2 * margin
-    shift = margin + min(max(offset, 0), slack)
-    shift -= shift % nm(template.rules.grid)
+    poly_margin = gat_b - gat_b // 2
+    gates = [index for index, column in enumerate(columns) if column.kind == "gate"]
+    lead = max([margin] + [poly_margin - (xs[index] - reach(columns[index], rules)) for index in gates])
+    lead += (-lead) % step
+    tail = max([edges[-1][1] + margin] + [xs[index] + reach(columns[index], rules) + poly_margin for index in gates])
+    width = nm(template.cell_width((lead + tail) / 1000))
+    slack = width - lead - tail
+    shift = lead + min(max(offset, 0), slack)
+    shift -= shift % step
     xs = [x + shift for x in xs]
     edges = [(left + shift, right + shift) for left, right in edges]
 
     plan = Floorplan(width, columns, xs, {"n": [], "p": []})
 
-    # one Activ rectangle per gate, aligned to the inner edge of its band
+    # one Activ rectangle per device, aligned to the inner edge of its band
     strip_of = []
     strip = 0
     for index, column in enumerate(columns):
@@ -147,24 +196,15 @@ def build(columns, template, ports, offset=0, spread=None):
     for index, column in enumerate(columns):
         if column.kind != "gate":
             continue
-        left_diff, right_diff = index - 1, index + 1
-        half = nm(max(column.n.l, column.p.l)) // 2
+        rects = {}
         for row, finger in (("n", column.n), ("p", column.p)):
-            w = nm(finger.w)
-            left_edge = _diff_far_edge(columns, xs, edges, strip_of, left_diff, -1, row, w, rules)
-            right_edge = _diff_far_edge(columns, xs, edges, strip_of, right_diff, +1, row, w, rules)
-            if row == "n":
-                rect = Rect(left_edge, n_top - w, right_edge, n_top)
-            else:
-                rect = Rect(left_edge, p_bottom, right_edge, p_bottom + w)
+            if finger is None:
+                continue
+            rect = _device_activ(columns, xs, edges, strip_of, contacted, index, row, finger, template, rules)
             plan.activ[row].append(rect)
             plan.devices.append((finger, rect))
-        n_rect, p_rect = plan.activ["n"][-1], plan.activ["p"][-1]
-        net = column.n.gate if column.n.gate == column.p.gate else None
-        plan.stripes.append(Stripe(
-            net or f"{column.n.gate}|{column.p.gate}", xs[index],
-            Rect(xs[index] - half, n_rect.y1 - gat_c, xs[index] + half, p_rect.y2 + gat_c),
-            n_rect.y1, p_rect.y2))
+            rects[row] = rect
+        plan.stripes += _stripes(column, xs[index], rects, rules)
 
     # diffusion terminals where a contact is needed
     for index, column in enumerate(columns):
@@ -184,28 +224,86 @@ def build(columns, template, ports, offset=0, spread=None):
     return plan
 
 
+def _device_activ(columns, xs, edges, strip_of, contacted, index, row, finger, template, rules):
+    w = nm(finger.w)
+    left_edge = _diff_far_edge(columns, xs, edges, strip_of, contacted, index - 1, -1, row, w, rules)
+    right_edge = _diff_far_edge(columns, xs, edges, strip_of, contacted, index + 1, +1, row, w, rules)
+    if row == "n":
+        top = nm(template.nmos_band().top)
+        return Rect(left_edge, top - w, right_edge, top)
+    bottom = nm(template.pmos_band().bottom)
+    return Rect(left_edge, bottom, right_edge, bottom + w)
+
+
+def _stripes(column, x, rects, rules):
+    """Poly of one gate column: one stripe through both rows, or one for each row of a split gate."""
+    gat_c = rules["Gat.c"]
+    half = length(column) // 2
+    if not split(column):
+        low = min(rect.y1 for rect in rects.values())
+        high = max(rect.y2 for rect in rects.values())
+        net = next(finger.gate for finger in (column.n, column.p) if finger is not None)
+        return [Stripe(net, x, Rect(x - half, low - gat_c, x + half, high + gat_c), low, high)]
+
+    # the NMOS contact left of the column and low in the band, the PMOS contact right and high
+    cut, pad = rules["Cnt.a"], rules["Cnt.a"] + 2 * rules["Cnt.d"]
+    gat_a, gat_b, cnt_e = rules["Gat.a"], rules["Gat.b"], rules["Cnt.e"]
+    n_rect, p_rect = rects["n"], rects["p"]
+    offset = stagger(rules, 2 * half)
+    n_y = n_rect.y2 + cnt_e + cut // 2
+    p_y = p_rect.y1 - cnt_e - cut // 2
+    n_top = n_y - pad // 2 + gat_a
+    p_bottom = p_y + pad // 2 - gat_a
+    if n_top < n_rect.y2 + gat_c or p_bottom > p_rect.y1 - gat_c or p_bottom - n_top < gat_b:
+        raise SulvoError(f"no room between the rows for the split gate at x = {x / 1000:g} um")
+    landing = (cut + 2 * rules["M1.c"], cut + 2 * rules["M1.c1"])
+    stripes = []
+    for net, side, y, stripe, strap in (
+        (column.n.gate, -1, n_y, Rect(x - half, n_rect.y1 - gat_c, x + half, n_top),
+         Rect(x - offset, n_y - pad // 2, x + half, n_top)),
+        (column.p.gate, +1, p_y, Rect(x - half, p_bottom, x + half, p_rect.y2 + gat_c),
+         Rect(x - half, p_bottom, x + offset, p_y + pad // 2)),
+    ):
+        centre = x + side * offset
+        stripes.append(Stripe(
+            net, x, stripe, stripe.y1 + gat_c, stripe.y2 - gat_c,
+            poly=[strap, Rect.centred(centre, y, pad, pad)],
+            cut=Rect.centred(centre, y, cut, cut),
+            landing=Rect.centred(centre, y, *landing)))
+    stripes[0].high_activ = n_rect.y2
+    stripes[1].low_activ = p_rect.y1
+    return stripes
+
+
 def _series_gap(left, right, rules):
     """Poly to poly across a diffusion without a contact."""
     pc_pad = rules["Cnt.a"] + 2 * rules["Cnt.d"]
-    gap = max(rules["Gat.b"], (pc_pad - nm(left.n.l)) // 2 + rules["Gat.b"])
-    if nm(left.n.w) != nm(right.n.w) or nm(left.p.w) != nm(right.p.w):
-        # the wider device's Activ stops Gat.d short of the narrower one's end cap
-        gap = max(gap, rules["Act.c"] + rules["Gat.d"])
+    gap = max(rules["Gat.b"], (pc_pad - length(left)) // 2 + rules["Gat.b"])
+    for row in ("n", "p"):
+        one, other = getattr(left, row), getattr(right, row)
+        if one is not None and other is not None and nm(one.w) != nm(other.w):
+            # the wider device's Activ stops Gat.d short of the narrower one's end cap
+            gap = max(gap, rules["Act.c"] + rules["Gat.d"])
     return gap
 
 
-def _diff_far_edge(columns, xs, edges, strip_of, index, direction, row, width, rules):
+def _diff_far_edge(columns, xs, edges, strip_of, contacted, index, direction, row, width, rules):
     """Far edge of one device's diffusion beside its gate.
 
     A shared diffusion reaches the next gate, except that a wider device stops Gat.d short of
-    a narrower neighbour's poly, whose end cap would otherwise sit against it.
+    a narrower neighbour's poly, whose end cap would otherwise sit against it. A row that has no
+    device beyond ends at the contact, or half an Act.c past the column.
     """
     beyond = index + direction
     if 0 <= beyond < len(columns) and columns[beyond].kind == "gate":
         other = columns[beyond]
-        other_half = nm(max(other.n.l, other.p.l)) // 2
+        finger = getattr(other, row)
+        if finger is None:
+            reach = rules["Cnt.a"] // 2 + rules["Cnt.c"] if contacted[index] else rules["Act.c"] // 2
+            return xs[index] + direction * reach
+        other_half = length(other) // 2
         edge = xs[beyond] - direction * other_half
-        if nm(getattr(other, row).w) < width:
+        if nm(finger.w) < width:
             edge -= direction * rules["Gat.d"]
         return edge
     left, right = edges[strip_of[index]]

@@ -17,8 +17,13 @@ class Group:
         return [device for device in self.devices if device.kind == kind]
 
 
-def channel_components(devices):
-    """Devices joined through channel nets other than the rails."""
+def channel_components(devices, sources=()):
+    """Devices joined through channel nets other than the rails and the given source nets.
+
+    A cell's inputs are driven from outside, so two pass devices that only meet at an input
+    are separate groups.
+    """
+    boundaries = set(RAILS) | set(sources)
     parent = list(range(len(devices)))
 
     def find(index):
@@ -30,7 +35,7 @@ def channel_components(devices):
     by_net = {}
     for index, device in enumerate(devices):
         for net in device.channel():
-            if net not in RAILS:
+            if net not in boundaries:
                 by_net.setdefault(net, []).append(index)
     for members in by_net.values():
         for other in members[1:]:
@@ -54,8 +59,8 @@ def _reaches(devices, start, rail):
     return rail in nets
 
 
-def classify(devices):
-    """Split a component into a static CMOS stack or leave it as a pass group."""
+def _static(devices):
+    """The output of a static CMOS stack made of these devices, or None."""
     nmos = [device for device in devices if device.kind == "n"]
     pmos = [device for device in devices if device.kind == "p"]
     inner_n = {net for device in nmos for net in device.channel()} - set(RAILS)
@@ -71,16 +76,48 @@ def classify(devices):
     if static:
         output = next(iter(shared))
         if _reaches(nmos, output, "VSS") and _reaches(pmos, output, "VDD"):
-            return Group("stack", devices, [output])
-    if len(devices) == 2 and len(nmos) == 1 and set(nmos[0].channel()) == set(pmos[0].channel()):
-        return Group("tgate", devices, [])
-    return Group("pass", devices, [])
+            return output
+    return None
 
 
-def groups(cell):
-    result = [classify(component) for component in channel_components(cell.devices)]
-    for group in result:
-        if group.kind != "stack":
-            names = " ".join(device.name for device in group.devices)
-            raise SulvoError(f"{cell.name}: devices {names} form a {group.kind} group, which this build does not place yet")
+def _tgates(devices):
+    """Pairs of one NMOS and one PMOS on the same two channel nets, neither a rail, in device order."""
+    pairs, used = [], set()
+    for nmos in devices:
+        if nmos.kind != "n" or set(nmos.channel()) & set(RAILS):
+            continue
+        for pmos in devices:
+            if pmos.kind == "p" and pmos.name not in used and set(pmos.channel()) == set(nmos.channel()):
+                pairs.append((nmos, pmos))
+                used.update((nmos.name, pmos.name))
+                break
+    return pairs
+
+
+def classify(devices, sources=()):
+    """Groups of one channel-connected component: a static stack, or its transmission gates
+    and what is left of it as stacks and pass groups."""
+    output = _static(devices)
+    if output is not None:
+        return [Group("stack", devices, [output])]
+    result = []
+    paired = set()
+    for nmos, pmos in _tgates(devices):
+        result.append(Group("tgate", [nmos, pmos]))
+        paired.update((nmos.name, pmos.name))
+    rest = [device for device in devices if device.name not in paired]
+    for component in channel_components(rest, sources):
+        output = _static(component)
+        if output is not None:
+            result.append(Group("stack", component, [output]))
+        else:
+            result.append(Group("pass", component))
     return result
+
+
+def groups(cell, sources=()):
+    """Groups of the cell in the order of their first device; sources are the nets driven from outside."""
+    order = {device.name: index for index, device in enumerate(cell.devices)}
+    found = [group for component in channel_components(cell.devices, sources)
+             for group in classify(component, sources)]
+    return sorted(found, key=lambda group: min(order[device.name] for device in group.devices))

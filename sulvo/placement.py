@@ -130,6 +130,109 @@ def stack_orders(group, widest_n, widest_p, grid):
     raise SulvoError("no diffusion order found for devices " + " ".join(f.device for f in nmos + pmos))
 
 
+def row_trails(finger_list, limit=TRAIL_LIMIT):
+    """Trails over one row's fingers with the fewest breaks; each a list of (nets, fingers) segments."""
+    graph = _graph(finger_list)
+    total = len(finger_list)
+    nodes = sorted(graph.nodes, key=lambda node: (graph.degree(node) % 2 == 0, str(node)))
+    for breaks_allowed in range(total):
+        results, seen = [], set()
+
+        def walk(node, used, segments, breaks):
+            if len(results) >= limit:
+                return
+            if len(used) == total:
+                key = tuple((tuple(nets), tuple(f.device for f in fingers)) for nets, fingers in segments)
+                if key not in seen:
+                    seen.add(key)
+                    results.append([(list(nets), list(fingers)) for nets, fingers in segments])
+                return
+            for other, key, finger in _neighbours(graph, node, used):
+                segments[-1][0].append(other)
+                segments[-1][1].append(finger)
+                walk(other, used | {key}, segments, breaks)
+                segments[-1][0].pop()
+                segments[-1][1].pop()
+            if breaks < breaks_allowed:
+                for start in nodes:
+                    if any(True for _ in _neighbours(graph, start, used)):
+                        segments.append(([start], []))
+                        walk(start, used, segments, breaks + 1)
+                        segments.pop()
+
+        for start in nodes:
+            walk(start, frozenset(), [([start], [])], 0)
+        if results:
+            return results
+    raise SulvoError("no diffusion order found for devices " + " ".join(f.device for f in finger_list))
+
+
+def _aligned(n_segment, p_segment, shift):
+    """One segment of columns from an NMOS and a PMOS run, the PMOS run starting shift gates in.
+
+    shift may be negative. Where one run has no device the column holds the other alone.
+    """
+    n_nets, n_fingers = n_segment
+    p_nets, p_fingers = p_segment
+    first = min(0, shift)
+    last = max(len(n_fingers), shift + len(p_fingers))
+
+    def at(items, position):
+        return items[position] if 0 <= position < len(items) else None
+
+    nets_n = [at(n_nets, place) for place in range(first, last + 1)]
+    nets_p = [at(p_nets, place - shift) for place in range(first, last + 1)]
+    gates = [(at(n_fingers, place), at(p_fingers, place - shift)) for place in range(first, last)]
+    return nets_n, nets_p, gates
+
+
+def _split_count(segments):
+    return sum(1 for _, _, gates in segments for n, p in gates if n is not None and p is not None and n.gate != p.gate)
+
+
+def _shared_nets(segments):
+    return sum(1 for n_nets, p_nets, _ in segments for n, p in zip(n_nets, p_nets) if n is not None and n == p)
+
+
+def pass_orders(group, widest_n, widest_p, grid, limit=TRAIL_LIMIT):
+    """Column orders of a transmission gate or a pass group: a trail in each row, the two aligned
+    so that as many columns as can share one gate net, and the rest split or left half empty.
+
+    A row of several segments is paired segment by segment with the other row.
+    """
+    nmos = [f for device in group.row("n") for f in fingers(device, widest_n, grid)]
+    pmos = [f for device in group.row("p") for f in fingers(device, widest_p, grid)]
+    n_trails = row_trails(nmos) if nmos else [[([None], [])]]
+    p_trails = row_trails(pmos) if pmos else [[([None], [])]]
+    options = []
+    for n_trail in n_trails:
+        for p_trail in p_trails:
+            for p_choice in (p_trail, [(list(reversed(nets)), list(reversed(fs))) for nets, fs in reversed(p_trail)]):
+                count = max(len(n_trail), len(p_choice))
+                segments_choices = [[]]
+                for place in range(count):
+                    n_segment = n_trail[place] if place < len(n_trail) else ([None], [])
+                    p_segment = p_choice[place] if place < len(p_choice) else ([None], [])
+                    shifts = range(-len(p_segment[1]) + 1 if p_segment[1] else 0,
+                                   len(n_segment[1]) if n_segment[1] else 1)
+                    # the shifts that leave the fewest columns, then the fewest split gates
+                    aligned = [_aligned(n_segment, p_segment, shift) for shift in shifts]
+                    aligned.sort(key=lambda one: (len(one[2]), _split_count([one]), -_shared_nets([one])))
+                    segments_choices = [choice + [aligned[0]] for choice in segments_choices]
+                options.extend(segments_choices)
+    options.sort(key=lambda segments: (_split_count(segments), sum(len(g) for _, _, g in segments), -_shared_nets(segments)))
+    unique, seen = [], set()
+    for segments in options:
+        key = tuple((tuple(n), tuple(p), tuple((a.device if a else None, b.device if b else None) for a, b in g))
+                    for n, p, g in segments)
+        if key not in seen:
+            seen.add(key)
+            unique.append(segments)
+    best = (_split_count(unique[0]), sum(len(g) for _, _, g in unique[0]))
+    return [segments for segments in unique
+            if (_split_count(segments), sum(len(g) for _, _, g in segments)) == best][:limit]
+
+
 def _reverse(trail):
     return [(list(reversed(n)), list(reversed(p)), list(reversed(g))) for n, p, g in reversed(trail)]
 
@@ -139,24 +242,34 @@ def _columns(segments):
     for n_nets, p_nets, gates in segments:
         if columns:
             last = columns[-1]
-            if last.kind == "diff" and last.n == n_nets[0] and last.p == p_nets[0]:
+            if last.kind == "diff" and _joins(last.n, n_nets[0]) and _joins(last.p, p_nets[0]):
                 columns.pop()
+                n_first = n_nets[0] if n_nets[0] is not None else last.n
+                p_first = p_nets[0] if p_nets[0] is not None else last.p
+                columns.append(Column("diff", n_first, p_first))
             else:
                 columns.append(Column("break"))
-        columns.append(Column("diff", n_nets[0], p_nets[0]))
+                columns.append(Column("diff", n_nets[0], p_nets[0]))
+        else:
+            columns.append(Column("diff", n_nets[0], p_nets[0]))
         for index, (n_finger, p_finger) in enumerate(gates):
             columns.append(Column("gate", n_finger, p_finger))
             columns.append(Column("diff", n_nets[index + 1], p_nets[index + 1]))
     return columns
 
 
+def _joins(one, other):
+    """Two ends of a row meet in one diffusion when they carry one net, or one of them has no device."""
+    return one == other or one is None or other is None
+
+
 def _span_cost(columns):
     where = {}
     for index, column in enumerate(columns):
         if column.kind == "diff":
-            nets = (column.n, column.p)
+            nets = tuple(net for net in (column.n, column.p) if net is not None)
         elif column.kind == "gate":
-            nets = (column.n.gate, column.p.gate)
+            nets = tuple(finger.gate for finger in (column.n, column.p) if finger is not None)
         else:
             continue
         for net in nets:
@@ -173,7 +286,10 @@ def candidates(groups, widest_n, widest_p, grid, limit=CANDIDATE_LIMIT):
     """
     per_group = []
     for group in groups:
-        trails = stack_orders(group, widest_n, widest_p, grid)
+        if group.kind == "stack":
+            trails = stack_orders(group, widest_n, widest_p, grid)
+        else:
+            trails = pass_orders(group, widest_n, widest_p, grid)
         options = []
         for trail in trails:
             options.append(trail)

@@ -75,7 +75,8 @@ class Grid:
 
     def _lines(self):
         """Columns of the placement; rows on half the Metal1 pitch from the middle of the band."""
-        self.xs = sorted(set(self.plan.xs))
+        landings = [stripe.landing for stripe in self.plan.stripes if stripe.landing is not None]
+        self.xs = sorted(set(self.plan.xs) | {(rect.x1 + rect.x2) // 2 for rect in landings})
         n_band, p_band = self.template.nmos_band(), self.template.pmos_band()
         middle = (nm(n_band.top) + nm(p_band.bottom)) // 2
         middle -= middle % nm(self.template.rules.grid)
@@ -84,6 +85,7 @@ class Grid:
         ys.update(range(middle % step, self.height, step))
         for terminal in self.plan.terminals:
             ys.update((terminal.cut_low, terminal.cut_high))
+        ys.update((rect.y1 + rect.y2) // 2 for rect in landings)
         # poly channels beyond the rows, as close to the tie Activ as Gat.d allows
         rules = self.rules
         half_tie = nm(self.template.tie_height) // 2
@@ -117,7 +119,10 @@ class Grid:
         for net, rect in self.rails.items():
             self.fixed.append((M1, rect, net))
         for stripe in self.plan.stripes:
-            self.fixed.append((POLY, stripe.rect, stripe.net))
+            for rect in [stripe.rect] + stripe.poly:
+                self.fixed.append((POLY, rect, stripe.net))
+            if stripe.landing is not None:
+                self.fixed.append((M1, stripe.landing, stripe.net))
         half_tie = nm(template.tie_height) // 2
         self.activ = list(self.plan.activ_rects()) + [
             Rect(0, nm(template.vss_y) - half_tie, self.width, nm(template.vss_y) + half_tie),
@@ -282,8 +287,18 @@ class Grid:
             self.virtual[virtual] = links
             self.joins[virtual] = []
             self.groups.setdefault(terminal.net, []).append([virtual])
+        j_of = {y: j for j, y in enumerate(self.ys)}
         for number, stripe in enumerate(self.plan.stripes):
             virtual = ("gate", number)
+            if stripe.landing is not None:
+                # a split gate's contact is drawn with the stripe; the net joins its Metal1
+                node = (M1, i_of[(stripe.landing.x1 + stripe.landing.x2) // 2], j_of[(stripe.landing.y1 + stripe.landing.y2) // 2])
+                if node not in self.nodes:
+                    raise RouteError(f"gate {stripe.net} at x = {stripe.x / 1000:g} um has no Metal1 on its contact")
+                self.virtual[virtual] = [(node, None)]
+                self.joins[virtual] = [node]
+                self.groups.setdefault(stripe.net, []).append([virtual])
+                continue
             i = i_of[stripe.x]
             links = [((POLY, i, j), None) for j, y in enumerate(self.ys)
                      if (POLY, i, j) in self.nodes and stripe.rect.y1 <= y <= stripe.rect.y2]

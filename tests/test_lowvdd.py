@@ -1,4 +1,3 @@
-import os
 import re
 import sys
 
@@ -209,19 +208,9 @@ def test_nan_sample_fails():
 # one run with a stand-in ngspice
 
 @pytest.fixture
-def bench(tmp_path, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake = tools / "ngspice"
-    fake.write_text('#!/bin/sh\ncat "$FAKE_NGSPICE_OUT"\nexit "${FAKE_NGSPICE_EXIT:-0}"\n')
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
-    output = tmp_path / "ngspice.out"
-    monkeypatch.setenv("FAKE_NGSPICE_OUT", str(output))
-
+def bench(tmp_path, fake_ngspice):
     def make(text, code=0):
-        output.write_text(text)
-        monkeypatch.setenv("FAKE_NGSPICE_EXIT", str(code))
+        fake_ngspice(text, code)
         return lowvdd.Bench(SPEC, tmp_path / "deck.spice", tmp_path / "MAJ3_1.spice", tmp_path / "runs", tmp_path / "kit")
 
     return make

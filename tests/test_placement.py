@@ -9,7 +9,8 @@ from sulvo import ROOT
 from sulvo.floorplan import build as floorplan
 from sulvo.groups import groups
 from sulvo.netlist import Device, read
-from sulvo.placement import candidates, dual_trails, fingers
+from sulvo.library import cell as library_cell
+from sulvo.placement import candidates, dual_trails, fingers, pass_orders
 from sulvo.rules import Rules
 from sulvo.template import Template
 
@@ -159,3 +160,100 @@ def test_folded_fingers_on_grid(template):
 
 def single_nmos(width):
     return Device("XN0", "n", "Y", "A", "VSS", "VSS", width, 0.13)
+
+
+# transmission gates, pass groups and split gate columns
+
+def gate(device, kind, gate_net, drain="D", source="S", w=0.74):
+    from sulvo.placement import Finger
+    return Finger(device, kind, gate_net, drain, source, w, 0.13)
+
+
+def three_gates(middle_p_gate):
+    """Plain gate, middle gate, plain gate, with a contacted diffusion between each pair."""
+    from sulvo.placement import Column
+    return [
+        Column("diff", "VSS", "VDD"),
+        Column("gate", gate("XN0", "n", "A"), gate("XP0", "p", "A", w=1.12)),
+        Column("diff", "Y", "Y"),
+        Column("gate", gate("XN1", "n", "B"), gate("XP1", "p", middle_p_gate, w=1.12)),
+        Column("diff", "VSS", "VDD"),
+        Column("gate", gate("XN2", "n", "C"), gate("XP2", "p", "C", w=1.12)),
+        Column("diff", "Z", "Z"),
+    ]
+
+
+def test_split_column_wider_by_the_rules(template):
+    rules = template.rules
+    ports = ["A", "B", "C", "B_N", "Y", "Z", "VDD", "VSS"]
+    plain = floorplan(three_gates("B"), template, ports)
+    split = floorplan(three_gates("B_N"), template, ports)
+    # each neighbour's poly keeps Gat.b from a contact pad that sits Gat.b beside the split poly
+    length, pad = rules.value("Gat.a"), rules.value("Cnt.a") + 2 * rules.value("Cnt.d")
+    needed = length + 2 * rules.value("Gat.b") + pad
+    contacted = length + 2 * rules.value("Cnt.f") + rules.value("Cnt.a")
+    extra = round(needed - contacted, 6)
+    assert extra == pytest.approx(0.28)
+    for left, right in ((1, 3), (3, 5)):
+        grown = (split.xs[right] - split.xs[left]) - (plain.xs[right] - plain.xs[left])
+        assert grown == round(extra * 1000)
+
+
+def test_split_contacts_staggered(template):
+    rules = template.rules
+    plan = floorplan(three_gates("B_N"), template, ["A", "B", "C", "B_N", "Y", "Z", "VDD", "VSS"])
+    n_half, p_half = [stripe for stripe in plan.stripes if stripe.x == plan.xs[3]]
+    assert (n_half.net, p_half.net) == ("B", "B_N")
+    # NMOS contact to the left and low, PMOS contact to the right and high, neither above the other
+    assert n_half.cut.x2 < plan.xs[3] < p_half.cut.x1
+    assert n_half.cut.y1 < p_half.cut.y1
+    n_activ = max(rect.y2 for rect in plan.activ["n"])
+    p_activ = min(rect.y1 for rect in plan.activ["p"])
+    assert n_half.cut.y1 - n_activ == round(rules.value("Cnt.e") * 1000)
+    assert p_activ - p_half.cut.y2 == round(rules.value("Cnt.e") * 1000)
+    # the two halves' poly keep Gat.b, and each end cap keeps Gat.c
+    space = round(rules.value("Gat.b") * 1000)
+    for one in [n_half.rect] + n_half.poly:
+        for other in [p_half.rect] + p_half.poly:
+            dx, dy = one.gap(other)
+            assert dx * dx + dy * dy >= space * space
+    assert n_half.rect.y2 - n_activ >= round(rules.value("Gat.c") * 1000)
+    assert p_activ - p_half.rect.y1 >= round(rules.value("Gat.c") * 1000)
+
+
+def mux2t(template):
+    spec = library_cell("MUX2T_1")
+    cell = read(ROOT / "cells" / "MUX2T_1.spice", ports=spec.ports)
+    return spec, cell
+
+
+def test_transmission_gates_share_diffusion(template):
+    spec, cell = mux2t(template)
+    found = groups(cell, spec.inputs)
+    for columns in candidates(found, *widest(template)):
+        at_m = [index for index, column in enumerate(columns) if column.kind == "diff" and "M" in (column.n, column.p)]
+        assert len(at_m) == 1
+        middle = columns[at_m[0]]
+        assert (middle.n, middle.p) == ("M", "M")
+        beside = [columns[at_m[0] - 1], columns[at_m[0] + 1]]
+        assert {column.n.device for column in beside} == {"XN1", "XN2"}
+        assert {column.p.device for column in beside} == {"XP1", "XP2"}
+    # and the two NMOS and two PMOS Activ meet over M
+    columns = candidates(found, *widest(template))[0]
+    plan = floorplan(columns, template, spec.ports)
+    activ = {finger.device: rect for finger, rect in plan.devices}
+    for one, other in (("XN1", "XN2"), ("XP1", "XP2")):
+        assert activ[one].touches(activ[other])
+
+
+def test_pass_rows_aligned_on_gate_nets(template):
+    spec = library_cell("XX2_1")
+    cell = read(ROOT / "cells" / "XX2_1.spice", ports=spec.ports)
+    found = groups(cell, spec.inputs)
+    xor = next(group for group in found if {"XN4", "XP0"} <= {device.name for device in group.devices})
+    for segments in pass_orders(xor, *widest(template)):
+        pairs = [(n, p) for _, _, gates in segments for n, p in gates]
+        # three NMOS and two PMOS: one column holds the feedback NMOS alone, the others share a gate net
+        assert len(pairs) == 3
+        assert sum(n is not None and p is not None and n.gate != p.gate for n, p in pairs) == 0
+        assert [(n.device if n else None, p.device if p else None) for n, p in pairs if p is None] == [("XN4", None)]

@@ -33,7 +33,9 @@ The kit is read from `$PDK_ROOT/ihp-sg13g2`. Only the last line of `signoff run`
 
 | cell | function | state |
 |---|---|---|
-| MAJ3_1 | X = AB + BC + CA | layout, LEF, Liberty at typ_1p20V_27C and slow_1p08V_125C, Verilog with path delays |
+| XX2_1 | X = A ^ B, XN = !(A ^ B) | layout, LEF, Liberty at typ_1p20V_27C and slow_1p08V_125C, Verilog with path delays |
+| MUX2T_1 | X = S ? A1 : A0 | the same |
+| MAJ3_1 | X = AB + BC + CA | the same |
 
 The other cells of the library, the fast corner's Liberty, the routed 6x6 multiplier and the studies are listed in `signoff/pending` until they are built.
 
@@ -41,7 +43,7 @@ The other cells of the library, the fast corner's Liberty, the routed 6x6 multip
 
 | command | does |
 |---|---|
-| `make layout CELLS="MAJ3_1"` | builds the layout and Magic's extraction of the listed cells |
+| `make layout CELLS="MAJ3_1"` | builds the layout and Magic's extraction of the listed cells (default: every built cell of the library) |
 | `make extract` | adds the sign-off extraction, build/extracted/NAME.spice |
 | `make lib` | characterises the extractions in ngspice at the corners of signoff/sulvo.limits.toml, into build/lib |
 | `make update-views` | copies the freshly built LEF and Liberty over the committed ones and writes the Verilog from the new typical Liberty |
@@ -49,6 +51,6 @@ The other cells of the library, the fast corner's Liberty, the routed 6x6 multip
 | `make cases` | builds the layout test case EDGE_1 into build/cases and runs the drawn checks of signoff/cases.toml on it |
 | `make scaling` | builds the four scaling cases of tests/cases/scaling (14 to 56 devices) into build/cases and runs the drawn checks of signoff/scaling.toml on them |
 
-The characterisation is described in doc/characterisation.rst.
+The characterisation is described in doc/characterisation.rst, and each cell's topology and sizing in cells/NAME.md.
 
 `sulvo build` prints a line for each placement attempt on stderr. A netlist outside cells/ is built with `sulvo build --cells FOLDER --library FILE NAME`, and `--out` sets the build folder. A cell that fails to build, or is stopped, leaves only `build/cells/NAME/FAILED`, with the step and the message, and its other outputs in build/ are removed. `sulvo misses NAME...` lists cells without a layout and exits 1 if there is one.
