@@ -2,6 +2,7 @@
 """Lowest supply at which a cell is functional at 10 MHz, per corner and temperature."""
 
 import argparse
+import functools
 import json
 import math
 import re
@@ -18,7 +19,9 @@ from sulvo import SulvoError, kit_root  # noqa: E402
 from sulvo.library import ExpressionError, parse  # noqa: E402
 from sulvo.library import cell as library_cell  # noqa: E402
 from sulvo.netlist import read  # noqa: E402
+from sulvo.rules import Rules  # noqa: E402
 from sulvo.spice import environment, spiceinit  # noqa: E402
+from sulvo.template import Template  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 TEMPERATURES = [-40, 125]
@@ -29,10 +32,6 @@ SETTLE = 0.1
 
 # supplies in mV
 TOP, FLOOR, COARSE, FINE = 1320, 150, 50, 10
-
-# device widths in nm: the template's widest single fingers, the kit's narrowest, and the grid
-WIDEST = {"n": 960, "p": 1240}
-NARROWEST, GRID = 150, 5
 
 # device groups that --width may name besides single devices
 ROLES = {
@@ -122,11 +121,21 @@ def stimulus(spec, walk, vdd, nodes=None):
     return "\n".join(lines) + "\n"
 
 
+@functools.cache
+def limits():
+    """Widest single finger of each row, narrowest device (Act.a) and grid, in nm, from the template and the kit's rules."""
+    rules = Rules()
+    template = Template(rules)
+    widest = {kind: round(template.widest_finger(kind) * 1000) for kind in ("n", "p")}
+    return widest, round(rules.value("Act.a") * 1000), round(rules.grid * 1000)
+
+
 def nanometres(width):
-    """A width in um as whole nm on the 5 nm grid."""
+    """A width in um as whole nm on the manufacturing grid."""
+    grid = limits()[2]
     nm = round(width * 1000, 6)
-    if not math.isfinite(nm) or nm != int(nm) or int(nm) % GRID:
-        raise SulvoError(f"width {width:g} um is not a multiple of {GRID} nm")
+    if not math.isfinite(nm) or nm != int(nm) or int(nm) % grid:
+        raise SulvoError(f"width {width:g} um is not a multiple of {grid} nm")
     return int(nm)
 
 
@@ -179,11 +188,12 @@ def device_widths(cell, spec, roles, nmos=None, pmos=None, named=()):
             given[member] = name
             widths[member] = width
 
+    widest_of, narrowest, _ = limits()
     for name, width in widths.items():
-        widest = WIDEST[devices[name].kind]
-        if not NARROWEST <= width <= widest:
+        widest = widest_of[devices[name].kind]
+        if not narrowest <= width <= widest:
             raise SulvoError(f"{cell.name}: {name} at {microns(width)} um is outside "
-                             f"{microns(NARROWEST)} to {microns(widest)} um")
+                             f"{microns(narrowest)} to {microns(widest)} um")
     return widths
 
 

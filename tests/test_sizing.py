@@ -347,3 +347,8 @@ def test_maj3_sizing_by_type_as_before(ngspice, tmp_path, monkeypatch):
     assert "XP0 MAJ_N A PU_AB VDD sg13_lv_pmos w=1.00u l=130.00n ng=1 m=1" in lines
     assert "XN4 PD_C B VSS VSS sg13_lv_nmos w=960.00n l=130.00n ng=1 m=1" in lines
     assert "XP5 X MAJ_N VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1" in lines
+
+
+def test_limits_come_from_the_template_and_rules():
+    # the widest fingers are the template's bands (0.48 to 1.44 um, 2.06 to 3.30 um), Act.a is 0.15 um, the grid 5 nm
+    assert lowvdd.limits() == ({"n": 960, "p": 1240}, 150, 5)
