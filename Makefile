@@ -59,7 +59,7 @@ check: test all signoff cases scaling
 
 # core-seconds of each part on two cores, written to doc/bench.md
 bench: all
-	taskset -c 0,1 $(VENV)/bin/python benches/budget.py --out doc/bench.md
+	taskset -c 0,1 $(VENV)/bin/python benches/budget.py --out doc/bench.md --cells $(CELLS)
 
 # copy freshly built views over the committed ones; read the diff before committing it
 update-views:

@@ -32,7 +32,8 @@ CHECK_BUDGET = 50
 CELLS_IN_RELEASE = 10
 COMPRESSORS = 2
 
-# cell build targets on two cores: seconds, and width as sites or as a multiple of the lower bound
+# cell build targets on two cores: seconds, and width as sites or as a multiple of the lower bound;
+# a cell without targets of its own takes the architecture's minute and the scaling cases' ratio
 BUILD_SECONDS = {"MAJ3_1": 10}
 BUILD_SITES = {"MAJ3_1": 8}
 SCALING_SECONDS = 60
@@ -183,11 +184,19 @@ def lef_sites(path):
     return round(sites)
 
 
-def build_cells(cores):
-    """Build MAJ3_1 and each scaling case alone on the cores given, into a folder of the bench."""
+def library_cells():
+    """Cells of the library file that have a netlist in cells/, in file order."""
+    from sulvo import library
+
+    return [name for name, spec in library.load().items()
+            if spec.library and (ROOT / "cells" / f"{name}.spice").is_file()]
+
+
+def build_cells(cores, cells):
+    """Build each library cell and each scaling case alone on the cores given, into a folder of the bench."""
     out = WORK / "builds"
     found = []
-    for name, folder in [("MAJ3_1", ROOT / "cells")] + [(case, SCALING) for case in SCALING_CASES]:
+    for name, folder in [(cell, ROOT / "cells") for cell in cells] + [(case, SCALING) for case in SCALING_CASES]:
         part, printed = timed(f"build {name}", [SULVO, "build", "--jobs", str(cores), "--cells", str(folder),
                                                 "--library", str(folder / "library.toml"), "--out", str(out), name],
                               may_fail=True)
@@ -235,7 +244,7 @@ def report(parts, cells, corners, grids, cores, accuracy_lines=(), builds=()):
             raise SystemExit(f"budget: {len(found)} runs named {name}, one expected")
         return found[0]
 
-    small = {corner.name: core(f"{cells[0]} {corner.name}") for corner in corners}
+    small = {corner.name: max(core(f"{cell} {corner.name}") for cell in cells) for corner in corners}
     big = {corner.name: core(f"STANDIN {corner.name}") for corner in corners}
     projected = sum((CELLS_IN_RELEASE - COMPRESSORS) * small[name] + COMPRESSORS * big[name] for name in small)
     minutes = projected / 2 / 60
@@ -268,7 +277,7 @@ def report(parts, cells, corners, grids, cores, accuracy_lines=(), builds=()):
         "",
         f"The release has {CELLS_IN_RELEASE} cells. The projection counts each of the "
         f"{COMPRESSORS} compressors as STANDIN and each of the other {CELLS_IN_RELEASE - COMPRESSORS} as "
-        f"{cells[0]}, at both corners.",
+        f"the slowest of {', '.join(cells)} at that corner.",
         "",
         "| corner | small cell (core-s) | compressor (core-s) |",
         "|---|---|---|",
@@ -299,13 +308,15 @@ def report(parts, cells, corners, grids, cores, accuracy_lines=(), builds=()):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "bench.md")
-    parser.add_argument("--cells", nargs="+", default=["MAJ3_1"])
+    parser.add_argument("--cells", nargs="+", help="library cells to build and characterise "
+                        "(default: every library cell with a netlist)")
     parser.add_argument("--standin", help=argparse.SUPPRESS)
     parser.add_argument("--accuracy", help=argparse.SUPPRESS)
     parser.add_argument("--builds", action="store_true", help="only build and time the cells; print the table")
     args = parser.parse_args()
+    args.cells = args.cells or library_cells()
     if args.builds:
-        lines, misses = build_report(build_cells(len(os.sched_getaffinity(0))))
+        lines, misses = build_report(build_cells(len(os.sched_getaffinity(0)), args.cells))
         print("\n".join(lines))
         return 1 if misses else 0
     if args.standin:
@@ -343,7 +354,7 @@ def main():
     print(f"{part.name}: {part.wall:.0f} s, {part.core:.0f} core-s", flush=True)
     _, printed = timed("accuracy", [PYTHON, str(Path(__file__).resolve()), "--accuracy", args.cells[0]], env)
     print(printed, end="", flush=True)
-    builds = build_cells(cores)
+    builds = build_cells(cores, args.cells)
 
     small = characterise.SMALL_INPUTS
     grids = [(f"up to {small} inputs", characterise.default_grid(inputs=small)),

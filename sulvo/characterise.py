@@ -6,6 +6,9 @@ import math
 import os
 import re
 import shutil
+import sys
+import threading
+import time
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -575,13 +578,41 @@ def interpolate(low, high, share):
     return low + share * (high - low)
 
 
-def characterise(cells, corner_list, folder, netlists, areas, grid=None, jobs=None, kit=None):
+class Progress:
+    """A line on the log when a cell's first run at a corner starts, and one when its last has ended."""
+
+    def __init__(self, log=None):
+        self.log = log or sys.stderr
+        self.lock = threading.Lock()
+        self.began = {}
+        self.runs = {}
+
+    def tracked(self, key, function):
+        def run(*args):
+            with self.lock:
+                if key not in self.began:
+                    self.began[key] = time.monotonic()
+                    print(f"{key[0]} {key[1]}: started", file=self.log, flush=True)
+            result = function(*args)
+            with self.lock:
+                self.runs[key] = self.runs.get(key, 0) + 1
+            return result
+        return run
+
+    def done(self, key):
+        print(f"{key[0]} {key[1]}: done, {self.runs.get(key, 0)} runs in {time.monotonic() - self.began[key]:.0f} s",
+              file=self.log, flush=True)
+
+
+def characterise(cells, corner_list, folder, netlists, areas, grid=None, jobs=None, kit=None, log=None):
     """Models of every cell at every corner. netlists and areas map a cell name to its netlist and area.
 
     Leakage runs first, since the energy of every arc is taken net of it. Then the four corners of each
     cell's grid are run for every input, and their settling times set those of the other points.
+    A line for each cell and corner goes to log (default stderr) when it starts and when it ends.
     """
     kit = Path(kit or kit_root())
+    progress = Progress(log)
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     grids = {spec.name: grid or default_grid(kit, len(spec.inputs)) for spec in cells}
@@ -602,7 +633,8 @@ def characterise(cells, corner_list, folder, netlists, areas, grid=None, jobs=No
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=workers(jobs))
     try:
         leak_runs = {(spec.name, corner.name): pool.submit(
-            leakage, spec, netlists[spec.name], corner, kit, folder / corner.name / spec.name / "leakage")
+            progress.tracked((spec.name, corner.name), leakage),
+            spec, netlists[spec.name], corner, kit, folder / corner.name / spec.name / "leakage")
             for spec, corner in pairs}
         leaks = {key: future.result() for key, future in leak_runs.items()}
         watts = {}
@@ -612,11 +644,12 @@ def characterise(cells, corner_list, folder, netlists, areas, grid=None, jobs=No
 
         calibration = {}
         for spec, corner in pairs:
+            tracked = progress.tracked((spec.name, corner.name), simulate)
             for pin in spec.inputs:
                 for point in ends(spec):
                     calibration[(spec.name, corner.name, pin, point)] = pool.submit(
-                        simulate, job(spec, corner, pin, point, SETTLE_GUESS[point[1] > 0],
-                                      watts[(spec.name, corner.name)]), kit)
+                        tracked, job(spec, corner, pin, point, SETTLE_GUESS[point[1] > 0], watts[(spec.name, corner.name)]),
+                        kit)
         results = {key: future.result() for key, future in calibration.items()}
 
         runs = {}
@@ -624,6 +657,7 @@ def characterise(cells, corner_list, folder, netlists, areas, grid=None, jobs=No
             cell_grid = grids[spec.name]
             corners_run = ends(spec)
             last_slew, last_load = corners_run[-1]
+            tracked = progress.tracked((spec.name, corner.name), simulate)
             for pin in spec.inputs:
                 ran = {point: results[(spec.name, corner.name, pin, point)] for point in corners_run}
                 settle = [max(ran[(0, load)].settle, ran[(last_slew, load)].settle) for load in (0, last_load)]
@@ -632,10 +666,14 @@ def characterise(cells, corner_list, folder, netlists, areas, grid=None, jobs=No
                     if point in corners_run:
                         continue
                     share = (cell_grid.loads[point[1]] - cell_grid.loads[0]) / span
-                    runs[(spec.name, corner.name, pin, point)] = pool.submit(simulate, job(
+                    runs[(spec.name, corner.name, pin, point)] = pool.submit(tracked, job(
                         spec, corner, pin, point, SETTLE_MARGIN * interpolate(settle[0], settle[1], share) + SETTLE_FLOOR,
                         watts[(spec.name, corner.name)]), kit)
-        results.update({key: future.result() for key, future in runs.items()})
+        for spec, corner in pairs:
+            for key, future in runs.items():
+                if key[:2] == (spec.name, corner.name):
+                    results[key] = future.result()
+            progress.done((spec.name, corner.name))
     except BaseException:
         pool.shutdown(wait=True, cancel_futures=True)
         raise

@@ -34,7 +34,7 @@ def main(argv=None):
 
     if args.command == "build":
         # a signal from outside ends the build through its clean-up, not around it
-        signal.signal(signal.SIGTERM, _stop)
+        signal.signal(signal.SIGTERM, build.stop_handler)
         failed = 0
         for name in args.cells:
             try:
@@ -70,10 +70,6 @@ def main(argv=None):
         print(f"{len(args.cells) - missing} of {len(args.cells)} cells built")
         return 1 if missing else 0
     return 2
-
-
-def _stop(number, frame):
-    raise SystemExit(128 + number)
 
 
 if __name__ == "__main__":

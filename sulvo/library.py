@@ -21,6 +21,10 @@ class ExpressionError(SulvoError):
     pass
 
 
+class UnknownCell(SulvoError):
+    """A name that the library file does not hold."""
+
+
 @dataclass(frozen=True)
 class Expression:
     op: str
@@ -214,7 +218,7 @@ def load(path=None):
 def cell(name, path=None):
     cells = load(path)
     if name not in cells:
-        raise SulvoError(f"{Path(path or LIBRARY)}: no cell {name}; its cells are {' '.join(sorted(cells))}")
+        raise UnknownCell(f"{Path(path or LIBRARY)}: no cell {name}; its cells are {' '.join(sorted(cells))}")
     return cells[name]
 
 

@@ -154,7 +154,8 @@ def run(tcl_path, folder, pdk_root=None):
     env.setdefault("PDK_ROOT", str(Path(rcfile).parents[3]))
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(Path(tcl_path).name)]
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT, env=env)
+        done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                              timeout=TIMEOUT, env=env)
     except FileNotFoundError:
         raise MagicError("magic is not on PATH") from None
     except subprocess.TimeoutExpired:

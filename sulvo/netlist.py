@@ -260,6 +260,8 @@ def _check(cell, top, ports):
     for device in cell.devices:
         terminals.update((device.drain, device.gate, device.source, device.bulk))
         channels.update(device.channel())
+        if device.drain == device.source:
+            raise NetlistError(path, device.line, f"drain and source of {device.name} are both {device.drain}")
         if device.bulk != RAILS[device.kind]:
             raise NetlistError(path, device.line, f"bulk of {device.name} is {device.bulk}, not {RAILS[device.kind]}")
     for port in cell.ports:

@@ -33,6 +33,15 @@ def test_budget_just_missed():
     assert "does not hold" in text
 
 
+@pytest.mark.parametrize("cells", [["XX2_1", "MAJ3_1"], ["MAJ3_1", "XX2_1"]])
+def test_slowest_small_cell_projected(cells):
+    # XX2_1 at 100 core-s a corner stands for the eight small cells, whichever comes first
+    found = parts(600) + [budget.Part(f"XX2_1 {corner.name}", "sulvo", 60, 100) for corner in CORNERS]
+    text, holds = budget.report(found, cells, CORNERS, GRIDS, 2)
+    assert "Projected: 3800 core-seconds, 31.7 minutes" in text
+    assert not holds
+
+
 def test_missing_run_fails():
     with pytest.raises(SystemExit, match="STANDIN slow_1p08V_125C"):
         budget.report(parts(600)[:-1], ["MAJ3_1"], CORNERS, GRIDS, 2)
@@ -89,6 +98,13 @@ def test_lef_sites_refused(tmp_path, text, message):
 
 def test_lef_sites():
     assert budget.lef_sites(ROOT / "lef" / "MAJ3_1.lef") == 8
+
+
+def test_library_cells():
+    # the cells of the library file that have a netlist, in file order
+    cells = budget.library_cells()
+    assert cells[:3] == ["XX2_1", "MUX2T_1", "MAJ3_1"]
+    assert all((ROOT / "cells" / f"{name}.spice").is_file() for name in cells)
 
 
 def test_failed_build_is_a_miss():

@@ -251,3 +251,167 @@ def test_stale_folder_swept(tmp_path):
     finally:
         sleeper.kill()
         sleeper.wait()
+
+
+# a build stopped in the middle of a long route ends at once, with its workers
+
+SCALING = Path(__file__).parent / "cases" / "scaling"
+
+
+def children(pid):
+    found = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            fields = stat.read_text().rpartition(")")[2].split()
+        except OSError:
+            continue
+        if fields[1] == str(pid) and fields[0] != "Z":
+            found.append(int(stat.parent.name))
+    return found
+
+
+def running(pid):
+    try:
+        return Path(f"/proc/{pid}/stat").read_text().rpartition(")")[2].split()[0] != "Z"
+    except OSError:
+        return False
+
+
+@pytest.mark.parametrize("group", [True, False])
+def test_stopped_during_route(tmp_path, group):
+    command = [sys.executable, "-m", "sulvo.cli", "build", "--jobs", "2", "--out", str(tmp_path),
+               "--cells", str(SCALING), "--library", str(SCALING / "library.toml"), "SCALE56"]
+    process = subprocess.Popen(command, cwd=ROOT, start_new_session=True, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True)
+    try:
+        workers = []
+        for _ in range(3000):
+            workers = children(process.pid)
+            if len(workers) == 2 or process.poll() is not None:
+                break
+            time.sleep(0.01)
+        assert len(workers) == 2, "no two workers routing"
+        # let both workers get well into their negotiation
+        time.sleep(1)
+        assert all(running(pid) for pid in workers)
+
+        stopped = time.monotonic()
+        if group:
+            os.killpg(process.pid, signal.SIGTERM)
+        else:
+            process.send_signal(signal.SIGTERM)
+        _, err = process.communicate(timeout=30)
+        took = time.monotonic() - stopped
+    finally:
+        if process.poll() is None:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+
+    assert took < 5, f"the stopped build took {took:.1f} s to end"
+    assert process.returncode == 143
+    assert [pid for pid in workers if running(pid)] == []
+    assert list((tmp_path / "cells").glob(".*")) == []
+    record = build.failure("SCALE56", tmp_path)
+    assert record and "step: route" in record and "interrupted (SystemExit: 143)" in record, err
+    assert "Traceback" not in err
+
+
+# a worker that fails or is killed fails its own attempt with the reason; nothing else is printed
+
+def planted_attempt(task):
+    position = task[-1]
+    if position == 0:
+        os.kill(os.getpid(), signal.SIGTERM)
+        time.sleep(60)
+    if position == 1:
+        raise RuntimeError("planted worker fault")
+    return build.Attempt(task[1], task[2], position=position, width=1440, floor=1440, drc=2)
+
+
+def test_worker_faults(monkeypatch, capfd):
+    monkeypatch.setattr(build, "_attempt", planted_attempt)
+    log = io.StringIO()
+    tasks = [("CELL", 0, offset, None, "", {}, [], position) for position, offset in enumerate(build.OFFSETS)]
+    results = sorted(build._run_workers("CELL", tasks, 2, log), key=lambda attempt: attempt.position)
+
+    assert [attempt.position for attempt in results] == [0, 1, 2]
+    assert results[0].error == "worker was killed by SIGTERM before it gave a result"
+    assert re.fullmatch(r"worker error RuntimeError: planted worker fault \(test_build\.py, line \d+\)",
+                        results[1].error)
+    assert (results[2].error, results[2].drc) == ("", 2)
+    assert sorted(log.getvalue().splitlines()) == sorted(attempt.progress("CELL") for attempt in results)
+    printed = capfd.readouterr()
+    assert printed.out == printed.err == ""
+
+
+def test_worker_fault_fails_the_build(tmp_path, monkeypatch):
+    def failing(task):
+        raise RuntimeError("planted worker fault")
+
+    monkeypatch.setattr(build, "_attempt", failing)
+    with pytest.raises(SulvoError, match=r"no placement of INVT_1 routed clean in \d+ attempts: "
+                                         r"\d+ x worker error RuntimeError: planted worker fault"):
+        build.build_cell("INVT_1", jobs=2, build_root=tmp_path, cells=CASES, library_path=LIBRARY, log=io.StringIO())
+    assert "planted worker fault" in build.failure("INVT_1", tmp_path)
+
+
+# a clean build prints its progress lines and nothing else, though it stops workers early
+
+def test_clean_build_prints_no_traceback(tmp_path):
+    command = [sys.executable, "-m", "sulvo.cli", "build", "--jobs", "2", "--out", str(tmp_path), "MAJ3_1"]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stderr
+    lines = done.stderr.splitlines()
+    assert lines and all(re.fullmatch(r"MAJ3_1: placement \d+ \(\w+\)(, [\d.]+ um)?: .+", line) for line in lines), lines
+
+
+# a bad library entry or a shorted device stops the build at once, and the old outputs go
+
+def plant_every_output(root, name):
+    plant_old_outputs(root, name)
+    for path in (root / "extracted" / f"{name}.spice", root / "lib" / "sulvo_typ_1p20V_27C.lib"):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"library (sulvo) {{\n  cell ({name}) {{\n  }}\n}}\n")
+
+
+def refused(root, name, **sources):
+    with pytest.raises(SulvoError) as caught:
+        build.build_cell(name, jobs=JOBS, build_root=root, log=io.StringIO(), **sources)
+    assert sorted(path.name for path in (root / "cells" / name).iterdir()) == ["FAILED"]
+    assert [path for path in root.rglob(f"*{name}*") if path.name != name] == []
+    assert not (root / "lib" / "sulvo_typ_1p20V_27C.lib").exists()
+    assert build.failure(name, root)
+    return str(caught.value)
+
+
+def test_bad_library_entry(tmp_path, monkeypatch, capsys):
+    text = (ROOT / "cells" / "library.toml").read_text()
+    entry = 'function = { X = "(A&B)|(B&C)|(C&A)" }'
+    assert text.count(entry) == 1
+    library_copy = tmp_path / "library.toml"
+    library_copy.write_text(text.replace(entry, 'function = { X = "A & D" }'))
+    root = tmp_path / "build"
+    plant_every_output(root, "MAJ3_1")
+
+    message = refused(root, "MAJ3_1", library_path=library_copy)
+    assert message == f"MAJ3_1: read: {library_copy}: cell MAJ3_1: output X: unknown name D"
+
+    monkeypatch.setattr(build, "BUILD", root)
+    assert cli.main(["misses", "MAJ3_1"]) == 1
+    assert "MAJ3_1: not built" in capsys.readouterr().out
+
+
+def test_shorted_device(tmp_path):
+    text = (ROOT / "cells" / "MAJ3_1.spice").read_text()
+    device = "XN4 PD_C B VSS VSS"
+    assert text.count(device) == 1
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    netlist = cells / "MAJ3_1.spice"
+    netlist.write_text(text.replace(device, "XN4 PD_C B PD_C VSS"))
+    line = text[:text.index(device)].count("\n") + 1
+    root = tmp_path / "build"
+    plant_every_output(root, "MAJ3_1")
+
+    message = refused(root, "MAJ3_1", cells=cells)
+    assert message == f"MAJ3_1: read: {netlist}:{line}: drain and source of XN4 are both PD_C"

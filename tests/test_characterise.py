@@ -1,4 +1,6 @@
+import io
 import math
+import re
 from pathlib import Path
 
 import numpy
@@ -400,12 +402,27 @@ def test_accuracy_against_a_fine_step(kit, tmp_path):
 # a non-unate cell from netlist to Liberty and Verilog
 
 @pytest.fixture(scope="module")
-def xor_model(kit, tmp_path_factory):
+def xor_run(kit, tmp_path_factory):
     spec = cell("XORT_1")
     folder = tmp_path_factory.mktemp("xor")
+    log = io.StringIO()
     models = ch.characterise([spec], [TYPICAL], folder, {"XORT_1": CASES / "XORT_1.spice"}, {"XORT_1": 10.0},
-                             grid=SMALL, kit=kit)
-    return models[("XORT_1", TYPICAL.name)]
+                             grid=SMALL, kit=kit, log=log)
+    return models[("XORT_1", TYPICAL.name)], log.getvalue()
+
+
+@pytest.fixture(scope="module")
+def xor_model(xor_run):
+    return xor_run[0]
+
+
+def test_progress_lines(xor_run):
+    # leakage, then every grid point for each of the two inputs
+    runs = 1 + 2 * len(SMALL.slews) * len(SMALL.loads)
+    lines = xor_run[1].splitlines()
+    assert len(lines) == 2
+    assert lines[0] == f"XORT_1 {TYPICAL.name}: started"
+    assert re.fullmatch(rf"XORT_1 {TYPICAL.name}: done, {runs} runs in \d+ s", lines[1])
 
 
 def test_non_unate_arcs_split_by_when(xor_model):

@@ -107,6 +107,7 @@ def test_past_limits(tmp_path, rules, size, rule):
     ("netlist_name_twice", 6, "name XN0 used twice in netlist_name_twice (first on line 5)"),
     ("netlist_instance_twice", 8, "name X1 used twice in netlist_instance_twice (first on line 7)"),
     ("netlist_bulk", 4, "bulk of XN0 is Y, not VSS"),
+    ("netlist_shorted_channel", 9, "drain and source of XN4 are both PD_C"),
     ("netlist_undriven_gate", 5, "gate net net1 of XN1 is driven by no port or device"),
     ("netlist_bad_width", 4, "cannot read w=abc on XP0"),
     ("netlist_few_fields", 4, "device XN0 has 3 nets, not four"),
