@@ -37,7 +37,7 @@ then       VDD             inout, power
 last       VSS             inout, ground
 =========  ==============  =====================
 
-Values are read as the kit writes them (``640.00n``, ``1.000u``, ``2.176e-13``): a number with at most one scale suffix, so ``w=960.00x`` is refused and a bare ``w=960`` means 960 m. Every device must also fold into its diffusion band in at most 16 fingers (``max_fingers`` in the template, the most that any device of the kit's library has, in sg13g2_inv_16), which stops such a width at once. Any problem stops that cell with the file and line in the message. Examples are an unknown model, a finger narrower than Act.a, a length below Gat.a, a bulk that is not on its rail, a port on no device and a gate that no port or device drives.
+Values are read as the kit writes them (``640.00n``, ``1.000u``, ``2.176e-13``): a number with at most one scale suffix, so ``w=960.00x`` is refused and a bare ``w=960`` means 960 m. Every device must also fold into its diffusion band in at most 16 fingers (``max_fingers`` in the template, the most that any device of the kit's library has, in sg13g2_inv_16), which stops such a width at once. Any problem stops that cell with the file and line in the message. Examples are an unknown model, a finger narrower than Act.a, a length below Gat.a, a bulk that is not on its rail, a device whose drain and source are one net, a port on no device and a gate that no port or device drives.
 
 Channel-connected groups
 ------------------------
@@ -63,7 +63,7 @@ Each device is cut into fingers of equal width on the grid, as many as its ``ng`
 
 A transmission gate or a pass group is placed row by row. Each row gets its own Euler trails with the fewest breaks, and the PMOS trail, forwards or reversed, is slid along the NMOS trail to the offset that gives the fewest columns, then the fewest columns whose two gates differ, then the most columns whose two diffusions carry one net. Where one row has more devices than the other, the extra columns hold one device and leave the other row empty. The XOR half of XX2_1, for example, becomes three columns with the PMOS pass pair over the series NMOS pair, on the same gate nets A and B, and the feedback NMOS alone in the third. A transmission gate is one column whose NMOS and PMOS have different gates, a split column. Two neighbouring groups share a diffusion when each row carries the same net on both sides, or has no device on one of them, so MUX2T_1's two transmission gates share M in both rows.
 
-The candidates for the whole cell are every order of the groups combined with the trails of each group, forwards and reversed (up to 4096 combinations for each order). Where two neighbours end and start on the same pair of nets, their diffusion is shared, and otherwise a break is put in. The candidates are ranked by breaks, then by the total column span of the nets, then by a seeded random number, and the first 24 distinct ones are kept. The fixed seed makes every build of a netlist give the same list.
+The candidates for the whole cell are every order of the groups combined with every trail of each group, forwards and reversed, as long as the orders times the trail choices come to at most 5,000 (``ENUMERATION_LIMIT``). Where two neighbours end and start on the same pair of nets, their diffusion is shared, and otherwise a break is put in. The candidates are ranked by breaks, then by the total column span of the nets, then by a seeded random number, and the first 24 distinct ones are kept. The fixed seed makes every build of a netlist give the same list. A cell with more combinations than that is ordered by a local search instead (section Scaling).
 
 Floorplan
 ---------
@@ -77,7 +77,7 @@ Routing
 
 ``sulvo/routing.py`` routes on a grid whose columns are the placement's columns and whose rows lie on a quarter of the Metal1 pitch from the middle of the gate band. Rows are added for the rails, the ends of each contact's cut range, and two poly channels just clear of the ties. Every node, edge, poly contact and Via1 is a resource with its real shapes, and a resource whose shapes would break a rule to Activ or to the cell's sides is dropped. Shapes within spacing of a rail or a gate stripe may only be used by that net. A split column's poly, contacts and their Metal1 landings are drawn with the floorplan, and the grid gets a column and a row through each landing, where the gate's net joins its wiring. Two resources conflict when their shapes on one layer come closer than that layer's spacing rule, and Metal1 keeps M1.e from the rails.
 
-Each net is grown as a tree by A* searches from the tree to the nearest remaining terminal: diffusion contacts, gate stripes, the rail, and a set of pin candidates. Metal1 is the cheapest layer, poly costs twice as much a nanometre and Metal2 twenty times, and a Via1 costs as much as 4 um of Metal1, so the router turns to Metal2 only where the lower layers are blocked or much longer. Conflicts are settled by negotiated congestion. The cost of a resource grows with the number of other nets near it and with a history term that rises every round in which it is still shared. When the conflicts stop shrinking the router starts again from a shuffled net order, three times at most, and a clean result is polished by rerouting each net alone where that is cheaper. If a conflict remains, the build gives the gates nearest to it extra room for a wire and tries again, up to seven times.
+Each net is grown as a tree by A* searches from the tree to the nearest remaining terminal: diffusion contacts, gate stripes, the rail, and a set of pin candidates. Metal1 is the cheapest layer, poly costs twice as much a nanometre and Metal2 twenty times, and a Via1 costs as much as 4 um of Metal1, so the router turns to Metal2 only where the lower layers are blocked or much longer. Conflicts are settled by negotiated congestion. The cost of a resource grows with the number of other nets near it and with a history term that rises every round in which it is still shared. When the conflicts stop shrinking the router starts again from a shuffled net order, three times at most, and a clean result is polished by rerouting each net alone where that is cheaper. If a conflict remains, the build gives up to two of the gates nearest to it extra room for a wire and routes the placement again. There are at most four of these targeted rounds. After them, or at once when a failure gives no place to spread near, one last round spreads every gate, and a failure in that round fails the attempt. A placement is therefore routed at most six times.
 
 Pins
 ----
@@ -96,7 +96,7 @@ Artwork and the Magic script
 The build
 ---------
 
-``sulvo build NAME`` (``sulvo/build.py``) reads the cell, groups and places it, and tries the first eight placements with each of the three shifts, in batches of three worker processes. Each attempt routes, draws and paints in its own folder, and ``sulvo build`` prints a line for each attempt on stderr. An attempt is clean when it has no error and Magic counts no DRC error. The first batch that holds a clean attempt ends the search, and its narrowest attempt wins, with fewer Via1, less wire and the earlier placement breaking ties. The winner's files are copied into a temporary folder and moved into place only when all of them exist.
+``sulvo build NAME`` (``sulvo/build.py``) reads the cell, groups and places it, and tries the first eight placements with each of the three shifts, in batches of three. Each attempt routes, draws and paints in its own folder, in a worker process of its own, with at most ``--jobs`` workers running at once, and ``sulvo build`` prints a line for each attempt on stderr. A worker that raises an unexpected error, or ends without a result, fails its own attempt, and the line gives the error's type, message and source line or the way the worker ended. An attempt is clean when it has no error and Magic counts no DRC error. The first batch that holds a clean attempt ends the search, and its narrowest clean attempt wins. Between clean attempts of the same width the earlier variant wins, in placement order and then in the order of the shifts (align, centre, left). The winner's files are copied into a temporary folder and moved into place only when all of them exist.
 
 ==============================  ========================================================  ===================
 path under build/               contents                                                  written by
@@ -110,7 +110,7 @@ path under build/               contents                                        
 ``verilog/NAME.v``              the Verilog model                                         ``sulvo views``
 ==============================  ========================================================  ===================
 
-A cell that fails loses every output, so nothing stale can pass for it. ``build/cells/NAME`` then holds only ``FAILED`` (the cell, the step and the message), and ``build/lef/NAME.lef``, ``build/extracted/NAME.spice``, ``build/verilog/NAME.v``, the cell's characterisation folders, every Liberty file in ``build/lib`` that holds the cell and the last sign-off report in ``build/signoff`` are removed. A build stopped by SIGTERM or Ctrl-C fails the same way, with the message ``interrupted``, and a temporary folder whose process is gone (after a SIGKILL, say) is removed at the next build. A name that is not in the library file is refused before anything is written, and the message lists the cells there are. ``sulvo misses NAME...`` prints the record of each cell without a layout and exits 1 if there is one. The committed views in ``lef/``, ``lib/`` and ``verilog/`` are copied from build/ by ``make update-views``.
+A cell that fails loses every output, so nothing stale can pass for it. ``build/cells/NAME`` then holds only ``FAILED`` (the cell, the step and the message), and ``build/lef/NAME.lef``, ``build/extracted/NAME.spice``, ``build/verilog/NAME.v``, the cell's characterisation folders, every Liberty file in ``build/lib`` that holds the cell and the last sign-off report in ``build/signoff`` are removed. A bad entry in the library file fails the cell in the same way, at the read step. A build stopped by SIGTERM or Ctrl-C fails the same way too, with the message ``interrupted``. Each worker runs in a process group of its own, and the build kills the groups (the workers' Magic runs included) before it writes the record, so a stopped build ends at once and leaves nothing running. A worker also dies with the build when the build itself is killed, and a temporary folder whose process is gone (after a SIGKILL, say) is removed at the next build. A name that is not in the library file is refused before anything is written, and the message lists the cells there are. ``sulvo misses NAME...`` prints the record of each cell without a layout and exits 1 if there is one. The committed views in ``lef/``, ``lib/`` and ``verilog/`` are copied from build/ by ``make update-views``.
 
 Characterisation
 ----------------
@@ -122,7 +122,7 @@ Scaling
 
 The release needs cells of 26 to 60 devices (FA_1, CMPR42_1, CMPR42_2). Nearly all of a build's time is spent negotiating routes, and most of that in negotiations that fail and lead to a wider gate spread. We keep the router's model (real shapes as resources, conflicts by spacing rule, negotiated congestion) and made four changes, whose result was measured on MAJ3_1 and on the scaling cases in ``tests/cases/scaling`` (static cells of 14, 28, 42 and 56 devices). ``make bench`` times them (Run-time budget, section Cell build).
 
-Cheaper rounds. The cost of every resource for a net is now computed at once with numpy before the net's search, the occupancy of a route is added and removed as whole arrays, and the conflicts of a shape are found by a sorted sweep over arrays of the shapes on its layer. The search itself runs over integer node ids. These keep every tie in the same order as before. With them alone MAJ3_1's Magic script came out byte for byte the same as before, and it changed only with the pin access from one side (section Pins).
+Cheaper rounds. The cost of every resource for a net is now computed at once with numpy before the net's search, the occupancy of a route is added and removed as whole arrays, and the conflicts of a shape are found by a sorted sweep over arrays of the shapes on its layer. The search itself runs over integer node ids. These keep every tie in the same order as before. No recorded run compares MAJ3_1's Magic script with and without them.
 
 Windows. Each net is searched inside a window of grid columns that spans its diffusion contacts and gate stripes, widened by three columns on each side (``WINDOW``), over the full cell height. A net still in conflict after two rounds gets a window twice as wide, and then the whole cell, and it keeps the wider window for the rest of the attempt. If nothing joins inside the window (every pin candidate outside it, say), the window grows at once. A net that is routable at all is therefore never lost to its window. The polish pass searches over the whole cell.
 
@@ -130,7 +130,7 @@ A batch that can stop early. The three offsets of a placement are one batch, tri
 
 Group order. A cell whose group orders times trail choices are at most 5,000 is still enumerated. A larger one (the 42- and 56-device cases have 7 and 8 groups) is ordered by a local search. Each group's trails are cut down to one for each pair of end diffusions, and for a given group order a dynamic programme picks the trails with the fewest breaks. The search starts from greedy chains that append the group sharing most signal nets with the last one (rails do not count), keeps the four best, and moves single groups and reverses runs of groups while that lowers the score (breaks, then total net span), for 4,000 evaluations at most. No random numbers are drawn, and the result does not depend on Python's hash seed. The best orders are then offered again with one group's trail changed, so a cell still gets 24 distinct candidates.
 
-More changes came from the scaling cases. A placement now gets four rounds of targeted spread, and then one round in which every gate is spread. That last round is where the two largest scaling cases route, at a cost in width. In a cell of more than eight gates a targeted round has two starts of the negotiation instead of four, because its rounds are expensive, while a smaller cell and the last round keep four. The spread prefers gates whose extra room still fits in the cell's present width, so a site is added only when no such gate is near the conflicts. A Metal1 or Metal2 piece that the artwork cannot bring to its minimum area is treated like a routing conflict at that place, so the nearest gates get room and the cell is routed again, and the artwork may also grow such a piece a little across as well as along. A pin's access column is kept free on one side only (section Pins), and two Via1 of one net that the router drops too close together are joined (section Artwork and the Magic script).
+More changes came from the scaling cases. A placement now gets four rounds of targeted spread, and then one round in which every gate is spread. That last round is where the two largest scaling cases route, at a cost in width. In a cell of more than eight gates every round but the last has two starts of the negotiation instead of four, because its rounds are expensive, while a smaller cell and the last round keep four. The spread prefers gates whose extra room still fits in the cell's present width, so a site is added only when no such gate is near the conflicts. A Metal1 or Metal2 piece that the artwork cannot bring to its minimum area is treated like a routing conflict at that place, so the nearest gates get room and the cell is routed again, and the artwork may also grow such a piece a little across as well as along. A pin's access column is kept free on one side only (section Pins), and two Via1 of one net that the router drops too close together are joined (section Artwork and the Magic script).
 
 Every scaling case now builds clean. The build times and widths are in Run-time budget (section Cell build), and the targets they still miss are listed in ``signoff/pending``. The two largest cases route only in the round where every gate is spread, so they are wider than the target and slower than 60 s.
 

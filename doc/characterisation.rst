@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-``sulvo characterise`` (``make lib``) simulates the netlist that ``signoff extract`` writes for each cell, ``build/extracted/NAME.spice``, and writes one Liberty file per corner into ``build/lib``. The corners are those of ``signoff/sulvo.limits.toml``, so the tables and the sign-off checks that simulate them again use the same models, supply and temperature. ``make update-views`` copies the Liberty into ``lib/`` and then writes the Verilog models from the committed typical file.
+``sulvo characterise`` (``make lib``) simulates the netlist that ``signoff extract`` writes for each cell, ``build/extracted/NAME.spice``, and writes one Liberty file per corner into ``build/lib``. The corners are those of ``signoff/sulvo.limits.toml``, so the tables and the sign-off checks that simulate them again use the same models, supply and temperature. While it runs it prints a line on stderr when a cell's first run at a corner starts, and another with the count of runs and the wall time when its last run there has ended. ``make update-views`` copies the Liberty into ``lib/`` and then writes the Verilog models from the committed typical file.
 
 =================  =======  ======  ===========
 corner             process  supply  temperature
@@ -24,7 +24,7 @@ The time step is limited to 100 ps, and ngspice runs with ``trtol=1`` and ``chgt
 Tables
 ------
 
-The grids are subsets of the kit's 7x7 index (``TIMING_DELAY_7x7ds1`` in the kit's typical Liberty) with both ends kept. A cell of more than three inputs gets the coarse grid, because each of its runs walks 16 side states or more. With these grids the ``make bench`` run at 4727dc8 (Run-time budget) projects the characterisation of the release at 10.8 minutes on two cores, against a budget of 25.
+The grids are subsets of the kit's 7x7 index (``TIMING_DELAY_7x7ds1`` in the kit's typical Liberty) with both ends kept. A cell of more than three inputs gets the coarse grid, because each of its runs walks all 8 states of the other three inputs, or more in a larger cell. With these grids the ``make bench`` run at 4727dc8 with uncommitted changes (Run-time budget) projects the characterisation of the release at 10.8 minutes on two cores, against a budget of 25.
 
 ===================  ===========================================  ======================================
 cells                slews (ns)                                   loads (pF)

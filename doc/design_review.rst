@@ -21,7 +21,7 @@ The architecture had one design review before any design work, looking for three
      - high
      - Ten cells at two corners on the kit's full 7x7 grid, with a search for the slowest side state, need more simulation than CI on two cores can run in its 60 minutes before sign-off starts. The review's estimate of that time names no run in this repository and is left out. The measured projection in the last column already uses one transient for all side states, and a grid of 25 points for small cells and 9 for the compressors where the full grid has 49.
      - One transient per input and grid point walks the input through all side states with the outputs loaded alike. Tables use a 5x5 subset of the kit's index, the time step is set for 2 ps, and the budget is set from times measured on two cores.
-     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. Cells of up to three inputs take a 5x5 grid and larger cells a 3x3 one, chosen from the measured budget. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``. Its run at commit 4727dc8 (Run-time budget, section Characterisation of the release) projects 10.8 minutes for ten cells at two corners against a budget of 25, so the budget holds. An earlier run at ce9af8e had projected 28.9 minutes with the same characteriser. The stand-in at the typical corner was then run again on the layout of that time (commit 7385312) and took 230 core-seconds against the 585 recorded in that run, so the earlier run was slowed by something outside the characteriser, which was not found.
+     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. Cells of up to three inputs take a 5x5 grid and larger cells a 3x3 one, chosen from the measured budget. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``. Its run at commit 4727dc8 with uncommitted changes (Run-time budget, section Characterisation of the release) projects 10.8 minutes for ten cells at two corners against a budget of 25, so the budget holds. An earlier run at ce9af8e had projected 28.9 minutes with the same characteriser, and in it the stand-in took 585 core-seconds at the typical corner. A later run of the stand-in alone on the layout of commit 7385312 took 230 core-seconds, which points to a cause outside the characteriser. That run was not recorded, and the cause was not found.
    * - 2
      - high
      - In a pass-transistor cell such as XX2 the slowest side state of an arc (A to X rising, with B=0 or B=1) can change across the grid. A table taken from the state that is worst at the grid corners then comes out low in between, and can miss by more than the 5 % that the arcs check allows. The review's figures name no run in this repository and are left out. XX2_1 is built now, but no run compares its side states across the grid.
@@ -49,7 +49,7 @@ The architecture had one design review before any design work, looking for three
      - ``tests/test_pins.py`` on the committed LEFs, and ``tests/test_pin_access.py``, which places a row of every committed cell beside the kit's inv_1 in OpenROAD with the block's tracks and requires an access point on every pin. That run showed that a pin split over several LEF PORTs (as Magic writes one for each label) stops OpenROAD's pin access, so the build merges each pin into one PORT. A 0.16 um pin strip between two track columns still got access points off the columns there, so the test plants a Metal2 obstruction over a pin instead to show that it can fail.
    * - 7
      - medium
-     - The MUX2T_1 and CMPR42_1 faults patch a schematic. A fault build through the ordinary ``make`` chain would re-characterise CMPR42_1 in the copy. In the ``make bench`` run at 4727dc8 (Run-time budget) the 60-device stand-in for a compressor took 233 core-seconds at the typical corner and 268 at the slow one, more than the 143 of the whole sign-off run.
+     - The MUX2T_1 and CMPR42_1 faults patch a schematic. A fault build through the ordinary ``make`` chain would re-characterise CMPR42_1 in the copy. In the ``make bench`` run at 4727dc8 with uncommitted changes (Run-time budget) the 60-device stand-in for a compressor took 233 core-seconds at the typical corner and 268 at the slow one, more than the 143 of the whole sign-off run.
      - A fault's build stops at layout and extraction (``make layout CELLS=NAME``).
      - The faults xx2_contact and mux2t_select in ``signoff/sulvo.toml`` are built with ``make layout CELLS=NAME``, and the Makefile runs the synthesiser from the tree it is in, so a patched copy builds with its own sources. The compressor's fault comes with CMPR42_1 and is listed in ``signoff/pending``.
    * - 8
@@ -110,7 +110,7 @@ A second review read the architecture and the specification again and raised fiv
 Scaling review
 --------------
 
-Before the changes for compressor-sized cells were built, a reviewer who had no part in them read the requirement (a build of up to 60 devices in 60 s on two cores, at most 1.3 times the width's lower bound) and the design as first written, and tried to break it. The reviewer prototyped the design on static netlists of 14 to 60 devices of their own and timed the code of that day on cores of their own. Those prototype figures are the reviewer's and are not repeated here. The last column says what was built. Figures in it come from ``make bench`` (Run-time budget, section Cell build).
+Before the changes for compressor-sized cells were built, the requirement (a build of up to 60 devices in 60 s on two cores, at most 1.3 times the width's lower bound) and the design as first written were reviewed by one reviewer outside that work, looking for the ways it would fail. The review prototyped the design on static netlists of 14 to 60 devices kept outside this repository and timed the code of that day on other cores. Those prototype figures name no run here and are not repeated. The last column says what was built. Figures in it come from the ``make bench`` run at 4727dc8 with uncommitted changes (Run-time budget, section Cell build), unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -127,18 +127,18 @@ Before the changes for compressor-sized cells were built, a reviewer who had no 
    * - 2
      - high
      - The time goes to negotiations that fail and lead to another spread round, and a batch waits for all three of its attempts. Rerouting only the nets in conflict saves little, because in a congested cell nearly every net is in conflict.
-     - A batch stops as soon as an attempt is clean at its placement's own width and every earlier variant has ended. The choice is the narrowest clean attempt and then the earliest variant, so the result does not depend on which worker finishes first. There are now four rounds of targeted spread instead of seven. In a cell of more than eight gates each round has two starts instead of four, and a last round spreads every gate with four starts. Rerouting only the conflicting nets was built and measured. It left MAJ3_1 at 9 sites, where rerouting every net gives 8, so every net is rerouted in each round again. The time targets of the larger cases are still missed and are listed in ``signoff/pending``.
+     - A batch stops as soon as an attempt is clean at its placement's own width and every earlier variant has ended. The choice is the narrowest clean attempt and then the earliest variant, so the result does not depend on which worker finishes first. There are now four rounds of targeted spread instead of seven. In a cell of more than eight gates each round has two starts instead of four, and a last round spreads every gate with four starts. Rerouting only the conflicting nets was built and tried on MAJ3_1, where it gave 9 sites against the 8 of rerouting every net, so every net is rerouted in each round again. The run that gave the 9 sites was not recorded. The time targets of the larger cases are still missed and are listed in ``signoff/pending``.
    * - 3
      - high
      - Nothing in the design aims at the width target. A diffusion break costs a whole contacted gate pitch, and a spread that adds a site can push a small case past 1.3 times its bound.
      - The spread now picks, among the gates near the conflicts, those whose room still fits in the cell's present width first. ``make bench`` reports each case's width against its bound. The order search still scores breaks and then net span, not the floorplan width. The cases that miss the width target are listed in ``signoff/pending``.
    * - 4
      - high
-     - Enumerating every order of up to five groups with every trail is too slow (the reviewer measured 25 s for five groups), and with seven groups it ran out of memory. The design left open how trails are chosen, whether rails count as shared nets, and how ties break.
+     - Enumerating every order of up to five groups with every trail is too slow, and with seven groups it runs out of memory. The design left open how trails are chosen, whether rails count as shared nets, and how ties break.
      - Enumeration is kept only up to 5,000 combinations of order and trail. Above that, each group keeps one trail for each pair of end diffusions, a dynamic programme chooses the trails with the fewest breaks for each order, rails do not count in the greedy chain, and ties go to the lower group index. ``tests/test_scaling.py`` runs the search on the 42- and 56-device cases and under two hash seeds.
    * - 5
      - medium
-     - MAJ3_1's 8 sites depend on which gates the spread happens to pick, and with the first prototype it ended at 9.
+     - MAJ3_1's 8 sites depend on which gates the spread happens to pick, so a change to the spread or the search can cost it a site.
      - The search keeps every tie in the order of the old code, and the spread prefers gates that keep the width. MAJ3_1 is rebuilt at 8 sites. Its drawing changed once the pins could be reached from one side (next paragraph), so its LEF, Liberty and Verilog were made again from the new layout.
    * - 6
      - medium
@@ -155,7 +155,7 @@ Before the changes for compressor-sized cells were built, a reviewer who had no 
    * - 9
      - low
      - A bucket lookup of fixed shapes must reach as far as the widest rule (M1.e beside the rails, Gat.d and Cnt.e to Activ).
-     - The grid's fixed-shape and Activ scans were left as they are. Only the conflicts between resources moved to a sorted sweep over arrays of exact shapes, which gives the same lists as before. Before the pin change below, MAJ3_1's Magic script came out byte for byte the same with it.
+     - The grid's fixed-shape and Activ scans were left as they are. Only the conflicts between resources moved to a sorted sweep over arrays of exact shapes, which gives the same lists as before. No recorded run compares MAJ3_1's Magic script with and without it.
    * - 10
      - low
      - A pin that straddles a window's edge, pins outside every window, and the EDGE_1 case, whose grid is cut after it is built.

@@ -23,7 +23,7 @@ KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
 
 # positions in the kit's 7x7 index that make our grids, both ends kept; a cell of more than
-# SMALL_INPUTS inputs takes the coarse grid, because its runs walk 16 side states or more
+# SMALL_INPUTS inputs takes the coarse grid, because its runs walk 8 side states or more
 FINE_POINTS = ((0, 2, 4, 5, 6), (0, 1, 3, 5, 6))
 COARSE_POINTS = ((0, 4, 6), (0, 3, 6))
 SMALL_INPUTS = 3

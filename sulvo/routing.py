@@ -74,7 +74,7 @@ class Grid:
     # grid lines
 
     def _lines(self):
-        """Columns of the placement; rows on half the Metal1 pitch from the middle of the band."""
+        """Columns of the placement, and rows on a quarter of the Metal1 pitch from the middle of the gate band."""
         landings = [stripe.landing for stripe in self.plan.stripes if stripe.landing is not None]
         self.xs = sorted(set(self.plan.xs) | {(rect.x1 + rect.x2) // 2 for rect in landings})
         n_band, p_band = self.template.nmos_band(), self.template.pmos_band()

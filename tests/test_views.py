@@ -47,13 +47,29 @@ def test_specify_delays_are_table_entries(cell, typical):
         assert min(values) <= rise <= max(values)
 
 
-def test_specify_reader_refuses_a_changed_delay(typical):
+def test_specify_delay_is_the_entry_at_the_second_slew_and_load(typical):
     text = (ROOT / "verilog" / f"{CELLS[0]}.v").read_text()
     condition, pin, output, rise, fall = read_paths(text)[0]
-    timing = [timing for timing in typical.child("cell", CELLS[0]).child("pin", output).children("timing")
-              if timing.attributes["related_pin"] == pin][0]
+    found = [timing for timing in typical.child("cell", CELLS[0]).child("pin", output).children("timing")
+             if timing.attributes["related_pin"] == pin and timing.attributes.get("sdf_cond", "") == condition]
+    assert len(found) == 1
     slew, load = (float(value) for value in POINT.search(text).groups()[1:])
-    assert liberty.lookup(timing, "cell_rise", slew, load) != rise * 1.01
+
+    # entries read straight from the tables, not through the lookup
+    rise_table, fall_table = found[0].child("cell_rise"), found[0].child("cell_fall")
+    slews, = rise_table.numbers("index_1")
+    loads, = rise_table.numbers("index_2")
+    assert (slew, load) == (slews[1], loads[1]) == (0.174, 0.0234)
+    rise_entry = rise_table.numbers("values")[1][1]
+    fall_entry = fall_table.numbers("values")[1][1]
+
+    assert liberty.lookup(found[0], "cell_rise", slew, load) == rise_entry
+    assert liberty.lookup(found[0], "cell_fall", slew, load) == fall_entry
+    assert (rise, fall) == (rise_entry, fall_entry)
+
+    # a transposed lookup gives the same entry on the diagonal, so check one off it too
+    off_diagonal = rise_table.numbers("values")[0][-1]
+    assert liberty.lookup(found[0], "cell_rise", slews[0], loads[-1]) == off_diagonal
 
 
 @pytest.mark.parametrize("corner", sorted(LIBS))

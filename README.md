@@ -14,7 +14,7 @@ Run the unit tests, build, and sign off:
 
     make check
 
-`make check` ends with `signoff run signoff/sulvo.toml` and prints the open items in `signoff/pending`.
+`make check` runs, in this order, the unit tests, the library build of `make` (layout, extraction, Liberty and Verilog), `signoff run signoff/sulvo.toml`, the layout test cases with the drawn checks of `signoff/cases.toml`, and the scaling cases with the drawn checks of `signoff/scaling.toml`. It then prints the open items in `signoff/pending`.
 
 ## Tools
 
@@ -47,10 +47,10 @@ The other cells of the library, the fast corner's Liberty, the routed 6x6 multip
 | `make extract` | adds the sign-off extraction, build/extracted/NAME.spice |
 | `make lib` | characterises the extractions in ngspice at the corners of signoff/sulvo.limits.toml, into build/lib |
 | `make update-views` | copies the freshly built LEF and Liberty over the committed ones and writes the Verilog from the new typical Liberty |
-| `make bench` | times every part on two cores and writes doc/bench.md |
+| `make bench` | times every part on two cores, the build of each library cell and scaling case included, and writes doc/bench.md |
 | `make cases` | builds the layout test case EDGE_1 into build/cases and runs the drawn checks of signoff/cases.toml on it |
 | `make scaling` | builds the four scaling cases of tests/cases/scaling (14 to 56 devices) into build/cases and runs the drawn checks of signoff/scaling.toml on them |
 
 The characterisation is described in doc/characterisation.rst, and each cell's topology and sizing in cells/NAME.md.
 
-`sulvo build` prints a line for each placement attempt on stderr. A netlist outside cells/ is built with `sulvo build --cells FOLDER --library FILE NAME`, and `--out` sets the build folder. A cell that fails to build, or is stopped, leaves only `build/cells/NAME/FAILED`, with the step and the message, and its other outputs in build/ are removed. `sulvo misses NAME...` lists cells without a layout and exits 1 if there is one.
+`sulvo build` prints a line for each placement attempt on stderr, and `sulvo characterise` a line when each cell starts and ends at each corner. A netlist outside cells/ is built with `sulvo build --cells FOLDER --library FILE NAME`, and `--out` sets the build folder. A cell that fails to build, or is stopped, leaves only `build/cells/NAME/FAILED`, with the step and the message, and its other outputs in build/ are removed. `sulvo misses NAME...` lists cells without a layout and exits 1 if there is one.

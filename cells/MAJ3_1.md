@@ -81,7 +81,7 @@ The sign-off row maj3_lowvdd runs the bench's sequence on the extracted netlist 
 
 ## Characterisation
 
-The committed Liberty was written by `make lib` (`sulvo characterise --corner NAME MAJ3_1`) on the extraction of the build above, and `signoff run signoff/sulvo.toml` passed logic, liberty, arcs and rebuilt on it at both corners. At 0.174 ns input slew and 0.0234 pF load, the grid point the Verilog path delays are read at, the tables give:
+The committed Liberty was written by `make lib` (`sulvo characterise --corner NAME XX2_1 MUX2T_1 MAJ3_1`) on the extraction of the build above, and `signoff run signoff/sulvo.toml` passed logic, liberty, arcs and rebuilt on it at both corners. At 0.174 ns input slew and 0.0234 pF load, the grid point the Verilog path delays are read at, the tables give:
 
 | corner | A to X rise / fall (ps) | X slew rise / fall (ps) | A to X energy, X rising / falling (fJ) | leakage, mean (pW) |
 |---|---|---|---|---|

@@ -113,7 +113,7 @@ The committed Liberty was written by `make lib` on the extraction of that build,
 | corner | A to X rise / fall (ps) | B to X rise / fall (ps) | A to XN rise / fall (ps) | B to XN rise / fall (ps) | X slew rise / fall (ps) | leakage, mean (pW) |
 |---|---|---|---|---|---|---|
 | typ_1p20V_27C | 226 / 191 | 227 / 196 | 210 / 230 | 215 / 232 | 104 / 82 | 206 |
-| slow_1p08V_125C | 304 / 291 | 302 / 291 | 322 / 312 | 324 / 312 | 162 / 135 | 1324 |
+| slow_1p08V_125C | 304 / 291 | 302 / 291 | 322 / 311 | 324 / 312 | 162 / 135 | 1324 |
 
 At the same point of the kit's typ_1p20V_25C Liberty, sg13g2_xor2_1 gives A to X in 266 / 209 ps and sg13g2_xnor2_1 gives A to Y in 246 / 228 ps. Pin capacitance is 18.3 fF on A and 18.8 fF on B at the typical corner, against 5.7 fF and 5.1 fF on the kit's xor2_1. Each input drives two gates and reaches the two inner nodes through the pass pairs, and the characteriser measures the charge it delivers. The tables are taken with ideal ramps on the other input, which then supplies a pass device's current for nothing. The rule that such an arc is characterised with the side input driven by a real gate is not met yet, and it is listed in `signoff/pending` (review:side_input_drive).
 
