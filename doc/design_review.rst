@@ -21,7 +21,7 @@ The architecture had one design review before any design work, looking for three
      - high
      - Ten cells at two corners on the kit's full 7x7 grid, with a search for the slowest side state, need more simulation than CI on two cores can run in its 60 minutes before sign-off starts. The review's estimate of that time names no run in this repository and is left out. The measured projection in the last column already uses one transient for all side states, and a grid of 25 points for small cells and 9 for the compressors where the full grid has 49.
      - One transient per input and grid point walks the input through all side states with the outputs loaded alike. Tables use a 5x5 subset of the kit's index, the time step is set for 2 ps, and the budget is set from times measured on two cores.
-     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. Cells of up to three inputs take a 5x5 grid and larger cells a 3x3 one, chosen from the measured budget. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``. Its run at commit 4727dc8 with uncommitted changes (Run-time budget, section Characterisation of the release) projects 10.8 minutes for ten cells at two corners against a budget of 25, so the budget holds. An earlier run at ce9af8e had projected 28.9 minutes with the same characteriser, and in it the stand-in took 585 core-seconds at the typical corner. A later run of the stand-in alone on the layout of commit 7385312 took 230 core-seconds, which points to a cause outside the characteriser. That run was not recorded, and the cause was not found.
+     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. Cells of up to three inputs take a 5x5 grid and larger cells a 3x3 one, chosen from the measured budget. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``. Its run at commit b7abf50 (Run-time budget, section Characterisation of the release) projects 12.5 minutes for ten cells at two corners against a budget of 25, so the budget holds. The run at 4727dc8 with uncommitted changes had projected 10.8 minutes. An earlier run at ce9af8e had projected 28.9 minutes with the same characteriser, and in it the stand-in took 585 core-seconds at the typical corner. A later run of the stand-in alone on the layout of commit 7385312 took 230 core-seconds, which points to a cause outside the characteriser. That run was not recorded, and the cause was not found.
    * - 2
      - high
      - In a pass-transistor cell such as XX2 the slowest side state of an arc (A to X rising, with B=0 or B=1) can change across the grid. A table taken from the state that is worst at the grid corners then comes out low in between, and can miss by more than the 5 % that the arcs check allows. The review's figures name no run in this repository and are left out. XX2_1 is built now, but no run compares its side states across the grid.
@@ -49,7 +49,7 @@ The architecture had one design review before any design work, looking for three
      - ``tests/test_pins.py`` on the committed LEFs, and ``tests/test_pin_access.py``, which places a row of every committed cell beside the kit's inv_1 in OpenROAD with the block's tracks and requires an access point on every pin. That run showed that a pin split over several LEF PORTs (as Magic writes one for each label) stops OpenROAD's pin access, so the build merges each pin into one PORT. A 0.16 um pin strip between two track columns still got access points off the columns there, so the test plants a Metal2 obstruction over a pin instead to show that it can fail.
    * - 7
      - medium
-     - The MUX2T_1 and CMPR42_1 faults patch a schematic. A fault build through the ordinary ``make`` chain would re-characterise CMPR42_1 in the copy. In the ``make bench`` run at 4727dc8 with uncommitted changes (Run-time budget) the 60-device stand-in for a compressor took 233 core-seconds at the typical corner and 268 at the slow one, more than the 143 of the whole sign-off run.
+     - The MUX2T_1 and CMPR42_1 faults patch a schematic. A fault build through the ordinary ``make`` chain would re-characterise CMPR42_1 in the copy. In the ``make bench`` run at b7abf50 (Run-time budget) the 60-device stand-in for a compressor took 286 core-seconds at the typical corner and 301 at the slow one, together twice the 287 of the whole sign-off run.
      - A fault's build stops at layout and extraction (``make layout CELLS=NAME``).
      - The faults xx2_contact and mux2t_select in ``signoff/sulvo.toml`` are built with ``make layout CELLS=NAME``, and the Makefile runs the synthesiser from the tree it is in, so a patched copy builds with its own sources. The compressor's fault comes with CMPR42_1 and is listed in ``signoff/pending``.
    * - 8
@@ -110,7 +110,7 @@ A second review read the architecture and the specification again and raised fiv
 Scaling review
 --------------
 
-Before the changes for compressor-sized cells were built, the requirement (a build of up to 60 devices in 60 s on two cores, at most 1.3 times the width's lower bound) and the design as first written were reviewed by one reviewer outside that work, looking for the ways it would fail. The review prototyped the design on static netlists of 14 to 60 devices kept outside this repository and timed the code of that day on other cores. Those prototype figures name no run here and are not repeated. The last column says what was built. Figures in it come from the ``make bench`` run at 4727dc8 with uncommitted changes (Run-time budget, section Cell build), unless the row says otherwise.
+Before the changes for compressor-sized cells were built, the requirement (a build of up to 60 devices in 60 s on two cores, at most 1.3 times the width's lower bound) and the design as first written went through a review outside that work, which looked for the ways the design would fail. The review prototyped the design on static netlists of 14 to 60 devices kept outside this repository and timed the code of that day on other cores. Those prototype figures name no run here and are not repeated. The last column says what was built. Figures in it come from the ``make bench`` run at b7abf50 (Run-time budget, section Cell build), unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1

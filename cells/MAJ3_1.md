@@ -75,7 +75,7 @@ The highest of these minima is 0.49 V, at ss and -40 C.
 
 ## Layout
 
-`sulvo build MAJ3_1` places the inverter and the mirror stack in one diffusion strip per row, gate order MAJ_N (the inverter, output X at the left edge) then B A C B A, with the inverter's VSS and VDD diffusion shared with the stack. The two A gates are joined by poly above the PMOS row, and every other connection is on Metal1. The cell is 3.84 um wide (eight sites) and 3.78 um high, 14.515 um2, with no Metal2. This comes from the build at commit 4727dc8 (placement 0, output column on a track), and `signoff run signoff/sulvo.toml` in the CI run at that commit passed drc, abutment, lvs, pex, lef and original on it. The layout differs from the first build of 2026-12-19 in its routing and in where the B pin lies, because the router of that commit may reach a pin from one side only and spread different gates.
+`sulvo build MAJ3_1` places the inverter and the mirror stack in one diffusion strip per row, gate order MAJ_N (the inverter, output X at the left edge) then B A C B A, with the inverter's VSS and VDD diffusion shared with the stack. The two A gates are joined by poly above the PMOS row, and every other connection is on Metal1. The cell is 3.84 um wide (eight sites) and 3.78 um high, 14.515 um2, with no Metal2. This comes from the build at commit 4727dc8 (placement 0, output column on a track). A `.ci/run` of commit 28adcd7 on a clean clone built the same LEF (sign-off's rebuilt check), and its `signoff run signoff/sulvo.toml` passed drc, abutment, lvs, pex, lef and original on it. The layout differs from the first build of 2026-12-19 in its routing and in where the B pin lies, because the router of that commit may reach a pin from one side only and spread different gates.
 
 The sign-off row maj3_lowvdd runs the bench's sequence on the extracted netlist at 0.49 V, at the typical and slow corners, at -40 C and 125 C, and requires every sample of X within 10 % of its rail. It passed in the same run. At 0.30 V the same deck gave 28 wrong samples at ss and -40 C (`signoff sim signoff/sulvo.toml maj3_lowvdd --corner slow_1p08V_125C --at vdd=0.30`), so the row does fail when the cell does.
 
