@@ -363,14 +363,14 @@ def _stoppable():
             or signal.getsignal(signal.SIGTERM) is not signal.SIG_DFL:
         yield
         return
-    signal.signal(signal.SIGTERM, stop_handler)
+    signal.signal(signal.SIGTERM, _stop)
     try:
         yield
     finally:
         signal.signal(signal.SIGTERM, signal.SIG_DFL)
 
 
-def stop_handler(number, frame):
+def _stop(number, frame):
     """Turn a signal into SystemExit, so that clean-up code runs."""
     raise SystemExit(128 + number)
 

@@ -647,9 +647,8 @@ def characterise(cells, corner_list, folder, netlists, areas, grid=None, jobs=No
             tracked = progress.tracked((spec.name, corner.name), simulate)
             for pin in spec.inputs:
                 for point in ends(spec):
-                    calibration[(spec.name, corner.name, pin, point)] = pool.submit(
-                        tracked, job(spec, corner, pin, point, SETTLE_GUESS[point[1] > 0], watts[(spec.name, corner.name)]),
-                        kit)
+                    calibration[(spec.name, corner.name, pin, point)] = pool.submit(tracked, job(
+                        spec, corner, pin, point, SETTLE_GUESS[point[1] > 0], watts[(spec.name, corner.name)]), kit)
         results = {key: future.result() for key, future in calibration.items()}
 
         runs = {}

@@ -1,7 +1,6 @@
 """The sulvo command."""
 
 import argparse
-import signal
 import sys
 from pathlib import Path
 
@@ -33,8 +32,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.command == "build":
-        # a signal from outside ends the build through its clean-up, not around it
-        signal.signal(signal.SIGTERM, build.stop_handler)
         failed = 0
         for name in args.cells:
             try:
