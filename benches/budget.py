@@ -21,7 +21,7 @@ from sulvo import characterise  # noqa: E402
 
 STANDIN = BENCHES / "standin"
 SCALING = ROOT / "tests" / "cases" / "scaling"
-SCALING_CASES = ["SCALE14", "SCALE28", "SCALE42", "SCALE56"]
+SCALING_CASES = ["SCALE14", "SCALE28", "SCALE42", "SCALE56", "PASS20", "PASS20S", "PASS26", "PASS58"]
 WORK = ROOT / "build" / "bench"
 PYTHON = sys.executable
 SULVO = str(Path(PYTHON).parent / "sulvo")
@@ -38,6 +38,9 @@ BUILD_SECONDS = {"MAJ3_1": 10}
 BUILD_SITES = {"MAJ3_1": 8}
 SCALING_SECONDS = 60
 SCALING_RATIO = 1.3
+PASS_SECONDS = {"PASS20": 120, "PASS20S": 120, "PASS26": 120, "PASS58": 300}
+# the static cases may also be no slower and no wider than in the make bench run at b7abf50 (s, sites)
+EARLIER = {"SCALE14": (10, 11), "SCALE28": (51, 20), "SCALE42": (184, 34), "SCALE56": (339, 44)}
 
 
 @dataclass
@@ -134,7 +137,7 @@ class Build:
         """Seconds and sites allowed."""
         if self.name in BUILD_SECONDS:
             return BUILD_SECONDS[self.name], BUILD_SITES[self.name]
-        return SCALING_SECONDS, math.floor(SCALING_RATIO * self.bound + 1e-9)
+        return PASS_SECONDS.get(self.name, SCALING_SECONDS), math.floor(SCALING_RATIO * self.bound + 1e-9)
 
     def misses(self):
         seconds, sites = self.limits()
@@ -146,6 +149,13 @@ class Build:
             found.append(f"{self.name} took {self.wall:.0f} s, more than {seconds}")
         if self.sites > sites:
             found.append(f"{self.name} is {self.sites} sites wide, more than {sites}")
+        if self.name in EARLIER:
+            seconds, sites = EARLIER[self.name]
+            # the earlier figures are whole seconds
+            if round(self.wall) > seconds:
+                found.append(f"{self.name} took {self.wall:.0f} s, slower than {seconds} s at b7abf50")
+            if self.sites > sites:
+                found.append(f"{self.name} is {self.sites} sites wide, wider than {sites} at b7abf50")
         return found
 
 

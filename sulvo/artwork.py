@@ -51,6 +51,16 @@ class Artwork:
                 pieces.append(Rect(box.left, box.bottom, box.right, box.top))
         return [pin] + sorted(pieces, key=lambda rect: (rect.y1, rect.x1))
 
+    def pin_metal2(self, net):
+        """The net's Metal2 as rectangles that do not overlap, which the pin's port holds too."""
+        merged = _region(self.wires.get((M2, net), [])).merged()
+        pieces = []
+        for polygon in merged.each():
+            for part in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
+                box = part.bbox()
+                pieces.append(Rect(box.left, box.bottom, box.right, box.top))
+        return sorted(pieces, key=lambda rect: (rect.y1, rect.x1))
+
     def layer_nets(self, layer):
         return {net: rects for (each, net), rects in self.wires.items() if each == layer}
 

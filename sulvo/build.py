@@ -20,17 +20,22 @@ from .floorplan import build as floorplan
 from .geometry import nm
 from .groups import groups as find_groups
 from .placement import candidates
-from .routing import M2, RESTARTS, Grid, RouteError, Router
+from .routing import M2, OPEN_METAL2, OPEN_VIA1, RESTARTS, Grid, RouteError, Router
 from .rules import Rules
 from .template import Template
 
 BUILD = ROOT / "build"
 BATCH = 3
 SPREAD_ROUNDS = 4
+# the rounds with every gate spread: steps of spread, and whether Metal2 and Via1 are cheaper
+EVERY_GATE = ((1, False), (1, True), (2, False), (2, True), (3, False))
 # restarts of the negotiation in a round of targeted spread once a cell has more than SMALL_GATES gates;
-# smaller cells, whose rounds are cheap, and the last round, where every gate is spread, get RESTARTS
+# smaller cells, whose rounds are cheap, and the rounds where every gate is spread get RESTARTS
 SPREAD_RESTARTS = 1
 SMALL_GATES = 8
+# a cell of more gates than this starts with every gate spread: two gates a round could not reach its
+# congestion, and the largest scaling cases never routed in those rounds
+LARGE_GATES = 16
 PLACEMENTS = 8
 OFFSETS = ("align", "centre", "left")
 SPREAD_STEP = 2
@@ -52,6 +57,7 @@ class Attempt:
     folder: Path = None
     error: str = ""
     spread: dict = None
+    metal2: dict = None           # each pin's own Metal2, which its LEF port holds
 
     @property
     def clean(self):
@@ -95,12 +101,20 @@ def _attempt(job):
         spread = {}
         width_of = lambda trial: floorplan(columns, template, signal_ports, 0, trial).width  # noqa: E731
         gates = [index for index, column in enumerate(columns) if column.kind == "gate"]
-        for round_number in range(SPREAD_ROUNDS + 2):
+        step = _spread_step(template)
+        level = round_number = 0
+        if len(gates) > LARGE_GATES:
+            level = 1
+            spread = {index: EVERY_GATE[0][0] * step for index in gates}
+        while True:
             plan = None
-            every = len(spread) == len(gates)
+            every = level > 0
+            opened = every and EVERY_GATE[level - 1][1]
+            if _beaten(width_of(spread), position):
+                raise SulvoError(f"stopped at {width_of(spread) / 1000:g} um, where a clean variant of the batch is as narrow")
             try:
                 restarts = RESTARTS if every or len(gates) <= SMALL_GATES else SPREAD_RESTARTS
-                plan, grid, routes = _route(columns, template, signal_ports, offset, spread, outputs, restarts)
+                plan, grid, routes = _route(columns, template, signal_ports, offset, spread, outputs, restarts, opened)
                 attempt.floor = attempt.floor or plan.width
                 art = artwork_module.build(name, plan, grid, routes)
                 break
@@ -109,15 +123,20 @@ def _attempt(job):
                 if plan is not None:
                     attempt.width = plan.width
                     attempt.floor = attempt.floor or plan.width
-                if every or plan is None:
+                if level == len(EVERY_GATE) or plan is None:
                     raise
-                if round_number == SPREAD_ROUNDS or not error.hot \
+                if every or round_number == SPREAD_ROUNDS or not error.hot \
                         or not _widen(spread, plan, error.hot, template, width_of):
-                    spread = {index: _spread_step(template) for index in gates}
+                    level += 1
+                    spread = {index: EVERY_GATE[level - 1][0] * step for index in gates}
+                elif len(spread) == len(gates):
+                    level = 1
+                round_number += 1
         attempt.spread = dict(spread)
         _check_access(art, grid)
         attempt.width = plan.width
         attempt.vias = len(art.vias)
+        attempt.metal2 = {net: art.pin_metal2(net) for net in art.pins}
         folder = Path(work) / f"try{index:02d}_{offset}"
         folder.mkdir(parents=True, exist_ok=True)
         tcl = folder / f"{name}.tcl"
@@ -129,6 +148,19 @@ def _attempt(job):
     return attempt
 
 
+# width and position of the best clean attempt of the running batch, shared with the workers
+_best = None
+
+
+def _beaten(width, position):
+    """Whether a round of this width can no longer give the batch's chosen attempt."""
+    if _best is None:
+        return False
+    with _best.get_lock():
+        best_width, best_position = _best[0], _best[1]
+    return best_width > 0 and (width > best_width or (width == best_width and position > best_position))
+
+
 def _spread_step(template):
     """Extra space each side of a gate that makes its column a Metal1 track beside two contacts."""
     rules = template.rules
@@ -136,7 +168,7 @@ def _spread_step(template):
     return step + (-step) % nm(rules.grid)
 
 
-def _route(columns, template, ports, offset, spread, outputs=(), restarts=RESTARTS):
+def _route(columns, template, ports, offset, spread, outputs=(), restarts=RESTARTS, opened=False):
     if offset == "left":
         shift = 0
     elif offset == "align":
@@ -144,9 +176,9 @@ def _route(columns, template, ports, offset, spread, outputs=(), restarts=RESTAR
     else:
         shift = _centre(columns, template, ports, spread)
     plan = floorplan(columns, template, ports, shift, spread)
-    grid = Grid(plan, template, ports)
+    grid = Grid(plan, template, ports, metal2=OPEN_METAL2, via1=OPEN_VIA1) if opened else Grid(plan, template, ports)
     try:
-        return plan, grid, Router(grid).run(restarts)
+        return plan, grid, Router(grid, own_columns=opened).run(restarts)
     except RouteError as error:
         error.plan = plan
         raise
@@ -201,7 +233,10 @@ def _centre(columns, template, ports, spread=None):
 
 
 def _check_access(art, grid):
-    """In-cell Metal2 stays a Via1 landing plus M2.b clear of its pins' access columns, on the side kept free."""
+    """Other nets' Metal2 stays M2.b clear of a pin's access columns, on the side kept free.
+
+    The pin's own Metal2 is part of its port, so the block router may meet it there.
+    """
     space = grid.space(M2)
     for net, pin in art.pins.items():
         bands = grid.access_bands(pin, art.pin_sides.get(net))
@@ -209,7 +244,7 @@ def _check_access(art, grid):
             raise RouteError(f"pin {net} holds no Via1 landing on a track column")
         for band in bands:
             for (layer, owner), rects in art.wires.items():
-                if layer != M2:
+                if layer != M2 or owner == net:
                     continue
                 for rect in rects:
                     if rect.overlaps(band) or rect.closer_than(band, space):
@@ -321,7 +356,8 @@ def _build_cell(name, jobs, build_root, cells, library_path, log):
                 raise SulvoError(f"Magic wrote no {source.name}")
             shutil.copy(source, result / source.name)
         lef = result / f"{name}.lef"
-        lef.write_text(LEF_HEADER.format(cell=name) + magic.merge_ports(lef.read_text()))
+        abstract = magic.metal2_into_ports(magic.merge_ports(lef.read_text()), chosen.metal2 or {})
+        lef.write_text(LEF_HEADER.format(cell=name) + abstract)
         (result / f"{name}.choice.txt").write_text(
             f"placement {chosen.index} ({chosen.offset}) of {len(tried)} tried; width {chosen.width / 1000:g} um; "
             f"Via1 {chosen.vias}; Magic DRC {chosen.drc}\n")
@@ -418,7 +454,9 @@ def _run_workers(name, tasks, jobs, log):
     Workers run in process groups of their own and are killed with their Magic runs when the batch
     is settled or the build stops, so nothing is left routing after the build has ended.
     """
+    global _best
     context = multiprocessing.get_context("fork")
+    _best = context.Array("q", [0, 0])
     waiting = list(tasks)
     running = {}
     results = []
@@ -443,6 +481,7 @@ def _run_workers(name, tasks, jobs, log):
                 process, task = running.pop(reader)
                 results.append(_receive(reader, process, task))
                 print(results[-1].progress(name), file=log, flush=True)
+                _record_clean(results[-1])
             if _settled(results, tasks):
                 ended = {attempt.position for attempt in results}
                 for task in tasks:
@@ -454,7 +493,17 @@ def _run_workers(name, tasks, jobs, log):
         for reader, (process, _) in running.items():
             _kill(process)
             reader.close()
+        _best = None
     return results
+
+
+def _record_clean(attempt):
+    """Let running workers know the narrowest clean attempt so far."""
+    if not attempt.clean:
+        return
+    with _best.get_lock():
+        if not _best[0] or (attempt.width, attempt.position) < (_best[0], _best[1]):
+            _best[0], _best[1] = attempt.width, attempt.position
 
 
 def _worker(task, writer, parent):

@@ -60,6 +60,17 @@ def reach(column, rules):
     return stagger(rules, length(column)) + pad // 2
 
 
+def room(column, rules):
+    """How far (nm) a gate column needs the band each side of its centre beside a split column.
+
+    A whole gate keeps room for a contact pad of its own on its column. Without it the split
+    column's pad can leave the gate no place for a contact at all.
+    """
+    if split(column):
+        return reach(column, rules)
+    return max(length(column) // 2, (rules["Cnt.a"] + 2 * rules["Cnt.d"]) // 2)
+
+
 @dataclass
 class Floorplan:
     width: int
@@ -156,15 +167,15 @@ def build(columns, template, ports, offset=0, spread=None):
                 else:
                     span = _series_gap(prior_gate, column, rules)
                     xs[index] = previous + span - span // 2 + half
-            # a split gate's contact pads keep Gat.b from the poly of the gates beside it
+            # a split gate's contact pads keep Gat.b from the gates beside it, and from a pad on each of them
             if band_right is not None and (split(column) or last_split):
-                push = band_right + gat_b + reach(column, rules) - xs[index]
+                push = band_right + gat_b + room(column, rules) - xs[index]
                 if push > 0:
                     push += (-push) % (2 * step)
                     xs[index] += push
                     if index >= 2 and columns[index - 2].kind != "break":
                         xs[index - 1] += push // 2
-            band_right = xs[index] + reach(column, rules)
+            band_right = xs[index] + room(column, rules)
             last_split = split(column)
         else:
             cursor += act_b

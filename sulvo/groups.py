@@ -101,10 +101,8 @@ def classify(devices, sources=()):
     if output is not None:
         return [Group("stack", devices, [output])]
     result = []
-    paired = set()
-    for nmos, pmos in _tgates(devices):
-        result.append(Group("tgate", [nmos, pmos]))
-        paired.update((nmos.name, pmos.name))
+    pairs = _tgates(devices)
+    paired = {device.name for pair in pairs for device in pair}
     rest = [device for device in devices if device.name not in paired]
     for component in channel_components(rest, sources):
         output = _static(component)
@@ -112,6 +110,38 @@ def classify(devices, sources=()):
             result.append(Group("stack", component, [output]))
         else:
             result.append(Group("pass", component))
+    # a net that a stack or a pass group drives is a wire between the gates on it, not a multiplexer's output
+    driven = {net for group in result for net in group.outputs}
+    driven |= {net for group in result if group.kind == "pass" for device in group.devices for net in device.channel()}
+    for pair in _mux_pairs(pairs, set(sources) | driven):
+        devices = [device for gate in pair for device in gate]
+        result.append(Group("tgate" if len(pair) == 1 else "pass", devices))
+    return result
+
+
+def _mux_pairs(pairs, boundaries):
+    """Transmission gates in twos where two of them make a 2:1 multiplexer, the rest alone.
+
+    Two gates that meet at a net which is no boundary (an input, or a net that a stack or a pass group
+    drives), each taking as NMOS gate the other's PMOS gate, are placed as one group. Their rows can then run in opposite directions, so that both gate
+    columns are whole and the two data nets cross in the diffusion instead.
+    """
+    # gates in the order of their NMOS names, so that the pairs do not depend on the netlist's order
+    ordered = sorted(pairs, key=lambda pair: (pair[0].name, pair[1].name))
+    taken, result = set(), []
+    for first, (nmos, pmos) in enumerate(ordered):
+        if first in taken:
+            continue
+        taken.add(first)
+        group = [(nmos, pmos)]
+        for second in range(first + 1, len(ordered)):
+            other_n, other_p = ordered[second]
+            shared = (set(nmos.channel()) & set(other_n.channel())) - boundaries - set(RAILS)
+            if second not in taken and shared and nmos.gate == other_p.gate and pmos.gate == other_n.gate:
+                taken.add(second)
+                group.append((other_n, other_p))
+                break
+        result.append(group)
     return result
 
 

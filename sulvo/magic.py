@@ -5,7 +5,10 @@ import re
 import subprocess
 from pathlib import Path
 
+import klayout.db as kdb
+
 from . import SulvoError, kit_root
+from .geometry import Rect
 from .routing import M1, M2, POLY
 
 RCFILE = "libs.tech/magic/ihp-sg13g2.magicrc"
@@ -141,6 +144,75 @@ def merge_ports(lef):
             index += 1
         out += [f"{indent}PORT"] + body + [f"{indent}END"]
     return "\n".join(out) + "\n"
+
+
+def metal2_into_ports(lef, shapes):
+    """Move each pin's own Metal2 from OBS into the pin's PORT; shapes maps a pin to Rects in nm.
+
+    The block router may then meet the net on its Metal2, which can cross the pin's own access column.
+    """
+    pins = {pin: rects for pin, rects in shapes.items() if rects}
+    if not pins:
+        return lef
+    lines = lef.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip() == "OBS")
+        end = next(index for index in range(start + 1, len(lines)) if lines[index].strip() == "END")
+    except StopIteration:
+        raise MagicError("LEF has Metal2 on a pin but no OBS block to take it from") from None
+    indent = lines[start][:len(lines[start]) - len(lines[start].lstrip())]
+
+    # OBS by layer, with the pins' Metal2 taken out
+    layers, layer = {}, None
+    for line in lines[start + 1:end]:
+        words = line.replace(";", " ").split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+            layers.setdefault(layer, [])
+        elif words[:1] == ["RECT"] and len(words) == 5 and layer is not None:
+            try:
+                layers[layer].append(Rect(*(round(float(word) * 1000) for word in words[1:5])))
+            except ValueError:
+                raise MagicError(f"cannot read OBS line '{line.strip()}'") from None
+        else:
+            raise MagicError(f"cannot read OBS line '{line.strip()}'")
+    taken = _region([rect for rects in pins.values() for rect in rects])
+    if "Metal2" in layers:
+        left = (_region(layers["Metal2"]) - taken).merged()
+        layers["Metal2"] = [Rect(box.left, box.bottom, box.right, box.top)
+                            for polygon in left.each()
+                            for box in (part.bbox() for part in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids))]
+    obs = [lines[start]]
+    for layer, rects in layers.items():
+        if rects:
+            obs.append(f"{indent}    LAYER {layer} ;")
+            obs += [f"{indent}      RECT {_lef_rect(rect)} ;" for rect in rects]
+    obs.append(lines[end])
+
+    # each pin's Metal2 at the end of its PORT
+    out, pin = [], None
+    for line in lines[:start]:
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            pin = words[1]
+        elif line.strip() == "END" and pin in pins:
+            inner = line[:len(line) - len(line.lstrip())]
+            out.append(f"{inner}  LAYER Metal2 ;")
+            out += [f"{inner}    RECT {_lef_rect(rect)} ;" for rect in pins[pin]]
+            pin = None
+        out.append(line)
+    return "\n".join(out + obs + lines[end + 1:]) + "\n"
+
+
+def _region(rects):
+    region = kdb.Region()
+    for rect in rects:
+        region.insert(kdb.Box(rect.x1, rect.y1, rect.x2, rect.y2))
+    return region.merged()
+
+
+def _lef_rect(rect):
+    return " ".join(f"{value / 1000:.3f}" for value in (rect.x1, rect.y1, rect.x2, rect.y2))
 
 
 ERROR = re.compile(r"^(error|.*\berror:)|could not|can't|cannot|not found|unknown|bad|failed", re.IGNORECASE)

@@ -16,6 +16,8 @@ CANDIDATE_LIMIT = 24
 ENUMERATION_LIMIT = 5000
 SEARCH_STARTS = 4
 SEARCH_MOVES = 4000
+# pairs of neighbouring groups by which each searched candidate differs from the better ones
+VARIETY = 3
 RAILS = {"VDD", "VSS"}
 
 
@@ -416,8 +418,27 @@ def _searched(groups, per_group, limit):
                 columns = _columns([segment for each in swapped for segment in each])
                 breaks = sum(column.kind == "break" for column in columns)
                 pool.setdefault((breaks, _span_cost(columns), tuple(order), place, option), columns)
-    ranked = [pool[score] for score in sorted(pool, key=lambda score: score[:3] + (score[3:],))]
-    return _distinct(ranked, limit)
+    ranked = sorted(pool, key=lambda score: score[:3] + (score[3:],))
+    return _distinct([pool[score] for score in _varied(ranked, limit)], limit)
+
+
+def _varied(ranked, limit):
+    """The ranked scores with the best first, then each that places at least VARIETY pairs of groups
+    side by side that no earlier choice does, and then the rest in rank order.
+
+    The best orders of a large cell often differ only at their ends, and then meet the same congestion.
+    """
+    chosen, seen = [], []
+    for score in ranked:
+        order = score[2]
+        pairs = {frozenset(pair) for pair in zip(order, order[1:])}
+        if all(len(pairs - other) >= VARIETY for other in seen):
+            chosen.append(score)
+            seen.append(pairs)
+            if len(chosen) >= limit:
+                break
+    taken = set(chosen)
+    return chosen + [score for score in ranked if score not in taken]
 
 
 def _moves(order):

@@ -19,6 +19,9 @@ WIRE_COST = {POLY: 2.0, M1: 1.0, M2: 20.0}
 M2_ACROSS = 2.0
 PC_COST = 500.0
 VIA1_COST = 4000.0
+# Metal2 and Via1 in the every-gate rounds that open them, where a pass-dense cell needs its crossings
+OPEN_METAL2 = 5.0
+OPEN_VIA1 = 1000.0
 ITERATIONS = 100
 GROWTH_START = 0.5
 GROWTH = 1.3
@@ -54,8 +57,10 @@ class Resource:
 
 
 class Grid:
-    def __init__(self, plan, template, ports, power=("VDD", "VSS")):
+    def __init__(self, plan, template, ports, power=("VDD", "VSS"), metal2=WIRE_COST[M2], via1=VIA1_COST):
         self.plan = plan
+        self.wire_cost = {**WIRE_COST, M2: metal2}
+        self.via1_cost = via1
         self.template = template
         self.rules = RulesNm(template.rules)
         self.ports = ports
@@ -224,7 +229,7 @@ class Grid:
                     shapes = [(layer, rect)]
                 if shapes and not self._legal(shapes):
                     continue
-                cost = WIRE_COST[layer] * (abs(x2 - x1) + abs(y2 - y1))
+                cost = self.wire_cost[layer] * (abs(x2 - x1) + abs(y2 - y1))
                 if layer == M2 and di:
                     cost *= M2_ACROSS
                 edge = self._add(("edge", layer, i, j, i + di, j + dj), shapes, cost, owner)
@@ -257,7 +262,7 @@ class Grid:
                     shapes = [(M1, Rect.centred(x, y, *via_m1)), (M2, Rect.centred(x, y, *via_m1))]
                     via_cut = Rect.centred(x, y, rules["V1.a"], rules["V1.a"])
                     if self._legal(shapes) and self.inside(VIA1, via_cut):
-                        via = self._add(("via1", i, j), shapes, VIA1_COST)
+                        via = self._add(("via1", i, j), shapes, self.via1_cost)
                         if via is not None:
                             self.adjacency.setdefault((M1, i, j), []).append(((M2, i, j), via))
                             self.adjacency.setdefault((M2, i, j), []).append(((M1, i, j), via))
@@ -452,8 +457,10 @@ class Router:
     the whole cell.
     """
 
-    def __init__(self, grid):
+    def __init__(self, grid, own_columns=False):
+        """own_columns lets a net's Metal2 cross its own pin's access column, where it is part of the pin."""
         self.grid = grid
+        self.own_columns = own_columns
         count = len(grid.resources)
         self.count = count
         self.base = numpy.array([resource.base + NODE_COST for resource in grid.resources])
@@ -464,8 +471,9 @@ class Router:
         # uses of each resource and of its conflicting neighbours, in all and by net
         self.load = numpy.zeros(count, dtype=numpy.int64)
         self.own = {}
-        # Metal2 inside the access columns of the pins in use, whatever its net
+        # Metal2 inside the access columns of the pins in use, in all and by the pin's net
         self.keep = numpy.zeros(count, dtype=numpy.int64)
+        self.keep_own = {}
         self.routes = {}
         self.order = sorted(grid.groups, key=lambda net: (-len(grid.groups[net]), net))
         self.reach = {}
@@ -529,12 +537,19 @@ class Router:
         numpy.add.at(own, touched, sign)
         pins = [resource for resource in resources if self.grid.resources[resource].name[0] == "pin"]
         if pins:
-            numpy.add.at(self.keep, numpy.concatenate([self._kept_metal2(pin) for pin in pins]), sign)
+            kept = numpy.concatenate([self._kept_metal2(pin) for pin in pins])
+            numpy.add.at(self.keep, kept, sign)
+            if self.own_columns:
+                own_keep = self.keep_own.get(net)
+                if own_keep is None:
+                    own_keep = self.keep_own[net] = numpy.zeros(self.count, dtype=numpy.int64)
+                numpy.add.at(own_keep, kept, sign)
 
     def _costs(self, net, factor, history=True):
         """Cost of every resource for this net; infinite where another net owns it."""
         own = self.own.get(net)
-        pressure = self.load + self.keep - (own if own is not None else 0)
+        own_keep = self.keep_own.get(net)
+        pressure = self.load + self.keep - (own if own is not None else 0) - (own_keep if own_keep is not None else 0)
         weight = (1.0 + self.history) if history else 1.0
         costs = self.base * weight * (1.0 + factor * pressure)
         costs[(self.owners != 0) & (self.owners != self.owner_code.get(net, -1))] = math.inf
@@ -778,6 +793,8 @@ class Router:
                 continue
             used = numpy.array(resources, dtype=numpy.int64)
             pressure = self.load[used] - self.own[net][used] + self.keep[used]
+            if net in self.keep_own:
+                pressure -= self.keep_own[net][used]
             bad = used[pressure > 0]
             if len(bad):
                 found.update(bad.tolist())

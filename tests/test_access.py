@@ -69,17 +69,24 @@ def test_metal2_at_spacing_passes(side, owner):
     _check_access(artwork({(M2, owner): [beside(BAND, side, SPACE)]}), FixedGrid({PIN: [BAND]}))
 
 
-@pytest.mark.parametrize("owner", ["A", "B"])
 @pytest.mark.parametrize("side", ["left", "right", "below", "above"])
-def test_metal2_inside_spacing_fails(side, owner):
-    with pytest.raises(RouteError, match=f"Metal2 of {owner} blocks the access column of pin A"):
-        _check_access(artwork({(M2, owner): [beside(BAND, side, SPACE - 5)]}), FixedGrid({PIN: [BAND]}))
+def test_metal2_inside_spacing_fails(side):
+    with pytest.raises(RouteError, match="Metal2 of B blocks the access column of pin A"):
+        _check_access(artwork({(M2, "B"): [beside(BAND, side, SPACE - 5)]}), FixedGrid({PIN: [BAND]}))
 
 
-@pytest.mark.parametrize("owner", ["A", "B"])
-def test_metal2_over_band_fails(owner):
+def test_metal2_over_band_fails():
     with pytest.raises(RouteError):
-        _check_access(artwork({(M2, owner): [Rect(1100, 1100, 1200, 1200)]}), FixedGrid({PIN: [BAND]}))
+        _check_access(artwork({(M2, "B"): [Rect(1100, 1100, 1200, 1200)]}), FixedGrid({PIN: [BAND]}))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_own_metal2_may_cross_its_column(order):
+    # A's own Metal2 is part of A's port, but B's beside it still blocks
+    _check_access(artwork({(M2, "A"): [Rect(1100, 1100, 1200, 1200)]}), FixedGrid({PIN: [BAND]}))
+    wires = dict(list({(M2, "A"): [Rect(1100, 1100, 1200, 1200)], (M2, "B"): [beside(BAND, "left", SPACE - 5)]}.items())[::order])
+    with pytest.raises(RouteError, match="Metal2 of B"):
+        _check_access(artwork(wires), FixedGrid({PIN: [BAND]}))
 
 
 @pytest.mark.parametrize("offset, fails", [(150, False), (145, True)])
@@ -164,7 +171,7 @@ def test_metal2_beside_a_track_column(gap, fails):
     pin = Rect(960 - land_x // 2, 735, 960 + land_x // 2, 1365)
     column = grid.access_bands(pin)[0]
     wire = Rect(column.x2 + gap, 2500, column.x2 + gap + SIDE, 3000)
-    art = artwork({(M2, "A"): [wire]}, {"A": pin})
+    art = artwork({(M2, "B"): [wire]}, {"A": pin})
     if fails:
         with pytest.raises(RouteError):
             _check_access(art, grid)

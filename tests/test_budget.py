@@ -70,7 +70,27 @@ def test_scaling_limits(wall, sites, misses):
     # a lower bound of 10 sites allows 13
     build = budget.Build("SCALE28", wall, wall, sites, 20, 10)
     assert build.limits() == (60, 13)
+    assert len([miss for miss in build.misses() if "b7abf50" not in miss]) == misses
+
+
+@pytest.mark.parametrize("wall, sites, misses", [(120, 13, 0), (120.5, 13, 1), (120, 14, 1)])
+def test_pass_limits(wall, sites, misses):
+    build = budget.Build("PASS20", wall, wall, sites, 10, 10)
+    assert build.limits() == (120, 13)
     assert len(build.misses()) == misses
+
+
+def test_large_pass_limits():
+    assert budget.Build("PASS58", 300, 300, 39, 30, 30).misses() == []
+    assert budget.Build("PASS58", 300.5, 300, 39, 30, 30).misses() == ["PASS58 took 300 s, more than 300"]
+
+
+@pytest.mark.parametrize("wall, sites, misses", [(10.4, 11, 0), (10.6, 11, 1), (10, 12, 1), (11, 12, 2)])
+def test_static_cases_against_earlier_run(wall, sites, misses):
+    # SCALE14 took 10 s at 11 sites at b7abf50; its own limits are 60 s and 10 sites (lower bound 8)
+    build = budget.Build("SCALE14", wall, wall, sites, 14, 8)
+    found = [miss for miss in build.misses() if "b7abf50" in miss]
+    assert len(found) == misses
 
 
 @pytest.mark.parametrize("wall, sites, misses", [(10, 8, 0), (10.5, 8, 1), (10, 9, 1)])

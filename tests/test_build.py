@@ -206,6 +206,108 @@ def test_settled(results, settled):
     assert build._settled(results, TASKS) is settled
 
 
+# an attempt of the batch stops once it can no longer be the one chosen
+
+@pytest.fixture
+def best(monkeypatch):
+    shared = build.multiprocessing.get_context("fork").Array("q", [0, 0])
+    monkeypatch.setattr(build, "_best", shared)
+    return shared
+
+
+def test_nothing_beaten_before_a_clean_attempt(best):
+    assert not build._beaten(9600, 2)
+
+
+@pytest.mark.parametrize("width, position, beaten", [
+    (2400, 2, False),        # as narrow, but earlier in the variant order
+    (2400, 4, True),         # as narrow and later
+    (2405, 2, True),         # one grid step wider
+    (2395, 4, False),        # one grid step narrower
+])
+def test_beaten(best, width, position, beaten):
+    build._record_clean(attempt(3, 2400))
+    assert build._beaten(width, position) is beaten
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_narrowest_clean_recorded(best, reverse):
+    tried = [attempt(5, 2880), attempt(4, 2400), attempt(1, 1920, drc=2), attempt(6, 2400)]
+    for one in reversed(tried) if reverse else tried:
+        build._record_clean(one)
+    assert list(best) == [2400, 4]
+
+
+# a placement that stays congested is spread target by target, then every gate, then wider
+
+def test_spread_rounds(tmp_path, monkeypatch):
+    from sulvo.floorplan import build as floorplan
+    from sulvo.groups import groups
+    from sulvo.netlist import read
+    from sulvo.placement import candidates
+    from sulvo.routing import RouteError
+    from sulvo.rules import Rules
+    from sulvo.template import Template
+
+    rules = Rules()
+    template = Template(rules)
+    spec = build.library.cell("MAJ3_1")
+    cell = read(ROOT / "cells" / "MAJ3_1.spice", "MAJ3_1", rules, spec.ports)
+    columns = candidates(groups(cell, spec.inputs), template.widest_finger("n"), template.widest_finger("p"), rules.grid)[0]
+    rounds = []
+
+    def congested(columns, template, ports, offset, spread, outputs=(), restarts=0, opened=False):
+        plan = floorplan(columns, template, ports, 0, spread)
+        rounds.append((dict(spread), opened, plan.width))
+        error = RouteError("congestion left after 1 start", hot=[plan.xs[1]])
+        error.plan = plan
+        raise error
+
+    monkeypatch.setattr(build, "_route", congested)
+    ports = build.port_table(spec)
+    tried = build._attempt(("MAJ3_1", 0, "left", columns, str(tmp_path), ports, spec.outputs, 0))
+    assert tried.error.startswith("congestion left")
+    gates = {index for index, column in enumerate(columns) if column.kind == "gate"}
+    step = build._spread_step(template)
+    last = [(spread, opened) for spread, opened, _ in rounds[-len(build.EVERY_GATE):]]
+    assert last == [({index: steps * step for index in gates}, opened) for steps, opened in build.EVERY_GATE]
+    assert all(not opened and len(spread) < len(gates) for spread, opened, _ in rounds[:-len(build.EVERY_GATE)])
+    assert [width for _, _, width in rounds] == sorted(width for _, _, width in rounds)
+    assert rounds[-1][2] > rounds[-2][2]
+
+
+def test_large_cell_starts_with_every_gate_spread(tmp_path, monkeypatch):
+    from sulvo.floorplan import build as floorplan
+    from sulvo.groups import groups
+    from sulvo.netlist import read
+    from sulvo.placement import candidates
+    from sulvo.routing import RouteError
+    from sulvo.rules import Rules
+    from sulvo.template import Template
+
+    rules = Rules()
+    template = Template(rules)
+    folder = ROOT / "tests" / "cases" / "scaling"
+    spec = build.library.cell("SCALE42", folder / "library.toml")
+    cell = read(folder / "SCALE42.spice", "SCALE42", rules, spec.ports)
+    columns = candidates(groups(cell, spec.inputs), template.widest_finger("n"), template.widest_finger("p"), rules.grid)[0]
+    gates = {index for index, column in enumerate(columns) if column.kind == "gate"}
+    assert len(gates) == build.LARGE_GATES + 5
+    rounds = []
+
+    def congested(columns, template, ports, offset, spread, outputs=(), restarts=0, opened=False):
+        rounds.append((dict(spread), opened))
+        error = RouteError("congestion left after 1 start", hot=[1000])
+        error.plan = floorplan(columns, template, ports, 0, spread)
+        raise error
+
+    monkeypatch.setattr(build, "_route", congested)
+    tried = build._attempt(("SCALE42", 0, "left", columns, str(tmp_path), build.port_table(spec), spec.outputs, 0))
+    assert tried.error.startswith("congestion left")
+    step = build._spread_step(template)
+    assert rounds == [({index: steps * step for index in gates}, opened) for steps, opened in build.EVERY_GATE]
+
+
 # a build stopped from outside leaves no temporary folder, and a stale one is swept
 
 def start(tmp_path):

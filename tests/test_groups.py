@@ -60,12 +60,98 @@ def test_xx2_groups():
 
 
 def test_mux2t_groups():
+    # the two gates into M make a 2:1 multiplexer, so they are placed as one group
     spec = library_cell("MUX2T_1")
     cell = read(ROOT / "cells" / "MUX2T_1.spice", ports=spec.ports)
     assert kinds(cell, spec.inputs) == {
         frozenset({"XN0", "XP0"}): "stack",
-        frozenset({"XN1", "XP1"}): "tgate",
-        frozenset({"XN2", "XP2"}): "tgate",
+        frozenset({"XN1", "XP1", "XN2", "XP2"}): "pass",
         frozenset({"XN3", "XP3"}): "stack",
         frozenset({"XN4", "XP4"}): "stack",
     }
+
+
+# transmission gates from D0, D1 and D2 into Y, with an inverter on Y; the selects come from outside
+GATES = """* {name}
+.subckt {name} {ports}
+{devices}
+XN9 Z Y VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XP9 Z Y VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+.ends
+"""
+GATE_INPUTS = ["D0", "D1", "D2", "S", "S_N", "T", "T_N"]
+
+
+def gate(number, output, data, n_gate, p_gate):
+    return (f"XN{number} {output} {n_gate} {data} VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 m=1\n"
+            f"XP{number} {output} {p_gate} {data} VDD sg13_lv_pmos w=840.00n l=130.00n ng=1 m=1")
+
+
+def gate_groups(tmp_path, *gates, order="as written"):
+    """Groups of the gates, without the inverter's."""
+    devices = "\n".join(gates)
+    words = set(devices.split())
+    inputs = [net for net in GATE_INPUTS if net in words]
+    ports = inputs + [net for net in ("Y", "Z2") if net in words] + ["Z", "VDD", "VSS"]
+    path = tmp_path / "gates.spice"
+    path.write_text(GATES.format(name="gates", ports=" ".join(ports), devices=devices))
+    if order == "reversed":
+        (tmp_path / "reversed").mkdir()
+        path = reversed_devices(path, tmp_path / "reversed")
+    found = kinds(read(path, ports=ports), inputs)
+    return {devices: kind for devices, kind in found.items() if "XN9" not in devices}
+
+
+def pair(first, second):
+    return frozenset({f"XN{first}", f"XP{first}", f"XN{second}", f"XP{second}"})
+
+
+def alone(number):
+    return frozenset({f"XN{number}", f"XP{number}"})
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_multiplexer_pair(tmp_path, order):
+    found = gate_groups(tmp_path, gate(0, "Y", "D0", "S_N", "S"), gate(1, "Y", "D1", "S", "S_N"), order=order)
+    assert found == {pair(0, 1): "pass"}
+
+
+def test_swapped_selects_are_no_pair(tmp_path):
+    # both gates pass while S is high: no multiplexer, so each keeps its own split column
+    found = gate_groups(tmp_path, gate(0, "Y", "D0", "S", "S_N"), gate(1, "Y", "D1", "S", "S_N"))
+    assert found == {alone(0): "tgate", alone(1): "tgate"}
+
+
+def test_other_selects_are_no_pair(tmp_path):
+    found = gate_groups(tmp_path, gate(0, "Y", "D0", "S_N", "S"), gate(1, "Y", "D1", "T", "T_N"))
+    assert found == {alone(0): "tgate", alone(1): "tgate"}
+
+
+def test_pair_at_an_input_is_no_pair(tmp_path):
+    # the two gates meet only at D0, which is driven from outside the cell
+    found = gate_groups(tmp_path, gate(0, "Y", "D0", "S_N", "S"), gate(1, "Z2", "D0", "S", "S_N"))
+    assert found == {alone(0): "tgate", alone(1): "tgate"}
+
+
+def test_pair_at_a_driven_net_is_no_pair(tmp_path):
+    # an inverter drives D_N, so the gates that meet there are two ends of a wire, not a multiplexer
+    inverter = ("XN7 D_N D2 VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1\n"
+                "XP7 D_N D2 VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1")
+    found = gate_groups(tmp_path, inverter, gate(0, "Y", "D_N", "S_N", "S"), gate(1, "Z2", "D_N", "S", "S_N"))
+    assert found[alone(0)] == "tgate" and found[alone(1)] == "tgate"
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_third_gate_on_a_pair_stays_alone(tmp_path, order):
+    found = gate_groups(tmp_path, gate(0, "Y", "D0", "S_N", "S"), gate(1, "Y", "D1", "S", "S_N"),
+                        gate(2, "Y", "D2", "S_N", "S"), order=order)
+    # the same pair whatever the order of the netlist's lines
+    assert found == {pair(0, 1): "pass", alone(2): "tgate"}
+
+
+def test_pair_at_a_pass_driven_net_is_no_pair(tmp_path):
+    # an NMOS pass pair drives D, so the gates that meet there are two ends of a wire
+    passing = ("XN7 D D0 D1 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 m=1\n"
+               "XN8 D D1 D0 VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 m=1")
+    found = gate_groups(tmp_path, passing, gate(0, "Y", "D", "S", "S_N"), gate(1, "Z2", "D", "S_N", "S"))
+    assert found[alone(0)] == "tgate" and found[alone(1)] == "tgate"

@@ -43,3 +43,57 @@ def test_merge_keeps_a_single_port():
 def test_port_without_end_fails():
     with pytest.raises(MagicError):
         merge_ports("  PIN A\n    PORT\n      LAYER Metal1 ;\n        RECT 0 0 1 1 ;\n")
+
+
+# a pin's own Metal2 moves from OBS into its port
+
+from sulvo.geometry import Rect  # noqa: E402
+from sulvo.magic import metal2_into_ports  # noqa: E402
+
+WITH_OBS = """  PIN A
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.100 0.100 0.400 0.700 ;
+    END
+  END A
+  PIN B
+    PORT
+      LAYER Metal1 ;
+        RECT 1.000 0.100 1.300 0.700 ;
+    END
+  END B
+  OBS
+      LAYER Metal1 ;
+        RECT 2.000 0.100 2.160 0.700 ;
+      LAYER Metal2 ;
+        RECT 0.100 0.400 1.300 0.600 ;
+        RECT 2.000 2.000 2.300 2.300 ;
+  END
+END X
+"""
+
+
+def test_own_metal2_into_port():
+    lef = metal2_into_ports(WITH_OBS, {"A": [Rect(100, 400, 600, 600)], "B": []})
+    pin_a = lef[:lef.index("END A")]
+    assert "LAYER Metal2 ;\n        RECT 0.100 0.400 0.600 0.600 ;\n    END" in pin_a
+    assert "Metal2" not in lef[lef.index("PIN B"):lef.index("END B")]
+    obs = lef[lef.index("OBS"):]
+    # A's part of the long Metal2 is no longer obstruction, the rest is; Metal1 is as it was
+    assert "RECT 0.600 0.400 1.300 0.600 ;" in obs and "RECT 2.000 2.000 2.300 2.300 ;" in obs
+    assert "RECT 0.100 0.400" not in obs and "RECT 2.000 0.100 2.160 0.700 ;" in obs
+
+
+def test_no_metal2_leaves_lef_as_it_is():
+    assert metal2_into_ports(WITH_OBS, {"A": [], "B": []}) == WITH_OBS
+
+
+@pytest.mark.parametrize("text", [
+    WITH_OBS.replace("  OBS\n", "").replace("  END\nEND X", "END X"),
+    WITH_OBS.replace("RECT 2.000 2.000 2.300 2.300 ;", "POLYGON 2.000 2.000 2.300 2.300 2.0 2.3 ;"),
+    WITH_OBS.replace("RECT 2.000 2.000 2.300 2.300 ;", "RECT 2.000 2.000 2.3x0 2.300 ;"),
+])
+def test_garbled_obs_refused(text):
+    with pytest.raises(MagicError):
+        metal2_into_ports(text, {"A": [Rect(100, 400, 600, 600)]})

@@ -1,3 +1,4 @@
+import math
 import random
 from collections import Counter
 from pathlib import Path
@@ -188,12 +189,14 @@ def test_split_column_wider_by_the_rules(template):
     ports = ["A", "B", "C", "B_N", "Y", "Z", "VDD", "VSS"]
     plain = floorplan(three_gates("B"), template, ports)
     split = floorplan(three_gates("B_N"), template, ports)
-    # each neighbour's poly keeps Gat.b from a contact pad that sits Gat.b beside the split poly
+    # a pad on each neighbour's column keeps Gat.b from a contact pad that sits Gat.b beside the split poly
     length, pad = rules.value("Gat.a"), rules.value("Cnt.a") + 2 * rules.value("Cnt.d")
-    needed = length + 2 * rules.value("Gat.b") + pad
+    needed = pad / 2 + 2 * rules.value("Gat.b") + length / 2 + pad
     contacted = length + 2 * rules.value("Cnt.f") + rules.value("Cnt.a")
-    extra = round(needed - contacted, 6)
-    assert extra == pytest.approx(0.28)
+    # the push is taken in two grid steps, so that the diffusion between moves by whole steps
+    step = 2 * rules.grid
+    extra = round(math.ceil(round((needed - contacted) / step, 6)) * step, 6)
+    assert extra == pytest.approx(0.37)
     for left, right in ((1, 3), (3, 5)):
         grown = (split.xs[right] - split.xs[left]) - (plain.xs[right] - plain.xs[left])
         assert grown == round(extra * 1000)
@@ -257,3 +260,13 @@ def test_pass_rows_aligned_on_gate_nets(template):
         assert len(pairs) == 3
         assert sum(n is not None and p is not None and n.gate != p.gate for n, p in pairs) == 0
         assert [(n.device if n else None, p.device if p else None) for n, p in pairs if p is None] == [("XN4", None)]
+
+
+def test_multiplexer_pair_crosses_in_the_diffusion(template):
+    # the PMOS row runs the other way, so both gate columns are whole and A0 and A1 cross
+    spec, cell = mux2t(template)
+    for columns in candidates(groups(cell, spec.inputs), *widest(template)):
+        gates = [column for column in columns if column.kind == "gate" and column.n and column.n.device in ("XN1", "XN2")]
+        assert len(gates) == 2 and all(column.n.gate == column.p.gate for column in gates)
+        ends = [(column.n, column.p) for column in columns if column.kind == "diff" and {column.n, column.p} <= {"A0", "A1"}]
+        assert sorted(ends) == [("A0", "A1"), ("A1", "A0")]

@@ -67,6 +67,48 @@ def test_many_groups(name, template):
     assert breaks == sorted(breaks)
 
 
+# candidates of a searched cell differ in the groups they put side by side
+
+BEST = (0, 10, (0, 1, 2, 3, 4, 5))
+END_SWAPPED = (0, 11, (0, 1, 2, 3, 5, 4))     # one new pair of neighbours, 3-5
+THREE_NEW = (0, 12, (0, 1, 4, 2, 3, 5))       # 1-4, 4-2 and 3-5 are new against BEST
+SHUFFLED = (0, 13, (0, 2, 4, 1, 3, 5))        # five new against BEST, but only 0-2 and 1-3 against THREE_NEW
+
+
+def test_varied_candidates():
+    ranked = [BEST, END_SWAPPED, THREE_NEW, SHUFFLED]
+    assert placement._varied(ranked, 24) == [BEST, THREE_NEW, END_SWAPPED, SHUFFLED]
+
+
+def test_varied_candidates_just_short():
+    # two new pairs are not enough, so the close one waits until the varied ones are taken
+    two_new = (0, 11, (1, 0, 2, 3, 5, 4))
+    assert placement._varied([BEST, two_new, SHUFFLED], 24) == [BEST, SHUFFLED, two_new]
+
+
+def test_varied_candidates_limit():
+    ranked = [BEST, END_SWAPPED, SHUFFLED, THREE_NEW]
+    assert placement._varied(ranked, 2) == [BEST, SHUFFLED, END_SWAPPED, THREE_NEW]
+
+
+def test_pass_dense_candidates_vary(template):
+    spec = library.cell("PASS58", SCALING / "library.toml")
+    found = groups(case("PASS58", template), spec.inputs)
+    options = candidates(found, template.widest_finger("n"), template.widest_finger("p"), template.rules.grid)
+    assert len(options) == placement.CANDIDATE_LIMIT
+    orders = []
+    for columns in options[:8]:
+        devices = [column.n.device if column.n else column.p.device for column in columns if column.kind == "gate"]
+        group_of = {device.name: number for number, group in enumerate(found) for device in group.devices}
+        order = []
+        for device in devices:
+            if not order or order[-1] != group_of[device]:
+                order.append(group_of[device])
+        orders.append({frozenset(pair) for pair in zip(order, order[1:])})
+    for number, pairs in enumerate(orders):
+        assert all(len(pairs - earlier) >= placement.VARIETY for earlier in orders[:number])
+
+
 def test_order_search_is_the_same_under_any_hash_seed():
     script = ("from sulvo import library; from sulvo.netlist import read; from sulvo.groups import groups;"
               "from sulvo.placement import candidates; from sulvo.rules import Rules; from sulvo.template import Template;"
@@ -134,3 +176,22 @@ def test_unroutable_net_fails():
     router._take = lambda net, resources, sign: None
     with pytest.raises(routing.RouteError, match="net N cannot be routed"):
         router._reroute("N", 1.0)
+
+
+# a net's own Metal2 may cross its own pin's access column in the rounds that allow it
+
+@pytest.mark.parametrize("own_columns", [False, True])
+def test_own_pin_column(template, own_columns):
+    from sulvo.floorplan import build as floorplan
+    spec = library.cell("MAJ3_1")
+    cell = read(ROOT / "cells" / "MAJ3_1.spice", "MAJ3_1", template.rules, spec.ports)
+    columns = candidates(groups(cell, spec.inputs), template.widest_finger("n"), template.widest_finger("p"), template.rules.grid)[0]
+    grid = routing.Grid(floorplan(columns, template, list(spec.ports)), template, list(spec.ports))
+    router = routing.Router(grid, own_columns=own_columns)
+    pin = next(index for index, resource in enumerate(grid.resources) if resource.name[:2] == ("pin", "A"))
+    router._take("A", [pin], +1)
+    inside = next(other for other in router._kept_metal2(pin) if grid.resources[other].allowed is None)
+    base = router.base[inside] * (1.0 + router.history[inside])
+    # B always pays for A's column; A pays only when its own Metal2 may not cross it
+    assert router._costs("B", 1.0)[inside] > base
+    assert (router._costs("A", 1.0)[inside] > base) is not own_columns

@@ -12,7 +12,9 @@ from sulvo.rules import Rules
 
 CASES = Path(__file__).parent / "cases" / "scaling"
 LIBRARY = CASES / "library.toml"
-NAMES = ["SCALE14", "SCALE28", "SCALE42", "SCALE56"]
+STATIC = ["SCALE14", "SCALE28", "SCALE42", "SCALE56"]
+PASS = ["PASS20", "PASS20S", "PASS26", "PASS58"]
+NAMES = STATIC + PASS
 VDD = 1.2
 LEVEL = re.compile(r"^level (\d+)(.*)$", re.MULTILINE)
 
@@ -82,15 +84,28 @@ def mismatches(spec, levels):
 
 # the cases themselves
 
-@pytest.mark.parametrize("name", NAMES)
-def test_stages_are_static_stacks(name):
+def read_case(name):
     spec = library.cell(name, LIBRARY)
     path = CASES / f"{name}.spice"
     cell = read(path, name, Rules(), spec.ports)
     stated = re.match(rf"\* {name}: (\d+) devices", path.read_text())
     assert stated, f"{path} does not state its device count on its first line"
     assert len(cell.devices) == int(stated.group(1))
+    return spec, cell
+
+
+@pytest.mark.parametrize("name", STATIC)
+def test_stages_are_static_stacks(name):
+    _, cell = read_case(name)
     assert [group.kind for group in groups(cell) if group.kind != "stack"] == []
+
+
+@pytest.mark.parametrize("name", PASS)
+def test_pass_cases_are_mostly_pass_devices(name):
+    spec, cell = read_case(name)
+    found = groups(cell, spec.inputs)
+    in_pass = sum(len(group.devices) for group in found if group.kind != "stack")
+    assert in_pass >= len(cell.devices) / 2
 
 
 @pytest.mark.parametrize("name", NAMES)
