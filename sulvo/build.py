@@ -111,7 +111,8 @@ def _attempt(job):
             every = level > 0
             opened = every and EVERY_GATE[level - 1][1]
             if _beaten(width_of(spread), position):
-                raise SulvoError(f"stopped at {width_of(spread) / 1000:g} um, where a clean variant of the batch is as narrow")
+                raise SulvoError(_stopped(width_of(spread)))
+            _report(width_of(spread))
             try:
                 restarts = RESTARTS if every or len(gates) <= SMALL_GATES else SPREAD_RESTARTS
                 plan, grid, routes = _route(columns, template, signal_ports, offset, spread, outputs, restarts, opened)
@@ -148,8 +149,13 @@ def _attempt(job):
     return attempt
 
 
-# width and position of the best clean attempt of the running batch, shared with the workers
+# width and position of the best clean attempt of the running batch, and the width of the round
+# each worker is in, shared between the build and its workers
 _best = None
+_rounds = None
+_slot = None
+# seconds between the build's looks at the rounds its workers are in
+POLL = 0.5
 
 
 def _beaten(width, position):
@@ -159,6 +165,16 @@ def _beaten(width, position):
     with _best.get_lock():
         best_width, best_position = _best[0], _best[1]
     return best_width > 0 and (width > best_width or (width == best_width and position > best_position))
+
+
+def _stopped(width):
+    return f"stopped at {width / 1000:g} um, where a clean variant of the batch is as narrow"
+
+
+def _report(width):
+    """Tell the build how wide the round is that this worker starts."""
+    if _rounds is not None and _slot is not None:
+        _rounds[_slot] = width
 
 
 def _spread_step(template):
@@ -454,9 +470,10 @@ def _run_workers(name, tasks, jobs, log):
     Workers run in process groups of their own and are killed with their Magic runs when the batch
     is settled or the build stops, so nothing is left routing after the build has ended.
     """
-    global _best
+    global _best, _rounds
     context = multiprocessing.get_context("fork")
     _best = context.Array("q", [0, 0])
+    _rounds = context.Array("q", [0] * len(tasks))
     waiting = list(tasks)
     running = {}
     results = []
@@ -465,7 +482,8 @@ def _run_workers(name, tasks, jobs, log):
             while waiting and len(running) < jobs:
                 task = waiting.pop(0)
                 reader, writer = context.Pipe(duplex=False)
-                process = context.Process(target=_worker, args=(task, writer, os.getpid()), daemon=True)
+                process = context.Process(target=_worker, args=(task, writer, os.getpid(), tasks.index(task)),
+                                          daemon=True)
                 # a signal during the fork would be lost in the fork handlers, and one just after it
                 # must find the worker already listed for killing
                 held = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
@@ -477,11 +495,20 @@ def _run_workers(name, tasks, jobs, log):
                 finally:
                     signal.pthread_sigmask(signal.SIG_SETMASK, held)
                 writer.close()
-            for reader in multiprocessing.connection.wait(list(running)):
+            for reader in multiprocessing.connection.wait(list(running), timeout=POLL):
                 process, task = running.pop(reader)
                 results.append(_receive(reader, process, task))
                 print(results[-1].progress(name), file=log, flush=True)
                 _record_clean(results[-1])
+            # a worker in a round that can no longer be chosen stops at once, not at the round's end
+            for reader, (process, task) in list(running.items()):
+                width = _rounds[tasks.index(task)]
+                if width and _beaten(width, task[-1]):
+                    _kill(process)
+                    reader.close()
+                    del running[reader]
+                    results.append(Attempt(task[1], task[2], position=task[-1], width=width, error=_stopped(width)))
+                    print(results[-1].progress(name), file=log, flush=True)
             if _settled(results, tasks):
                 ended = {attempt.position for attempt in results}
                 for task in tasks:
@@ -493,7 +520,7 @@ def _run_workers(name, tasks, jobs, log):
         for reader, (process, _) in running.items():
             _kill(process)
             reader.close()
-        _best = None
+        _best = _rounds = None
     return results
 
 
@@ -506,8 +533,10 @@ def _record_clean(attempt):
             _best[0], _best[1] = attempt.width, attempt.position
 
 
-def _worker(task, writer, parent):
+def _worker(task, writer, parent, slot=None):
     """Body of a worker process: one attempt, its result sent back, and an exit that skips the parent's clean-up."""
+    global _slot
+    _slot = slot
     for number in STOP_SIGNALS:
         signal.signal(number, signal.SIG_DFL)
     code = 0

@@ -446,6 +446,30 @@ def test_worker_faults(monkeypatch, capfd):
     assert printed.out == printed.err == ""
 
 
+def racing_attempt(task):
+    """Variant 0 is clean at 1000 nm after a spread from 900 nm; the others start rounds of other widths."""
+    position = task[-1]
+    if position == 0:
+        time.sleep(0.5)
+        return build.Attempt(task[1], task[2], position=0, width=1000, floor=900, drc=0)
+    build._report({1: 1005, 2: 1000, 3: 995}[position])
+    time.sleep(3 if position == 3 else 60)
+    return build.Attempt(task[1], task[2], position=position, error="congestion left after 4 starts")
+
+
+def test_losing_round_stopped(monkeypatch):
+    # one grid step wider, and as wide but later, are stopped in their rounds; one step narrower runs on
+    monkeypatch.setattr(build, "_attempt", racing_attempt)
+    log = io.StringIO()
+    tasks = [("CELL", 0, "align", None, "", {}, [], position) for position in range(4)]
+    started = time.monotonic()
+    results = sorted(build._run_workers("CELL", tasks, 4, log), key=lambda attempt: attempt.position)
+    assert time.monotonic() - started < 20
+    assert [attempt.error for attempt in results] == [
+        "", build._stopped(1005), build._stopped(1000), "congestion left after 4 starts"]
+    assert build._best is None and build._rounds is None
+
+
 def test_worker_fault_fails_the_build(tmp_path, monkeypatch):
     def failing(task):
         raise RuntimeError("planted worker fault")
