@@ -12,6 +12,8 @@ from .geometry import Rect
 from .routing import M1, M2, POLY
 
 RCFILE = "libs.tech/magic/ihp-sg13g2.magicrc"
+# how far (nm) Magic may move a shape onto its own grid
+SNAP = 10
 TIMEOUT = 300
 
 
@@ -176,12 +178,13 @@ def metal2_into_ports(lef, shapes):
                 raise MagicError(f"cannot read OBS line '{line.strip()}'") from None
         else:
             raise MagicError(f"cannot read OBS line '{line.strip()}'")
-    taken = _region([rect for rects in pins.values() for rect in rects])
+    # Magic puts shapes on its own grid, so each pin takes the OBS Metal2 that its net's shapes reach
+    # within SNAP; other nets' Metal2 is at least M2.b away
+    drawn = _region(layers.get("Metal2", []))
+    pins = {pin: _rects(drawn & _region(rects).sized(SNAP)) for pin, rects in pins.items()}
+    pins = {pin: rects for pin, rects in pins.items() if rects}
     if "Metal2" in layers:
-        left = (_region(layers["Metal2"]) - taken).merged()
-        layers["Metal2"] = [Rect(box.left, box.bottom, box.right, box.top)
-                            for polygon in left.each()
-                            for box in (part.bbox() for part in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids))]
+        layers["Metal2"] = _rects(drawn - _region([rect for rects in pins.values() for rect in rects]))
     obs = [lines[start]]
     for layer, rects in layers.items():
         if rects:
@@ -209,6 +212,13 @@ def _region(rects):
     for rect in rects:
         region.insert(kdb.Box(rect.x1, rect.y1, rect.x2, rect.y2))
     return region.merged()
+
+
+def _rects(region):
+    """Rectangles that tile a region, without overlaps."""
+    return [Rect(box.left, box.bottom, box.right, box.top)
+            for polygon in region.merged().each()
+            for box in (part.bbox() for part in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids))]
 
 
 def _lef_rect(rect):

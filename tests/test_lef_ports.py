@@ -67,7 +67,8 @@ WITH_OBS = """  PIN A
       LAYER Metal1 ;
         RECT 2.000 0.100 2.160 0.700 ;
       LAYER Metal2 ;
-        RECT 0.100 0.400 1.300 0.600 ;
+        RECT 0.100 0.400 0.600 0.600 ;
+        RECT 0.810 0.400 1.300 0.600 ;
         RECT 2.000 2.000 2.300 2.300 ;
   END
 END X
@@ -75,14 +76,22 @@ END X
 
 
 def test_own_metal2_into_port():
-    lef = metal2_into_ports(WITH_OBS, {"A": [Rect(100, 400, 600, 600)], "B": []})
+    # A's Metal2 as drawn, a few nm off Magic's grid; the port takes Magic's shape, and another net's
+    # Metal2 M2.b away stays obstruction
+    lef = metal2_into_ports(WITH_OBS, {"A": [Rect(102, 400, 597, 600)], "B": []})
     pin_a = lef[:lef.index("END A")]
     assert "LAYER Metal2 ;\n        RECT 0.100 0.400 0.600 0.600 ;\n    END" in pin_a
     assert "Metal2" not in lef[lef.index("PIN B"):lef.index("END B")]
     obs = lef[lef.index("OBS"):]
-    # A's part of the long Metal2 is no longer obstruction, the rest is; Metal1 is as it was
-    assert "RECT 0.600 0.400 1.300 0.600 ;" in obs and "RECT 2.000 2.000 2.300 2.300 ;" in obs
+    assert "RECT 0.810 0.400 1.300 0.600 ;" in obs and "RECT 2.000 2.000 2.300 2.300 ;" in obs
     assert "RECT 0.100 0.400" not in obs and "RECT 2.000 0.100 2.160 0.700 ;" in obs
+
+
+def test_metal2_beyond_snap_is_not_taken():
+    # a shape 15 nm from A's drawn Metal2 is past SNAP, so A's port gets nothing of it
+    lef = metal2_into_ports(WITH_OBS, {"A": [Rect(615, 400, 700, 600)]})
+    assert "Metal2" not in lef[:lef.index("END A")]
+    assert "RECT 0.100 0.400 0.600 0.600 ;" in lef[lef.index("OBS"):]
 
 
 def test_no_metal2_leaves_lef_as_it_is():
