@@ -236,6 +236,11 @@ def build_report(builds):
     return lines, misses
 
 
+def cpus():
+    """The CPUs this process may run on, as taskset writes them."""
+    return ",".join(str(cpu) for cpu in sorted(os.sched_getaffinity(0)))
+
+
 def revision():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
@@ -263,7 +268,7 @@ def report(parts, cells, corners, grids, cores, accuracy_lines=(), builds=()):
     lines = [
         "# Run-time budget",
         "",
-        f"Made by `make bench` (`taskset -c 0,1 python benches/budget.py`) on {datetime.date.today()}, "
+        f"Made by `benches/budget.py` on CPUs {cpus()} (`make bench` runs it on CPUs 0,1) on {datetime.date.today()}, "
         f"at commit {revision()}, with {cores} cores given. Core-seconds are the CPU time of each command and "
         "of every process it waited for.",
         "",

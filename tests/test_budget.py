@@ -1,3 +1,4 @@
+import os
 import sys
 
 import pytest
@@ -25,6 +26,13 @@ def test_budget_just_held():
     text, holds = budget.report(parts(600), ["MAJ3_1"], CORNERS, GRIDS, 2)
     assert holds
     assert "Projected: 3000 core-seconds, 25.0 minutes" in text
+
+
+def test_report_names_the_cpus():
+    # the run's own CPUs, which need not be the 0,1 of make bench
+    text, _ = budget.report(parts(600), ["MAJ3_1"], CORNERS, GRIDS, 2)
+    own = ",".join(str(cpu) for cpu in sorted(os.sched_getaffinity(0)))
+    assert f"Made by `benches/budget.py` on CPUs {own} (" in text
 
 
 def test_budget_just_missed():
