@@ -149,22 +149,22 @@ def _attempt(job):
     return attempt
 
 
-# width and position of the best clean attempt of the running batch, and the width of the round
-# each worker is in, shared between the build and its workers
+# the best clean attempt of the running batch as one number (width << POSITION_BITS | position),
+# and the width of the round each worker is in, shared between the build and its workers
 _best = None
 _rounds = None
 _slot = None
+POSITION_BITS = 16
 # seconds between the build's looks at the rounds its workers are in
 POLL = 0.5
 
 
 def _beaten(width, position):
     """Whether a round of this width can no longer give the batch's chosen attempt."""
-    if _best is None:
+    if _best is None or not _best.value:
         return False
-    with _best.get_lock():
-        best_width, best_position = _best[0], _best[1]
-    return best_width > 0 and (width > best_width or (width == best_width and position > best_position))
+    best_width, best_position = _best.value >> POSITION_BITS, _best.value & ((1 << POSITION_BITS) - 1)
+    return width > best_width or (width == best_width and position > best_position)
 
 
 def _stopped(width):
@@ -472,8 +472,9 @@ def _run_workers(name, tasks, jobs, log):
     """
     global _best, _rounds
     context = multiprocessing.get_context("fork")
-    _best = context.Array("q", [0, 0])
-    _rounds = context.Array("q", [0] * len(tasks))
+    # one writer each and single words, so no locks: a worker killed while it held one would stop the build
+    _best = context.RawValue("q", 0)
+    _rounds = context.RawArray("q", len(tasks))
     waiting = list(tasks)
     running = {}
     results = []
@@ -526,11 +527,9 @@ def _run_workers(name, tasks, jobs, log):
 
 def _record_clean(attempt):
     """Let running workers know the narrowest clean attempt so far."""
-    if not attempt.clean:
-        return
-    with _best.get_lock():
-        if not _best[0] or (attempt.width, attempt.position) < (_best[0], _best[1]):
-            _best[0], _best[1] = attempt.width, attempt.position
+    key = attempt.width << POSITION_BITS | attempt.position
+    if attempt.clean and (not _best.value or key < _best.value):
+        _best.value = key
 
 
 def _worker(task, writer, parent, slot=None):

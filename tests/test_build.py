@@ -210,7 +210,7 @@ def test_settled(results, settled):
 
 @pytest.fixture
 def best(monkeypatch):
-    shared = build.multiprocessing.get_context("fork").Array("q", [0, 0])
+    shared = build.multiprocessing.get_context("fork").RawValue("q", 0)
     monkeypatch.setattr(build, "_best", shared)
     return shared
 
@@ -235,7 +235,7 @@ def test_narrowest_clean_recorded(best, reverse):
     tried = [attempt(5, 2880), attempt(4, 2400), attempt(1, 1920, drc=2), attempt(6, 2400)]
     for one in reversed(tried) if reverse else tried:
         build._record_clean(one)
-    assert list(best) == [2400, 4]
+    assert (best.value >> build.POSITION_BITS, best.value & 0xFFFF) == (2400, 4)
 
 
 # a placement that stays congested is spread target by target, then every gate, then wider
