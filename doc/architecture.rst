@@ -42,7 +42,7 @@ Values are read as the kit writes them (``640.00n``, ``1.000u``, ``2.176e-13``):
 Channel-connected groups
 ------------------------
 
-``sulvo/groups.py`` joins devices that share a channel net other than the rails and the cell's inputs. The inputs are driven from outside the cell, so two pass devices that meet only at an input (the two halves of XX2_1 meet at A and B) stay apart. A group is a static CMOS stack when its NMOS devices never touch VDD, its PMOS devices never touch VSS, both halves have the same gate nets, and they share exactly one net (the output), which reaches VSS through NMOS and VDD through PMOS. In any other group, each NMOS and PMOS on the same two channel nets, neither a rail, is taken out as a transmission gate, and what is left is split again into stacks and pass groups.
+``sulvo/groups.py`` joins devices that share a channel net other than the rails and the cell's inputs. The inputs are driven from outside the cell, so two pass devices that meet only at an input (the two halves of XX2_1 meet at A and B) stay apart. A group is a static CMOS stack when its NMOS devices never touch VDD, its PMOS devices never touch VSS, both halves have the same gate nets, and they share exactly one net (the output), which reaches VSS through NMOS and VDD through PMOS. In any other group, each NMOS and PMOS on the same two channel nets, neither a rail, is taken out as a transmission gate, and what is left is split again into stacks and pass groups. Two transmission gates that make a 2:1 multiplexer are then put back together as one pass group. They must meet at a net that is neither a cell input nor the output of a stack, and the NMOS gate net of each must be the PMOS gate net of the other (n S_N with p S, and n S with p S_N). A third gate on the same net stays alone.
 
 ==========  ==================================  ===========================================
 cell        group                               devices
@@ -52,7 +52,7 @@ MAJ3_1      stack                               the output inverter
 XX2_1       pass                                the XOR node: PMOS pass pair, series NMOS pair, feedback NMOS
 XX2_1       pass                                the XNOR node: NMOS pass pair, series PMOS pair, feedback PMOS
 XX2_1       stack                               each of the two output inverters
-MUX2T_1     transmission gate                   each of the two gates into M
+MUX2T_1     pass                                the two transmission gates into M, a 2:1 multiplexer
 MUX2T_1     stack                               the select inverter and each buffer inverter
 ==========  ==================================  ===========================================
 
@@ -61,14 +61,14 @@ Placement
 
 Each device is cut into fingers of equal width on the grid, as many as its ``ng`` or as the band needs, and the drain and source swap from one finger to the next. ``sulvo/placement.py`` then builds one graph per row in networkx, with nets as nodes and fingers as edges, and walks the two graphs together, taking a step only where the NMOS and PMOS fingers have the same gate. A walk that uses every finger is a dual Euler trail, and the gate order is the same in both rows. The search tries the odd-degree nets first as starting points, keeps up to 64 trails, and allows diffusion breaks only when no trail without them exists.
 
-A transmission gate or a pass group is placed row by row. Each row gets its own Euler trails with the fewest breaks, and the PMOS trail, forwards or reversed, is slid along the NMOS trail to the offset that gives the fewest columns, then the fewest columns whose two gates differ, then the most columns whose two diffusions carry one net. Where one row has more devices than the other, the extra columns hold one device and leave the other row empty. The XOR half of XX2_1, for example, becomes three columns with the PMOS pass pair over the series NMOS pair, on the same gate nets A and B, and the feedback NMOS alone in the third. A transmission gate is one column whose NMOS and PMOS have different gates, a split column. Two neighbouring groups share a diffusion when each row carries the same net on both sides, or has no device on one of them, so MUX2T_1's two transmission gates share M in both rows.
+A transmission gate or a pass group is placed row by row. Each row gets its own Euler trails with the fewest breaks, and the PMOS trail, forwards or reversed, is slid along the NMOS trail to the offset that gives the fewest columns, then the fewest columns whose two gates differ, then the most columns whose two diffusions carry one net. Where one row has more devices than the other, the extra columns hold one device and leave the other row empty. The XOR half of XX2_1, for example, becomes three columns with the PMOS pass pair over the series NMOS pair, on the same gate nets A and B, and the feedback NMOS alone in the third. A transmission gate placed alone is one column whose NMOS and PMOS have different gates, a split column. A multiplexer pair is aligned the other way. Its PMOS row runs opposite to its NMOS row, so that each column has one gate net in both rows, and the two data nets cross in the diffusion instead. MUX2T_1 becomes ``[A0|A1] <S_N> [M|M] <S> [A1|A0]``, with NMOS over PMOS in each diffusion, whole poly stripes on S_N and S, and M shared in both rows. A split column costs two contact pads in the band between the rows and pushes its neighbours out (section Floorplan), while the crossing costs one Metal2 jog, so the pair is the narrower and easier layout to route. Two neighbouring groups share a diffusion when each row carries the same net on both sides, or has no device on one of them.
 
 The candidates for the whole cell are every order of the groups combined with every trail of each group, forwards and reversed, as long as the orders times the trail choices come to at most 5,000 (``ENUMERATION_LIMIT``). Where two neighbours end and start on the same pair of nets, their diffusion is shared, and otherwise a break is put in. The candidates are ranked by breaks, then by the total column span of the nets, then by a seeded random number, and the first 24 distinct ones are kept. The fixed seed makes every build of a netlist give the same list. A cell with more combinations than that is ordered by a local search instead (section Scaling).
 
 Floorplan
 ---------
 
-``sulvo/floorplan.py`` turns a column order into positions in nanometres. A diffusion that carries a rail, a port or a net used elsewhere gets a contact, and the gates on either side keep Cnt.f from it. Between two series gates without a contact, the poly keeps Gat.b and leaves room for a poly contact pad, and a break keeps Act.b. Each finger's Activ is drawn from its band's inner edge, and a wider device stops Gat.d short of a narrower neighbour's poly. A split column has its poly cut between the rows, and each half gets its own contact. The band between the rows is 0.62 um (1.44 um to 2.06 um), which cannot hold two poly pads one above the other with Gat.b between them. The NMOS contact is therefore placed to the left of the column and the PMOS contact to the right, each at Cnt.e from its own row's Activ, so the NMOS cut is lower in the band than the PMOS cut. A pad's centre lies half a gate length, Gat.b and half a pad (Cnt.a plus two Cnt.d) from the column, 0.395 um here, and a strap of poly Gat.a high joins it to its own half along the bottom of the NMOS pad and the top of the PMOS pad. The other half's poly then stays Gat.b away, and each half keeps its Gat.c end cap. The neighbouring gates must keep Gat.b from the pads, so a split column pushes the next gate out to L + 2 Gat.b + pad from its own centre (0.79 um against 0.51 um across a contacted diffusion), and the diffusion between moves by half as much. Two split columns side by side keep Gat.b between the pads that face each other. A column with one device only has a stripe over its own row, and its row neighbours end their Activ at their contacts.
+``sulvo/floorplan.py`` turns a column order into positions in nanometres. A diffusion that carries a rail, a port or a net used elsewhere gets a contact, and the gates on either side keep Cnt.f from it. Between two series gates without a contact, the poly keeps Gat.b and leaves room for a poly contact pad, and a break keeps Act.b. Each finger's Activ is drawn from its band's inner edge, and a wider device stops Gat.d short of a narrower neighbour's poly. A split column has its poly cut between the rows, and each half gets its own contact. The band between the rows is 0.62 um (1.44 um to 2.06 um), which cannot hold two poly pads one above the other with Gat.b between them. The NMOS contact is therefore placed to the left of the column and the PMOS contact to the right, each at Cnt.e from its own row's Activ, so the NMOS cut is lower in the band than the PMOS cut. A pad's centre lies half a gate length, Gat.b and half a pad (Cnt.a plus two Cnt.d) from the column, 0.395 um here, and a strap of poly Gat.a high joins it to its own half along the bottom of the NMOS pad and the top of the PMOS pad. The other half's poly then stays Gat.b away, and each half keeps its Gat.c end cap. The neighbouring gates must keep Gat.b from the pads and still have room for a pad of their own on their column, so a split column pushes the next gate out to 1.5 pads + 2 Gat.b + L/2 from its own centre, rounded up to two grid steps (0.88 um against 0.51 um across a contacted diffusion), and the diffusion between moves by half as much. Without the room for its own pad, a whole gate between a contacted diffusion and a split column can be left with no legal place for a contact, and no route for its net at any spread. Two split columns side by side keep Gat.b between the pads that face each other. A column with one device only has a stripe over its own row, and its row neighbours end their Activ at their contacts.
 
 The cell is the placement plus half of Act.b on each side (or half of Gat.b beyond a contact pad that reaches further), rounded up to whole sites, and the placement can be shifted inside the spare width (left, centred, or with the first output's diffusion on a Metal2 track).
 
@@ -77,12 +77,24 @@ Routing
 
 ``sulvo/routing.py`` routes on a grid whose columns are the placement's columns and whose rows lie on a quarter of the Metal1 pitch from the middle of the gate band. Rows are added for the rails, the ends of each contact's cut range, and two poly channels just clear of the ties. Every node, edge, poly contact and Via1 is a resource with its real shapes, and a resource whose shapes would break a rule to Activ or to the cell's sides is dropped. Shapes within spacing of a rail or a gate stripe may only be used by that net. A split column's poly, contacts and their Metal1 landings are drawn with the floorplan, and the grid gets a column and a row through each landing, where the gate's net joins its wiring. Two resources conflict when their shapes on one layer come closer than that layer's spacing rule, and Metal1 keeps M1.e from the rails.
 
-Each net is grown as a tree by A* searches from the tree to the nearest remaining terminal: diffusion contacts, gate stripes, the rail, and a set of pin candidates. Metal1 is the cheapest layer, poly costs twice as much a nanometre and Metal2 twenty times, and a Via1 costs as much as 4 um of Metal1, so the router turns to Metal2 only where the lower layers are blocked or much longer. Conflicts are settled by negotiated congestion. The cost of a resource grows with the number of other nets near it and with a history term that rises every round in which it is still shared. When the conflicts stop shrinking the router starts again from a shuffled net order, three times at most, and a clean result is polished by rerouting each net alone where that is cheaper. If a conflict remains, the build gives up to two of the gates nearest to it extra room for a wire and routes the placement again. There are at most four of these targeted rounds. After them, or at once when a failure gives no place to spread near, one last round spreads every gate, and a failure in that round fails the attempt. A placement is therefore routed at most six times.
+Each net is grown as a tree by A* searches from the tree to the nearest remaining terminal: diffusion contacts, gate stripes, the rail, and a set of pin candidates. Metal1 is the cheapest layer, poly costs twice as much a nanometre and Metal2 twenty times, and a Via1 costs as much as 4 um of Metal1, so the router turns to Metal2 only where the lower layers are blocked or much longer. Conflicts are settled by negotiated congestion. The cost of a resource grows with the number of other nets near it and with a history term that rises every round in which it is still shared. When the conflicts stop shrinking the router starts again from a shuffled net order, three times at most, and a clean result is polished by rerouting each net alone where that is cheaper. If a conflict remains, the build gives up to two of the gates nearest to it extra room for a wire and routes the placement again. There are at most four of these targeted rounds. After them, or at once when a failure gives no place to spread near, every gate is spread, in up to five rounds (``EVERY_GATE``) that are each wider or cheaper in Metal2 than the one before.
+
+=====  ===================  =========================================
+round  spread of each gate  Metal2 and Via1 cost
+=====  ===================  =========================================
+1      one step             as above
+2      one step             Metal2 5 times Metal1, Via1 as 1 um of it
+3      two steps            as above
+4      two steps            Metal2 5 times Metal1, Via1 as 1 um of it
+5      three steps          as above
+=====  ===================  =========================================
+
+A step is the extra room that makes a gate's column a Metal1 track beside two contacts. The cheaper Metal2 lets the negotiation use it for the crossings of a pass-dense cell before it stalls on Metal1, and it is kept out of the earlier rounds so that a cell which routes there keeps its Metal2 free for the block router. A failure in the last round fails the attempt, so a placement is routed at most ten times.
 
 Pins
 ----
 
-A signal pin is a Metal1 rectangle that holds the tech LEF's Via1 landing (0.29 um by 0.21 um) on two track points, x = 0.48 k and y = 0.42 j with j from 2 to 7, with Metal1 spacing clear around it. Each candidate carries its Metal2 access columns. These are the track's Metal2 wire from the pin to one edge of the cell and the Via1's Metal2 over the pin, on every track column whose landing fits inside the pin. Every pin rectangle is offered twice, once kept free up to the top edge and once down to the bottom edge, and the router picks one, so in-cell Metal2 can cross a pin's column on its other side. While a pin candidate is in use, any Metal2 near its columns counts as a conflict, and after drawing the build refuses a layout whose Metal2 comes within M2.b of them. This keeps a way in for the block router, which drops a Via1 onto the pin from its own Metal2 track. The pin's LEF port holds all Metal1 of its net, with the landing rectangle first, so none of that metal is left as obstruction beside the landing. Magic writes one LEF PORT for each label and OpenROAD takes each PORT as a pin of its own, so the build merges them into one PORT a pin. ``tests/test_pin_access.py`` places a row of every committed cell in OpenROAD and requires an access point on every pin.
+A signal pin is a Metal1 rectangle that holds the tech LEF's Via1 landing (0.29 um by 0.21 um) on two track points, x = 0.48 k and y = 0.42 j with j from 2 to 7, with Metal1 spacing clear around it. Each candidate carries its Metal2 access columns. These are the track's Metal2 wire from the pin to one edge of the cell and the Via1's Metal2 over the pin, on every track column whose landing fits inside the pin. Every pin rectangle is offered twice, once kept free up to the top edge and once down to the bottom edge, and the router picks one, so in-cell Metal2 can cross a pin's column on its other side. While a pin candidate is in use, Metal2 of any other net near its columns counts as a conflict, and after drawing the build refuses a layout whose other nets' Metal2 comes within M2.b of them. This keeps a way in for the block router, which drops a Via1 onto the pin from its own Metal2 track. The net's own Metal2 counts as a conflict there too, except in the every-gate rounds with cheaper Metal2, where a multiplexer's crossing data nets may need their own columns. The pin's LEF port holds all Metal1 of its net, with the landing rectangle first, and all Metal2 of its net, which the build moves from Magic's OBS into the port after Magic has written the LEF. None of the net's own metal is then left as obstruction, and the block router may meet the net on its Metal2 in the column. Magic writes one LEF PORT for each label and OpenROAD takes each PORT as a pin of its own, so the build merges them into one PORT a pin. ``tests/test_pin_access.py`` places a row of every committed cell in OpenROAD and requires an access point on every pin.
 
 In-cell Metal2 and Via1 keep half their spacing rule (M2.b, V1.b), rounded up to the manufacturing grid, from every cell edge, top and bottom included. Rows are placed mirrored against each other and cells are placed side by side, so this keeps both kinds of neighbour clean. Metal1 keeps half of M1.b from the sides only, because along the top and bottom it meets the rails, which the neighbour shares. The test case EDGE_1 (``tests/cases/edge``) is built by ``tests/edge_case.py`` with the poly and Metal1 of its routing grid cut between its two gates, Metal2 across the cut kept only on the topmost and bottommost rows, and every pin's access column kept free over the whole cell height, so that its inputs cross on Metal2 over both rails. ``make cases`` builds it and runs the drawn checks of ``signoff/cases.toml`` on it, abutment included.
 
@@ -96,7 +108,7 @@ Artwork and the Magic script
 The build
 ---------
 
-``sulvo build NAME`` (``sulvo/build.py``) reads the cell, groups and places it, and tries the first eight placements with each of the three shifts, in batches of three. Each attempt routes, draws and paints in its own folder, in a worker process of its own, with at most ``--jobs`` workers running at once, and ``sulvo build`` prints a line for each attempt on stderr. A worker that raises an unexpected error, or ends without a result, fails its own attempt, and the line gives the error's type, message and source line or the way the worker ended. An attempt is clean when it has no error and Magic counts no DRC error. The first batch that holds a clean attempt ends the search, and its narrowest clean attempt wins. Between clean attempts of the same width the earlier variant wins, in placement order and then in the order of the shifts (align, centre, left). The winner's files are copied into a temporary folder and moved into place only when all of them exist.
+``sulvo build NAME`` (``sulvo/build.py``) reads the cell, groups and places it, and tries the first eight placements with each of the three shifts, in batches of three. Each attempt routes, draws and paints in its own folder, in a worker process of its own, with at most ``--jobs`` workers running at once, and ``sulvo build`` prints a line for each attempt on stderr. A worker that raises an unexpected error, or ends without a result, fails its own attempt, and the line gives the error's type, message and source line or the way the worker ended. An attempt is clean when it has no error and Magic counts no DRC error. The first batch that holds a clean attempt ends the search, and its narrowest clean attempt wins. Between clean attempts of the same width the earlier variant wins, in placement order and then in the order of the shifts (align, centre, left). The build keeps the width and position of the best clean attempt of the running batch where every worker can read it, and each worker keeps there the width of the round it is in. A worker stops its attempt before a round that could no longer be chosen, one wider than that attempt, or as wide and later in the order, and the build looks at the workers' rounds every half second (``POLL``) and stops a worker whose round has become such a round since it started. The winner's files are copied into a temporary folder and moved into place only when all of them exist.
 
 ==============================  ========================================================  ===================
 path under build/               contents                                                  written by
@@ -128,10 +140,23 @@ Windows. Each net is searched inside a window of grid columns that spans its dif
 
 A batch that can stop early. The three offsets of a placement are one batch, tried with ``align`` first. An attempt that is clean at its placement's own width (no spread that added a site) cannot be beaten by a later variant, because the choice is the narrowest clean attempt and then the earliest variant. Once every earlier variant has ended, the batch stops and its other workers are stopped. The choice no longer looks at Via1 count or wire length, so that it stays the same whatever order the workers finish in.
 
-Group order. A cell whose group orders times trail choices are at most 5,000 is still enumerated. A larger one (the 42- and 56-device cases have 7 and 8 groups) is ordered by a local search. Each group's trails are cut down to one for each pair of end diffusions, and for a given group order a dynamic programme picks the trails with the fewest breaks. The search starts from greedy chains that append the group sharing most signal nets with the last one (rails do not count), keeps the four best, and moves single groups and reverses runs of groups while that lowers the score (breaks, then total net span), for 4,000 evaluations at most. No random numbers are drawn, and the result does not depend on Python's hash seed. The best orders are then offered again with one group's trail changed, so a cell still gets 24 distinct candidates.
+Group order. A cell whose group orders times trail choices are at most 5,000 is still enumerated. A larger one (the 42- and 56-device cases have 7 and 8 groups) is ordered by a local search. Each group's trails are cut down to one for each pair of end diffusions, and for a given group order a dynamic programme picks the trails with the fewest breaks. The search starts from greedy chains that append the group sharing most signal nets with the last one (rails do not count), keeps the four best, and moves single groups and reverses runs of groups while that lowers the score (breaks, then total net span), for 4,000 evaluations at most. No random numbers are drawn, and the result does not depend on Python's hash seed. The best orders are then offered again with one group's trail changed, so a cell still gets 24 distinct candidates. The best orders of a large cell often differ only in a group or two at their ends, and then meet the same congestion, so the candidates are taken in rank order but each must place at least three pairs of groups side by side that no better candidate does (``VARIETY``). The ones that do not are kept for later, in rank order, and the first candidate is always the best.
 
-More changes came from the scaling cases. A placement now gets four rounds of targeted spread, and then one round in which every gate is spread. That last round is where the two largest scaling cases route, at a cost in width. In a cell of more than eight gates every round but the last has two starts of the negotiation instead of four, because its rounds are expensive, while a smaller cell and the last round keep four. The spread prefers gates whose extra room still fits in the cell's present width, so a site is added only when no such gate is near the conflicts. A Metal1 or Metal2 piece that the artwork cannot bring to its minimum area is treated like a routing conflict at that place, so the nearest gates get room and the cell is routed again, and the artwork may also grow such a piece a little across as well as along. A pin's access column is kept free on one side only (section Pins), and two Via1 of one net that the router drops too close together are joined (section Artwork and the Magic script).
+More changes came from the scaling cases. A placement gets four rounds of targeted spread, and then the rounds in which every gate is spread (section Routing). In a cell of more than eight gates every targeted round has two starts of the negotiation instead of four, because its rounds are expensive, while a smaller cell and the every-gate rounds keep four. A cell of more than 16 gates (``LARGE_GATES``) skips the targeted rounds and starts with every gate spread. Two gates a round cannot reach the congestion of such a cell in four rounds, and the 42- and 56-device cases never routed in them. The spread prefers gates whose extra room still fits in the cell's present width, so a site is added only when no such gate is near the conflicts. A Metal1 or Metal2 piece that the artwork cannot bring to its minimum area is treated like a routing conflict at that place, so the nearest gates get room and the cell is routed again, and the artwork may also grow such a piece a little across as well as along. A pin's access column is kept free on one side only (section Pins), and two Via1 of one net that the router drops too close together are joined (section Artwork and the Magic script).
 
-Every scaling case now builds clean. The build times and widths are in Run-time budget (section Cell build), and the targets they still miss are listed in ``signoff/pending``. The two largest cases route only in the round where every gate is spread, so they are wider than the target and slower than 60 s.
+Every scaling case builds clean. The build times and widths are in Run-time budget (section Cell build), and the targets they still miss are listed in ``signoff/pending``.
+
+Pass-dense cells. The compressors are made mostly of pass devices and transmission gates, and such cells did not route at first. The project's pass-dense cases are a 4:1 transmission-gate multiplexer (PASS20), three 2:1 multiplexers on one select (PASS20S), a transmission-gate full adder (PASS26) and a 58-device 4-2 compressor in XOR-MUX form with three XOR-XNOR modules (PASS58), each checked in ngspice over every input vector by ``tests/test_scaling_cases.py``. Four things stood in their way, and each has its change.
+
+* Split columns. Every transmission gate was its own split column, whose two staggered pads fill the band between the rows and push the neighbours out. The gates of a 2:1 multiplexer are now one group whose rows cross in the diffusion instead (section Placement), so a multiplexer tree has whole gate columns only.
+* No legal contact. A whole gate between a contacted diffusion and a split column could be left with no place for a poly contact, so its net could not be routed at any spread. A split column now keeps room for a pad on its neighbours' columns (section Floorplan).
+* No wider attempt. The round with every gate spread was the last, so an attempt that failed there never tried wider or with more Metal2. The every-gate rounds now go on to two and three steps of spread and to cheaper Metal2 (section Routing).
+* Pins of crossing nets. Where the nets that cross in a multiplexer are the cell's inputs, their Metal2 crossing lies in their own pins' access columns. In the rounds with cheaper Metal2 a net's own Metal2 may cross its own pin's column, and the net's Metal2 is then part of the pin's LEF port (section Pins), so the block router meets the net there and finds no obstruction of it.
+
+The candidates of a large cell also differ more than before (section Group order, ``VARIETY``), and a worker stops an attempt that can no longer be chosen (section The build).
+
+The result is in Run-time budget (section Cell build), from the bench run at 42f45db. Every pass-dense case builds clean in the first batch, and CI's ``signoff run signoff/scaling.toml`` passes drc, lvs, pex, lef and abutment on all eight scaling cases. Each pass-dense case misses its width target, and all but PASS26 miss their time target. PASS20 routes in the every-gate rounds, at 20 sites against 16 for its placement before any spread and 14 allowed. PASS58 needs two steps of spread on every one of its 31 gates, which makes it more than twice its lower bound. The code before these changes had no clean attempt of PASS20 in 900 s (Design review, section Pass-dense review). The static cases keep their widths, and the two largest are now four to five times faster (44 s and 63 s against 184 s and 339 s at b7abf50), because they no longer spend four targeted rounds first.
+
+We kept the router and did not take the other ways that were open. Placing a large cell as its modules, each routed in a window of its own and joined on Metal2, would need a second router for the joins, and in these cells the nets that join the modules (inputs that reach every module, selects that reach several multiplexers) are most of the wiring, so the join would be most of the problem, as with clusters below. A Metal2 plan of horizontal tracks with pins reached through a local keep-out would change every pin and the pin-access test with it, at a time when the block that the pins must serve is not built yet. Pads shared between split columns on one select lose most of their point once a multiplexer's gates are whole columns.
 
 We did not split the cell into clusters routed apart and joined later. The cells in view are one row of stacks that share their inputs (a full adder's A, B and CI reach gates in every stack), so most of the nets a cluster would hold cross its boundary, and the join would be the whole routing problem again. The windows give the locality that clusters would, without a join step. We also left the track assignment in Python. A CP-SAT model of the real shapes and their spacing would be large, and the negotiation already finds clean routes, so what it needed was to find them sooner.

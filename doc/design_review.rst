@@ -21,7 +21,7 @@ The architecture had one design review before any design work, looking for three
      - high
      - Ten cells at two corners on the kit's full 7x7 grid, with a search for the slowest side state, need more simulation than CI on two cores can run in its 60 minutes before sign-off starts. The review's estimate of that time names no run in this repository and is left out. The measured projection in the last column already uses one transient for all side states, and a grid of 25 points for small cells and 9 for the compressors where the full grid has 49.
      - One transient per input and grid point walks the input through all side states with the outputs loaded alike. Tables use a 5x5 subset of the kit's index, the time step is set for 2 ps, and the budget is set from times measured on two cores.
-     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. Cells of up to three inputs take a 5x5 grid and larger cells a 3x3 one, chosen from the measured budget. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``. Its run at commit b7abf50 (Run-time budget, section Characterisation of the release) projects 12.5 minutes for ten cells at two corners against a budget of 25, so the budget holds. The run at 4727dc8 with uncommitted changes had projected 10.8 minutes. An earlier run at ce9af8e had projected 28.9 minutes with the same characteriser, and in it the stand-in took 585 core-seconds at the typical corner. A later run of the stand-in alone on the layout of commit 7385312 took 230 core-seconds, which points to a cause outside the characteriser. That run was not recorded, and the cause was not found.
+     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. Cells of up to three inputs take a 5x5 grid and larger cells a 3x3 one, chosen from the measured budget. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``. Its run at commit 42f45db on CPUs 4 and 5 (Run-time budget, section Characterisation of the release) projects 13.5 minutes for ten cells at two corners against a budget of 25, so the budget holds. The run at b7abf50 had projected 12.5 minutes. The run at 4727dc8 with uncommitted changes had projected 10.8 minutes. An earlier run at ce9af8e had projected 28.9 minutes with the same characteriser, and in it the stand-in took 585 core-seconds at the typical corner. A later run of the stand-in alone on the layout of commit 7385312 took 230 core-seconds, which points to a cause outside the characteriser. That run was not recorded, and the cause was not found.
    * - 2
      - high
      - In a pass-transistor cell such as XX2 the slowest side state of an arc (A to X rising, with B=0 or B=1) can change across the grid. A table taken from the state that is worst at the grid corners then comes out low in between, and can miss by more than the 5 % that the arcs check allows. The review's figures name no run in this repository and are left out. XX2_1 is built now, but no run compares its side states across the grid.
@@ -36,7 +36,7 @@ The architecture had one design review before any design work, looking for three
      - medium
      - A transmission-gate column (in MUX2T_1, NMOS gate S and PMOS gate S_N) must stack two gate contacts with the poly cut between them. The band between the diffusion rows is 0.62 um (``Template(Rules())``, as in Architecture, section Row template), which cannot hold two poly contact pads and the poly space between them.
      - The two contacts of a split column are staggered sideways and the column is drawn wider. The placer's width estimate and the router's grid both allow for it.
-     - ``sulvo/floorplan.py`` staggers the contacts (Architecture, section Floorplan) and the router's grid gets a column and a row through each landing. ``tests/test_placement.py`` checks that a split column pushes its neighbours out by 0.28 um each, computed from the rules, and that its poly halves keep Gat.b, Gat.c and Cnt.e. Sign-off's drc and lvs passed on MUX2T_1 (two split columns) and XX2_1 in the run recorded in their notes.
+     - ``sulvo/floorplan.py`` staggers the contacts (Architecture, section Floorplan) and the router's grid gets a column and a row through each landing. ``tests/test_placement.py`` checks that a split column pushes its neighbours out by 0.37 um each, computed from the rules with room for a pad on each neighbour's column, and that its poly halves keep Gat.b, Gat.c and Cnt.e. Sign-off's drc and lvs passed on MUX2T_1 with two split columns in the run of the commit that added it. Its two gates are now one multiplexer pair with whole columns (Pass-dense review), and split columns remain in the pass-dense scaling cases, which ``make scaling`` builds and signs off with the drawn checks.
    * - 5
      - medium
      - Asking for a rule by its manual name (M1.b) finds nothing, because the kit's rule file uses M1_b and Metal2 to Metal5 share generic keys. Every build would stop at once.
@@ -49,7 +49,7 @@ The architecture had one design review before any design work, looking for three
      - ``tests/test_pins.py`` on the committed LEFs, and ``tests/test_pin_access.py``, which places a row of every committed cell beside the kit's inv_1 in OpenROAD with the block's tracks and requires an access point on every pin. That run showed that a pin split over several LEF PORTs (as Magic writes one for each label) stops OpenROAD's pin access, so the build merges each pin into one PORT. A 0.16 um pin strip between two track columns still got access points off the columns there, so the test plants a Metal2 obstruction over a pin instead to show that it can fail.
    * - 7
      - medium
-     - The MUX2T_1 and CMPR42_1 faults patch a schematic. A fault build through the ordinary ``make`` chain would re-characterise CMPR42_1 in the copy. In the ``make bench`` run at b7abf50 (Run-time budget) the 60-device stand-in for a compressor took 286 core-seconds at the typical corner and 301 at the slow one, together twice the 287 of the whole sign-off run.
+     - The MUX2T_1 and CMPR42_1 faults patch a schematic. A fault build through the ordinary ``make`` chain would re-characterise CMPR42_1 in the copy. In the bench run at 42f45db (Run-time budget) the 60-device stand-in for a compressor took 292 core-seconds at the typical corner and 330 at the slow one, together more than twice the 285 of the whole sign-off run.
      - A fault's build stops at layout and extraction (``make layout CELLS=NAME``).
      - The faults xx2_contact and mux2t_select in ``signoff/sulvo.toml`` are built with ``make layout CELLS=NAME``, and the Makefile runs the synthesiser from the tree it is in, so a patched copy builds with its own sources. The compressor's fault comes with CMPR42_1 and is listed in ``signoff/pending``.
    * - 8
@@ -110,7 +110,7 @@ A second review read the architecture and the specification again and raised fiv
 Scaling review
 --------------
 
-Before the changes for compressor-sized cells were built, the requirement (a build of up to 60 devices in 60 s on two cores, at most 1.3 times the width's lower bound) and the design as first written went through a review outside that work, which looked for the ways the design would fail. The review prototyped the design on static netlists of 14 to 60 devices kept outside this repository and timed the code of that day on other cores. Those prototype figures name no run here and are not repeated. The last column says what was built. Figures in it come from the ``make bench`` run at b7abf50 (Run-time budget, section Cell build), unless the row says otherwise.
+Before the changes for compressor-sized cells were built, the requirement (a build of up to 60 devices in 60 s on two cores, at most 1.3 times the width's lower bound) and the design as first written went through a review outside that work, which looked for the ways the design would fail. The review prototyped the design on static netlists of 14 to 60 devices kept outside this repository and timed the code of that day on other cores. Those prototype figures name no run here and are not repeated. The last column says what was built. Figures in it come from the ``make bench`` run at b7abf50, which Run-time budget held until the bench run at 42f45db, unless the row says otherwise. The pass-dense changes later made the two largest cases start with every gate spread, and in the run at 42f45db they took 44 s and 63 s at the same widths as before (Pass-dense review).
 
 .. list-table::
    :header-rows: 1
@@ -166,3 +166,53 @@ Before the changes for compressor-sized cells were built, the requirement (a bui
      - Left as it is. Artwork and Magic are inside the build times that ``make bench`` reports.
 
 The scaling cases showed one more limit that the review did not name. Every pin kept its Metal2 access column free over the whole cell height, so in-cell Metal2 could never cross a pin's column, and the long input nets of the 42-device case had no way across. A pin is now reached from one side, either the top edge or the bottom edge, and the router chooses which. In-cell Metal2 may cross the column on the other side of the pin. The block router can still drop a Via1 on the pin from the free side. ``tests/test_access.py`` checks both sides, and the pin-access test still finds an access point on every pin in OpenROAD.
+
+Pass-dense review
+-----------------
+
+The changes for pass-dense cells went through one review by a reader who had no part in them. It read the requirement (pass and transmission-gate netlists of compressor size build clean, 120 s and 1.3 times the lower bound for a case under 30 devices, 300 s for the 50- to 60-device case) and a draft of the design, tried to break the design with cases of its own, and ran some of them on a copy of the code of that time on two cores. The draft held the multiplexer pairs, the every-gate rounds, the early stop of a losing attempt and cheaper Metal2. Three changes came after the review and were not read by it: the room for a pad beside a split column, the start with every gate spread in a cell of more than 16 gates, and the varied candidates (Architecture, section Scaling). The last column says what was built. Figures in it come from the bench run at 42f45db on CPUs 4 and 5 (Run-time budget, section Cell build), unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30
+
+   * - no.
+     - severity
+     - case
+     - what was built
+   * - 1
+     - high
+     - One select that drives three 2:1 multiplexers whose six data nets are cell inputs (20 devices). It failed every attempt on Metal2 in the review's run, at 11.52 um. In the last round the only conflict left was one input's own Metal2 crossing inside that input's own pin access column, because the pairs move the crossing from the selects onto the data nets, and here those are pins.
+     - In the every-gate rounds with cheaper Metal2, a net's own Metal2 may cross its own pin's access column, and the net's Metal2 is moved from the LEF's OBS into the pin's port, so the block router meets the net there. Other nets' Metal2 still counts as a conflict in the column. The case is in the project as PASS20S and is built and signed off with the other scaling cases. It now builds clean in its first batch, in 199 s at 24 sites, both past their targets. ``tests/test_scaling.py`` checks the column's cost for the pin's net and for another net, ``tests/test_access.py`` the check after drawing, and ``tests/test_lef_ports.py`` the move into the port. Sign-off's lef check in the ``make scaling`` run of commit 1607c30 passed on all eight scaling cases, and the pin-access script of ``tests/test_pin_access.py``, run by hand on a row of their LEFs from that run, found an access point on every pin of every case. That run is not part of CI, which runs the script on the committed cells only.
+   * - 2
+     - high
+     - Every pass-dense case misses its width target. The lower bounds are 11, 14 and 31 sites for PASS20, PASS26 and PASS58, so the targets are 14, 18 and 40 sites. The every-gate rounds spread all gates of the cell for a conflict in one place.
+     - Not met. The widths are in Run-time budget, and each miss is a row of ``signoff/pending`` with its figure. A spread of the gates around the conflict alone was not built. The targeted rounds do that for small cells and did not route the large cases in four rounds.
+   * - 3
+     - medium
+     - Two gates that meet at a net driven by a pass group (an XNOR node feeding two multiplexers in opposite sense) were paired, which split both real multiplexers, and the pairing depended on the order of the netlist's lines.
+     - A net that a pass group drives now bounds the pairing as a stack's output does, and the gates are paired in the order of their device names. ``tests/test_groups.py`` has the pass-driven net and a third gate on a pair's net in both line orders.
+   * - 4
+     - medium
+     - Cheaper Metal2 and Via1 in every round made XX2_1 13 sites wide instead of 12 and gave MAJ3_1 two Via1 and four Metal2 obstructions.
+     - The cheaper costs apply only in the every-gate rounds 2 and 4 (Architecture, section Routing), after the rounds in which the library's cells route. XX2_1 and MAJ3_1 keep their widths and MAJ3_1 its LEF.
+   * - 5
+     - medium
+     - The draft's figures for cheaper Metal2 could not be made again, because the grid took its costs as default arguments fixed when the module was read, and the setting that the draft's runs used had no effect.
+     - The figures in the documents come from the bench run of the code itself.
+   * - 6
+     - medium
+     - The early stop is checked only when a round starts, so a worker that is already in a round it can no longer win runs that round to its end, and a round of PASS58 takes minutes.
+     - Each worker keeps the width of the round it is in where the build can read it, and the build stops a worker whose round can no longer be chosen within half a second of the clean attempt that beats it. ``tests/test_build.py`` runs workers one grid step wider, as wide and later, and one step narrower, and only the last runs to its end.
+   * - 7
+     - low
+     - A pair ends on crossed nets (``[CI|CI_N]``), so it can never share a diffusion with the inverter that drives its data, and PASS26's first candidate has four breaks instead of two.
+     - Left as it is. In the review's own comparison PASS26's first placement, before any spread, was still narrower than with the split columns (21 sites against 24). Offering both the pair and the two single gates to the placement was not built.
+   * - 8
+     - low
+     - The draft's figure for the transmission-gate full adder before the change came from another netlist than PASS26.
+     - The code before the change (commit 5214ffe) was run on PASS20 through the Python API with two jobs on cores 0 and 1, with the case's netlist and library entry copied in. It had no clean attempt in 900 s, 17 attempts in all, each one congested at 11.52 um in its round with every gate spread. PASS26 and PASS58 were not run on that code, so no figure before the change is given for them.
+   * - 9
+     - low
+     - The draft gave no reasons for leaving out module windows and a Metal2 track plan, and the case of a module wider than its share of the cell does not apply without modules.
+     - The reasons are in Architecture, section Scaling.

@@ -74,7 +74,7 @@ The highest of these minima is 0.49 V, at ss and -40 C.
 
 ## Layout
 
-`sulvo build MUX2T_1` finds the two transmission gates (XN1 with XP1, XN2 with XP2) and three stacks: the select inverter and the two buffer inverters. The two transmission gates share their diffusion M in both rows, so they are two neighbouring split columns, A0 then M then A1. In each, the poly is cut between the rows, the NMOS gate's contact sits to the left and the PMOS gate's to the right (Architecture, section Floorplan). From left to right the columns are the select inverter, a break, the two transmission gates, a break, and the buffer, whose two inverters share VSS and VDD. The cell is 5.28 um wide (eleven sites) and 3.78 um high, 19.958 um2, with two Via1. This comes from `make layout` at the commit that added the cell (placement 0 of the candidates, left offset), and `signoff run signoff/sulvo.toml` on it passed drc, abutment, lvs, pex, lef and original. The kit's sg13g2_mux2_1 is 4.80 um wide, 18.144 um2.
+`sulvo build MUX2T_1` finds the two transmission gates (XN1 with XP1, XN2 with XP2) and three stacks: the select inverter and the two buffer inverters. The two gates make a 2:1 multiplexer on M, so they are placed as one group whose PMOS row runs opposite to its NMOS row (Architecture, section Placement). Both gate columns are whole, one on S_N and one on S, the two rows share M between them, and A0 and A1 cross in the diffusion, NMOS A0 under PMOS A1 on one side and NMOS A1 under PMOS A0 on the other. The cell is 4.32 um wide (nine sites) and 3.78 um high, 16.330 um2, with four Via1. This comes from `make all` at commit 71384b8 (placement 0 of the candidates, centred), and `signoff run signoff/sulvo.toml` on it passed drc, abutment, lvs, pex, lef and original. The kit's sg13g2_mux2_1 is 4.80 um wide, 18.144 um2. Before that commit the two gates were split columns, the NMOS and PMOS of each on different gate nets, and the cell was 5.28 um wide (eleven sites).
 
 ## Characterisation
 
@@ -82,10 +82,10 @@ The committed Liberty was written by `make lib` on the extraction of that build,
 
 | corner | A0 to X rise / fall (ps) | A1 to X rise / fall (ps) | S to X, A0=0 A1=1 (ps) | S to X, A0=1 A1=0 (ps) | X slew rise / fall (ps) | leakage, mean (pW) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_27C | 205 / 194 | 206 / 193 | 212 / 209 | 203 / 185 | 104 / 81 | 150 |
-| slow_1p08V_125C | 293 / 278 | 294 / 276 | 319 / 316 | 302 / 280 | 162 / 134 | 980 |
+| typ_1p20V_27C | 200 / 189 | 199 / 187 | 201 / 198 | 192 / 176 | 104 / 81 | 150 |
+| slow_1p08V_125C | 283 / 269 | 283 / 267 | 303 / 300 | 287 / 266 | 161 / 132 | 980 |
 
-At the same point of the kit's typ_1p20V_25C Liberty, sg13g2_mux2_1 gives A0 to X in 207 / 231 ps and S to X in 239 / 259 ps (its slower state). Pin capacitance is 4.7 fF on A0, 4.3 fF on A1 and 6.0 fF on S at the typical corner, against 2.8, 2.9 and 5.1 fF on the kit's cell. The internal energy of A0 to X with X rising is -0.55 fJ at the typical corner. Node M is then charged through A0's transmission gate from the input's own source rather than from the supply, and the characteriser subtracts the load's charge from a supply energy that never paid for it. Counting the energy that enters through an input pin is an open rule in `signoff/pending` (review:input_pin_energy), and so is the characterisation of S with A0 and A1 driven by real gates (review:side_input_drive).
+At the same point of the kit's typ_1p20V_25C Liberty, sg13g2_mux2_1 gives A0 to X in 207 / 231 ps and S to X in 239 / 259 ps (its slower state). Pin capacitance is 3.8 fF on A0, 4.2 fF on A1 and 5.6 fF on S at the typical corner, against 2.8, 2.9 and 5.1 fF on the kit's cell. The internal energy of A0 to X with X rising is 0.71 fJ at the typical corner, at the same point, and the least entry of its table is 0.48 fJ. With the split columns before commit 71384b8 it was -0.55 fJ at that point and -0.82 fJ at the least. Node M is charged through A0's transmission gate from the input's own source rather than from the supply, and the characteriser subtracts the load's charge from a supply energy that did not pay for it, so the figure stays low. Counting the energy that enters through an input pin is an open rule in `signoff/pending` (review:input_pin_energy), and so is the characterisation of S with A0 and A1 driven by real gates (review:side_input_drive).
 
 ## Planted fault
 

@@ -102,7 +102,7 @@ The sweeps were first run at -40 C alone (`--temperatures -40`). Those runs gave
 
 ## Layout
 
-`sulvo build XX2_1` finds four groups: the XOR half (XP0, XP1, XN0, XN1, XN4) and the XNOR half (XN2, XN3, XP2, XP3, XP4) as pass groups, and the two output inverters as stacks. The halves meet only at the inputs A and B, so they are separate groups. Each half is placed as three columns, the two pass devices over the series pair on the same gate nets A and B and the feedback device alone in its row. No column is split. From left to right the columns are the X inverter (gate XNOR), the feedback PMOS XP4 alone, the XNOR half's gates B and A, a diffusion break, the XOR half's gates B and A, the feedback NMOS XN4 alone, and the XN inverter (gate XOR). The inverters share their VSS and VDD diffusion with the feedback devices. The cell is 5.76 um wide (twelve sites) and 3.78 um high, 21.773 um2. It uses seven Via1 and some Metal2. This comes from `make layout` at the commit that added the cell (placement 0 of the candidates, left offset), and `signoff run signoff/sulvo.toml` on it passed drc, abutment, lvs, pex, lef and original.
+`sulvo build XX2_1` finds four groups: the XOR half (XP0, XP1, XN0, XN1, XN4) and the XNOR half (XN2, XN3, XP2, XP3, XP4) as pass groups, and the two output inverters as stacks. The halves meet only at the inputs A and B, so they are separate groups. Each half is placed as three columns, the two pass devices over the series pair on the same gate nets A and B and the feedback device alone in its row. No column is split. From left to right the columns are the X inverter (gate XNOR), the feedback PMOS XP4 alone, the XNOR half's gates B and A, a diffusion break, the XOR half's gates B and A, the feedback NMOS XN4 alone, and the XN inverter (gate XOR). The inverters share their VSS and VDD diffusion with the feedback devices. The cell is 5.76 um wide (twelve sites) and 3.78 um high, 21.773 um2. It uses seven Via1 and some Metal2. The Metal2 of pin B is part of B's LEF port, and the rest is obstruction (since commit 71384b8, whose build drew the same layout). This comes from `make layout` at the commit that added the cell (placement 0 of the candidates, left offset), and `signoff run signoff/sulvo.toml` on it passed drc, abutment, lvs, pex, lef and original.
 
 The kit has no XOR-XNOR cell. Its sg13g2_xor2_1 and sg13g2_xnor2_1 are 3.84 um wide each, so the pair takes 29.030 um2 against our 21.773 um2.
 
