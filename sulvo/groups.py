@@ -123,8 +123,9 @@ def _mux_pairs(pairs, boundaries):
     """Transmission gates in twos where two of them make a 2:1 multiplexer, the rest alone.
 
     Two gates that meet at a net which is no boundary (an input, or a net that a stack or a pass group
-    drives), each taking as NMOS gate the other's PMOS gate, are placed as one group. Their rows can then run in opposite directions, so that both gate
-    columns are whole and the two data nets cross in the diffusion instead.
+    drives), each taking as NMOS gate the other's PMOS gate, are placed as one group. Their rows can
+    then run in opposite directions, so that both gate columns are whole and the two data nets cross
+    in the diffusion instead.
     """
     # gates in the order of their NMOS names, so that the pairs do not depend on the netlist's order
     ordered = sorted(pairs, key=lambda pair: (pair[0].name, pair[1].name))

@@ -1,21 +1,21 @@
 # Run-time budget
 
-Made by `benches/budget.py` on CPUs 4,5 (`make bench` runs it on CPUs 0,1) on 2026-12-20, at commit 42f45db, with 2 cores given. Core-seconds are the CPU time of each command and of every process it waited for.
+Made by `benches/budget.py` on CPUs 0,1 (`make bench` runs it on CPUs 0,1) on 2026-12-20, at commit c2ce1d7, with 2 cores given. Core-seconds are the CPU time of each command and of every process it waited for.
 
 | part | wall (s) | core-seconds |
 |---|---|---|
-| unit tests | 44 | 51 |
-| cell build | 61 | 99 |
-| sign-off extraction | 2 | 2 |
-| XX2_1 typ_1p20V_27C | 9 | 18 |
-| XX2_1 slow_1p08V_125C | 8 | 15 |
-| MUX2T_1 typ_1p20V_27C | 10 | 19 |
-| MUX2T_1 slow_1p08V_125C | 11 | 21 |
-| MAJ3_1 typ_1p20V_27C | 12 | 22 |
-| MAJ3_1 slow_1p08V_125C | 13 | 25 |
-| STANDIN typ_1p20V_27C | 153 | 292 |
-| STANDIN slow_1p08V_125C | 168 | 330 |
-| signoff run | 158 | 285 |
+| unit tests | 34 | 40 |
+| cell build | 43 | 71 |
+| sign-off extraction | 1 | 1 |
+| XX2_1 typ_1p20V_27C | 6 | 11 |
+| XX2_1 slow_1p08V_125C | 7 | 12 |
+| MUX2T_1 typ_1p20V_27C | 8 | 15 |
+| MUX2T_1 slow_1p08V_125C | 9 | 17 |
+| MAJ3_1 typ_1p20V_27C | 9 | 17 |
+| MAJ3_1 slow_1p08V_125C | 10 | 18 |
+| STANDIN typ_1p20V_27C | 128 | 244 |
+| STANDIN slow_1p08V_125C | 142 | 279 |
+| signoff run | 134 | 241 |
 
 STANDIN is five extracted MAJ3_1 in three levels (60 devices, five inputs, three outputs), a stand-in for CMPR42_1 and CMPR42_2. The grids are subsets of the kit's 7x7 index with both ends kept:
 
@@ -30,12 +30,12 @@ The release has 10 cells. The projection counts each of the 2 compressors as STA
 
 | corner | small cell (core-s) | compressor (core-s) |
 |---|---|---|
-| typ_1p20V_27C | 22 | 292 |
-| slow_1p08V_125C | 25 | 330 |
+| typ_1p20V_27C | 17 | 244 |
+| slow_1p08V_125C | 18 | 279 |
 
-Projected: 1624 core-seconds, 13.5 minutes on two cores, against a budget of 25 minutes. The budget holds.
+Projected: 1327 core-seconds, 11.1 minutes on two cores, against a budget of 25 minutes. The budget holds.
 
-The parts of today's `make check` above, without STANDIN, took 5.5 minutes of wall time together, against 50 for the whole release.
+The parts of today's `make check` above, without STANDIN, took 4.3 minutes of wall time together, against 50 for the whole release.
 
 ## Cell build
 
@@ -43,19 +43,19 @@ Each cell is built alone with `sulvo build --jobs 2`. The lower bound is the gat
 
 | cell | wall (s) | core-seconds | width (sites) | gate columns | lower bound (sites) | allowed (s, sites) |
 |---|---|---|---|---|---|---|
-| XX2_1 | 41 | 65 | 12 | 7 | 8 | 60, 10 |
-| MUX2T_1 | 5 | 7 | 9 | 5 | 6 | 60, 7 |
-| MAJ3_1 | 7 | 14 | 8 | 6 | 7 | 10, 8 |
-| SCALE14 | 9 | 16 | 11 | 7 | 8 | 60, 10 |
-| SCALE28 | 71 | 122 | 20 | 14 | 15 | 60, 19 |
-| SCALE42 | 44 | 61 | 34 | 21 | 23 | 60, 29 |
-| SCALE56 | 63 | 125 | 44 | 28 | 30 | 60, 39 |
-| PASS20 | 126 | 208 | 20 | 10 | 11 | 120, 14 |
-| PASS20S | 199 | 314 | 24 | 10 | 11 | 120, 14 |
-| PASS26 | 71 | 109 | 23 | 13 | 14 | 120, 18 |
-| PASS58 | 529 | 845 | 66 | 29 | 31 | 300, 40 |
+| XX2_1 | 33 | 53 | 12 | 7 | 8 | 60, 10 |
+| MUX2T_1 | 4 | 6 | 9 | 5 | 6 | 60, 7 |
+| MAJ3_1 | 5 | 10 | 8 | 6 | 7 | 10, 8 |
+| SCALE14 | 8 | 14 | 11 | 7 | 8 | 60, 10 |
+| SCALE28 | 56 | 99 | 20 | 14 | 15 | 60, 19 |
+| SCALE42 | 32 | 46 | 34 | 21 | 23 | 60, 29 |
+| SCALE56 | 52 | 104 | 44 | 28 | 30 | 60, 39 |
+| PASS20 | 98 | 160 | 20 | 10 | 11 | 120, 14 |
+| PASS20S | 148 | 232 | 24 | 10 | 11 | 120, 14 |
+| PASS26 | 64 | 99 | 23 | 13 | 14 | 120, 18 |
+| PASS58 | 417 | 656 | 66 | 29 | 31 | 300, 40 |
 
-Targets missed: XX2_1 is 12 sites wide, more than 10; MUX2T_1 is 9 sites wide, more than 7; SCALE14 is 11 sites wide, more than 10; SCALE28 took 71 s, more than 60; SCALE28 is 20 sites wide, more than 19; SCALE28 took 71 s, slower than 51 s at b7abf50; SCALE42 is 34 sites wide, more than 29; SCALE56 took 63 s, more than 60; SCALE56 is 44 sites wide, more than 39; PASS20 took 126 s, more than 120; PASS20 is 20 sites wide, more than 14; PASS20S took 199 s, more than 120; PASS20S is 24 sites wide, more than 14; PASS26 is 23 sites wide, more than 18; PASS58 took 529 s, more than 300; PASS58 is 66 sites wide, more than 40.
+Targets missed: XX2_1 is 12 sites wide, more than 10; MUX2T_1 is 9 sites wide, more than 7; SCALE14 is 11 sites wide, more than 10; SCALE28 is 20 sites wide, more than 19; SCALE28 took 56 s, slower than 51 s at b7abf50; SCALE42 is 34 sites wide, more than 29; SCALE56 is 44 sites wide, more than 39; PASS20 is 20 sites wide, more than 14; PASS20S took 148 s, more than 120; PASS20S is 24 sites wide, more than 14; PASS26 is 23 sites wide, more than 18; PASS58 took 417 s, more than 300; PASS58 is 66 sites wide, more than 40.
 
 ## Time step
 
