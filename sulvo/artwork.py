@@ -43,23 +43,12 @@ class Artwork:
     def pin_shapes(self, net):
         """The pin rectangle, then the rest of the net's Metal1 as rectangles that do not overlap it."""
         pin = self.pins[net]
-        rest = _region(self.wires.get((M1, net), [])).merged() - _region([pin])
-        pieces = []
-        for polygon in rest.each():
-            for part in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
-                box = part.bbox()
-                pieces.append(Rect(box.left, box.bottom, box.right, box.top))
-        return [pin] + sorted(pieces, key=lambda rect: (rect.y1, rect.x1))
+        rest = as_region(self.wires.get((M1, net), [])).merged() - as_region([pin])
+        return [pin] + sorted(tiles(rest), key=lambda rect: (rect.y1, rect.x1))
 
     def pin_metal2(self, net):
         """The net's Metal2 as rectangles that do not overlap, which the pin's port holds too."""
-        merged = _region(self.wires.get((M2, net), [])).merged()
-        pieces = []
-        for polygon in merged.each():
-            for part in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
-                box = part.bbox()
-                pieces.append(Rect(box.left, box.bottom, box.right, box.top))
-        return sorted(pieces, key=lambda rect: (rect.y1, rect.x1))
+        return sorted(tiles(as_region(self.wires.get((M2, net), []))), key=lambda rect: (rect.y1, rect.x1))
 
     def layer_nets(self, layer):
         return {net: rects for (each, net), rects in self.wires.items() if each == layer}
@@ -234,11 +223,18 @@ def _grow_contact(art, terminal, pads, grid):
     return area
 
 
-def _region(rects):
+def as_region(rects):
     region = kdb.Region()
     for rect in rects:
         region.insert(kdb.Box(rect.x1, rect.y1, rect.x2, rect.y2))
     return region
+
+
+def tiles(region):
+    """Rectangles that tile a Manhattan region, without overlaps."""
+    return [Rect(box.left, box.bottom, box.right, box.top)
+            for polygon in region.merged().each()
+            for box in (part.bbox() for part in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids))]
 
 
 def _fix_same_net(art, grid):
@@ -248,7 +244,7 @@ def _fix_same_net(art, grid):
         width, space = grid.wire(layer), grid.space(layer)
         for net in list(art.layer_nets(layer)):
             for _ in range(FIX_PASSES):
-                region = _region(art.wires[(layer, net)]).merged()
+                region = as_region(art.wires[(layer, net)]).merged()
                 problems = [(pair, False) for pair in region.space_check(space).each()]
                 problems += [(pair, False) for pair in region.notch_check(space).each()]
                 problems += [(pair, True) for pair in region.width_check(width).each()]
@@ -305,7 +301,7 @@ def _fix_area(art, grid):
     minimum = {POLY: rules.area("Gat.e"), M1: rules.area("M1.d"), M2: rules.area("M2.d")}
     for layer, least in minimum.items():
         for net, rects in list(art.layer_nets(layer).items()):
-            region = _region(rects).merged()
+            region = as_region(rects).merged()
             for polygon in region.each():
                 if polygon.area() >= least:
                     continue

@@ -5,9 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
-import klayout.db as kdb
-
 from . import SulvoError, kit_root
+from .artwork import as_region, tiles
 from .geometry import Rect
 from .routing import M1, M2, POLY
 
@@ -180,11 +179,11 @@ def metal2_into_ports(lef, shapes):
             raise MagicError(f"cannot read OBS line '{line.strip()}'")
     # Magic puts shapes on its own grid, so each pin takes the OBS Metal2 that its net's shapes reach
     # within SNAP; other nets' Metal2 is at least M2.b away
-    drawn = _region(layers.get("Metal2", []))
-    pins = {pin: _rects(drawn & _region(rects).sized(SNAP)) for pin, rects in pins.items()}
+    drawn = as_region(layers.get("Metal2", [])).merged()
+    pins = {pin: tiles(drawn & as_region(rects).merged().sized(SNAP)) for pin, rects in pins.items()}
     pins = {pin: rects for pin, rects in pins.items() if rects}
     if "Metal2" in layers:
-        layers["Metal2"] = _rects(drawn - _region([rect for rects in pins.values() for rect in rects]))
+        layers["Metal2"] = tiles(drawn - as_region([rect for rects in pins.values() for rect in rects]))
     obs = [lines[start]]
     for layer, rects in layers.items():
         if rects:
@@ -205,20 +204,6 @@ def metal2_into_ports(lef, shapes):
             pin = None
         out.append(line)
     return "\n".join(out + obs + lines[end + 1:]) + "\n"
-
-
-def _region(rects):
-    region = kdb.Region()
-    for rect in rects:
-        region.insert(kdb.Box(rect.x1, rect.y1, rect.x2, rect.y2))
-    return region.merged()
-
-
-def _rects(region):
-    """Rectangles that tile a region, without overlaps."""
-    return [Rect(box.left, box.bottom, box.right, box.top)
-            for polygon in region.merged().each()
-            for box in (part.bbox() for part in polygon.decompose_trapezoids(kdb.Polygon.TD_htrapezoids))]
 
 
 def _lef_rect(rect):
