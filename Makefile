@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 CONFIG := signoff/sulvo.toml
 SCALING := SCALE14 SCALE28 SCALE42 SCALE56 PASS20 PASS20S PASS26 PASS58
 
-.PHONY: all install layout extract lib views check test signoff cases scaling bench update-views clean
+.PHONY: all install layout extract lib views check test driven signoff cases scaling bench update-views clean
 
 all: install layout extract lib views
 
@@ -40,6 +40,11 @@ views: install
 test: install
 	$(PYTEST) -q tests
 
+# kit buffers on every input and kit gates on every output, against the committed Liberty of both corners;
+# the kit's xor2_1 and mux2_1 run beside our cells against the kit's own. Needs the extractions of `make extract`.
+driven: install
+	$(VENV)/bin/python benches/driven.py --jobs $(JOBS) --out build/driven/report.md $(CELLS)
+
 signoff:
 	signoff run $(CONFIG)
 
@@ -53,7 +58,7 @@ scaling: install
 	$(SULVO) build --jobs $(JOBS) --out build/cases --cells tests/cases/scaling --library tests/cases/scaling/library.toml $(SCALING)
 	signoff run signoff/scaling.toml --only drc,lvs,pex,lef,abutment
 
-check: test all signoff cases scaling
+check: test all driven signoff cases scaling
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

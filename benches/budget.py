@@ -364,9 +364,13 @@ def main():
                         env)
         parts.append(part)
         print(f"{part.name}: {part.wall:.0f} s, {part.core:.0f} core-s", flush=True)
-    part, _ = timed("signoff run", ["signoff", "run", "signoff/sulvo.toml"], env)
-    parts.append(part)
-    print(f"{part.name}: {part.wall:.0f} s, {part.core:.0f} core-s", flush=True)
+    for name, command in [
+            ("driven-input bench", [PYTHON, str(BENCHES / "driven.py"), "--jobs", str(cores), "--work",
+                                    str(WORK / "driven")] + args.cells),
+            ("signoff run", ["signoff", "run", "signoff/sulvo.toml"])]:
+        part, _ = timed(name, command, env)
+        parts.append(part)
+        print(f"{part.name}: {part.wall:.0f} s, {part.core:.0f} core-s", flush=True)
     _, printed = timed("accuracy", [PYTHON, str(Path(__file__).resolve()), "--accuracy", args.cells[0]], env)
     print(printed, end="", flush=True)
     builds = build_cells(cores, args.cells)

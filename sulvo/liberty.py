@@ -1,8 +1,10 @@
-"""Liberty files: written from characterised cell models, and read back for the Verilog views."""
+"""Liberty files: written from characterised cell models, and read back for the Verilog views and benches."""
 
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy
 
 from . import SulvoError
 
@@ -323,3 +325,33 @@ def lookup(timing, kind, slew, load):
     if slew not in slews or load not in loads:
         raise LibertyError(f"{kind}: {slew} ns, {load} pF is not a grid point")
     return values[slews.index(slew)][loads.index(load)]
+
+
+def interpolate(timing, kind, slew, load):
+    """A table's value at a slew and load up to the last of its index, bilinear between grid points.
+
+    Below the first index value the first two points are extended in a line, as OpenSTA does; past the
+    last one the cell is outside its max_transition or max_capacitance, which fails.
+    """
+    group = timing.child(kind)
+    slews, = group.numbers("index_1")
+    loads, = group.numbers("index_2")
+    rows = group.numbers("values")
+    if len(slews) < 2 or len(loads) < 2 or [len(row) for row in rows] != [len(loads)] * len(slews):
+        raise LibertyError(f"{kind}: the values do not fill a {len(slews)}x{len(loads)} index of two or more points")
+    if any(later <= earlier for index in (slews, loads) for earlier, later in zip(index, index[1:])):
+        raise LibertyError(f"{kind}: an index does not rise strictly")
+    values = numpy.array(rows, dtype=float)
+    if not (0 <= slew <= slews[-1] and 0 <= load <= loads[-1]):
+        raise LibertyError(f"{kind}: {slew:.4g} ns, {load:.4g} pF lies outside the table "
+                           f"(up to {slews[-1]:g} ns and {loads[-1]:g} pF)")
+
+    def span(index, value):
+        upper = min(max(1, int(numpy.searchsorted(index, value))), len(index) - 1)
+        return upper - 1, (value - index[upper - 1]) / (index[upper] - index[upper - 1])
+
+    row, across = span(slews, slew)
+    column, down = span(loads, load)
+    near = values[row, column] + down * (values[row, column + 1] - values[row, column])
+    far = values[row + 1, column] + down * (values[row + 1, column + 1] - values[row + 1, column])
+    return float(near + across * (far - near))

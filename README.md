@@ -14,7 +14,7 @@ Run the unit tests, build, and sign off:
 
     make check
 
-`make check` runs, in this order, the unit tests, the library build of `make` (layout, extraction, Liberty and Verilog), `signoff run signoff/sulvo.toml`, the layout test cases with the drawn checks of `signoff/cases.toml`, and the scaling cases with the drawn checks of `signoff/scaling.toml`. It then prints the open items in `signoff/pending`.
+`make check` runs, in this order, the unit tests, the library build of `make` (layout, extraction, Liberty and Verilog), the driven-input bench of `make driven`, `signoff run signoff/sulvo.toml`, the layout test cases with the drawn checks of `signoff/cases.toml`, and the scaling cases with the drawn checks of `signoff/scaling.toml`. It then prints the open items in `signoff/pending`.
 
 ## Tools
 
@@ -46,6 +46,7 @@ The other cells of the library, the fast corner's Liberty, the routed 6x6 multip
 | `make layout CELLS="MAJ3_1"` | builds the layout and Magic's extraction of the listed cells (default: every built cell of the library) |
 | `make extract` | adds the sign-off extraction, build/extracted/NAME.spice |
 | `make lib` | characterises the extractions in ngspice at the corners of signoff/sulvo.limits.toml, into build/lib |
+| `make driven` | drives every input of each library cell with a kit sg13g2_buf_1 and loads each output with kit gates, and compares delay and output slew with the committed Liberty at both corners, beside the kit's xor2_1 and mux2_1 (report in build/driven/report.md) |
 | `make update-views` | copies the freshly built LEF and Liberty over the committed ones and writes the Verilog from the new typical Liberty |
 | `make bench` | times every part on two cores, the build of each library cell and scaling case included, and writes doc/bench.md |
 | `make cases` | builds the layout test case EDGE_1 into build/cases and runs the drawn checks of signoff/cases.toml on it |
