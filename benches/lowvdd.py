@@ -36,16 +36,22 @@ TOP, FLOOR, COARSE, FINE = 1320, 150, 50, 10
 # device groups that --width may name besides single devices
 ROLES = {
     "XX2_1": {"pass_p": ["XP0", "XP1"], "series_n": ["XN0", "XN1"], "pass_n": ["XN2", "XN3"],
-              "series_p": ["XP2", "XP3"], "feedback_p": ["XP4"], "feedback_n": ["XN4"]},
-    "MUX2T_1": {"select_n": ["XN0"], "select_p": ["XP0"], "gate_n": ["XN1", "XN2"], "gate_p": ["XP1", "XP2"],
-                "buffer_n": ["XN3"], "buffer_p": ["XP3"]},
+              "series_p": ["XP2", "XP3"], "feedback_p": ["XP4"], "feedback_n": ["XN4"],
+              "input_n": ["XN7", "XN8"], "input_p": ["XP7", "XP8"]},
+    "MUX2T_1": {"select_n": ["XN0"], "select_p": ["XP0"], "input_n": ["XN1", "XN2"], "input_p": ["XP1", "XP2"],
+                "gate_n": ["XN3", "XN4"], "gate_p": ["XP3", "XP4"]},
 }
 
 # inner nodes judged like outputs, with their functions
 NODES = {
-    "XX2_1": {"xor": "A^B", "xnor": "!(A^B)"},
-    "MUX2T_1": {"s_n": "!S", "m": "(S&A1)|(!S&A0)", "m_n": "!((S&A1)|(!S&A0))"},
+    "XX2_1": {"xor": "A^B", "xnor": "!(A^B)", "a_n": "!A", "b_n": "!B"},
+    "MUX2T_1": {"s_n": "!S", "a0_n": "!A0", "a1_n": "!A1", "m_n": "!((S&A1)|(!S&A0))"},
 }
+
+# ngspice can stop on "Timestep too small" at a sharp corner of the walk; the run is then repeated once
+# with a tighter relative tolerance, which takes smaller steps through it
+STALL = "Timestep too small"
+RETRY_OPTION = ".option reltol=1e-4"
 
 MEASURE = re.compile(r"^\s*(s_\w+)\s*=\s*([-+]?nan|[-+0-9.eE]+)", re.MULTILINE)
 
@@ -230,12 +236,12 @@ class Bench:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(spiceinit(self.kit))
         lib = self.kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
-        (folder / "run.spice").write_text(
-            f".lib {lib} mos_{corner}\n"
-            f".temp {temperature}\n"
-            f".param vdd={vdd:g}\n"
-            f".param tstop={len(self.walk) * PERIOD_NS}n\n"
-            f".include {self.netlist}\n")
+        run_text = (f".lib {lib} mos_{corner}\n"
+                    f".temp {temperature}\n"
+                    f".param vdd={vdd:g}\n"
+                    f".param tstop={len(self.walk) * PERIOD_NS}n\n"
+                    f".include {self.netlist}\n")
+        (folder / "run.spice").write_text(run_text)
         (folder / "stimulus.spice").write_text(stimulus(self.spec, self.walk, vdd, self.nodes))
 
         # the deck finds run.spice and stimulus.spice in the working folder
@@ -243,6 +249,11 @@ class Bench:
         result = subprocess.run(command, cwd=folder, env=self.env, capture_output=True, text=True, timeout=900)
         log = folder / "ngspice.log"
         log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0 and STALL in result.stdout + result.stderr:
+            log.rename(folder / "ngspice_stalled.log")
+            (folder / "run.spice").write_text(run_text + RETRY_OPTION + "\n")
+            result = subprocess.run(command, cwd=folder, env=self.env, capture_output=True, text=True, timeout=900)
+            log.write_text(result.stdout + result.stderr)
         samples = read_samples(result.stdout)
         expected = len(self.walk) * len(probes(self.spec, self.nodes))
         if result.returncode != 0 or len(samples) != expected:

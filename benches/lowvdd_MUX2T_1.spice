@@ -1,6 +1,6 @@
 * MUX2T_1 at low supply: ideal input ramps, 5 fF load, one vector every 100 ns
 * run.spice (corner, temperature, supply, netlist) and stimulus.spice (sources,
-* samples of X, xdut.s_n, xdut.m and xdut.m_n) are written into each run folder by benches/lowvdd.py
+* samples of X, xdut.s_n, xdut.a0_n, xdut.a1_n and xdut.m_n) are written into each run folder by benches/lowvdd.py
 .include run.spice
 
 VDD VDD 0 {vdd}

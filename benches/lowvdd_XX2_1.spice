@@ -1,6 +1,6 @@
 * XX2_1 at low supply: ideal input ramps, 5 fF on each output, one vector every 100 ns
 * run.spice (corner, temperature, supply, netlist) and stimulus.spice (sources,
-* samples of X, XN, xdut.xor and xdut.xnor) are written into each run folder by benches/lowvdd.py
+* samples of X, XN, xdut.xor, xdut.xnor, xdut.a_n and xdut.b_n) are written into each run folder by benches/lowvdd.py
 .include run.spice
 
 VDD VDD 0 {vdd}

@@ -26,6 +26,8 @@ from .template import Template
 
 BUILD = ROOT / "build"
 BATCH = 3
+# later batches tried after the first clean one, while their placements could still be narrower
+EXTRA_BATCHES = 2
 SPREAD_ROUNDS = 4
 # the rounds with every gate spread: steps of spread, and whether Metal2 and Via1 are cheaper
 EVERY_GATE = ((1, False), (1, True), (2, False), (2, True), (3, False))
@@ -149,7 +151,7 @@ def _attempt(job):
     return attempt
 
 
-# the best clean attempt of the running batch as one number (width << POSITION_BITS | position),
+# the best clean attempt so far as one number (width << POSITION_BITS | position),
 # and the width of the round each worker is in, shared between the build and its workers
 _best = None
 _rounds = None
@@ -168,7 +170,7 @@ def _beaten(width, position):
 
 
 def _stopped(width):
-    return f"stopped at {width / 1000:g} um, where a clean variant of the batch is as narrow"
+    return f"stopped at {width / 1000:g} um, where a clean variant is as narrow"
 
 
 def _report(width):
@@ -355,7 +357,9 @@ def _build_cell(name, jobs, build_root, cells, library_path, log):
         ports = port_table(spec)
         ordered = {port: ports[port] for port in spec.ports}
         variants = [(index, offset) for index in range(min(len(options), PLACEMENTS)) for offset in OFFSETS]
-        chosen, tried = _search(name, options, variants, work, ordered, jobs, log)
+        signal_ports = [port for port in spec.ports if port not in ("VDD", "VSS")] + ["VDD", "VSS"]
+        floors = [floorplan(columns, template, signal_ports, 0, {}).width for columns in options[:PLACEMENTS]]
+        chosen, tried = _search(name, options, variants, work, ordered, jobs, log, floors)
         if chosen is None:
             counts = {}
             for attempt in tried:
@@ -433,38 +437,51 @@ def _replace(final, fresh):
     os.replace(fresh, final)
 
 
-def _search(name, options, variants, work, ports, jobs, log=None):
-    """Try the variants a fixed batch at a time; the narrowest clean one of the first clean batch wins.
+def _search(name, options, variants, work, ports, jobs, log=None, floors=None):
+    """Try the variants a fixed batch at a time; the narrowest clean one of the batches tried wins.
 
     A batch stops early once an attempt is clean at its placement's own width and every variant
-    before it has ended, because nothing after it can then be chosen.
+    before it has ended, because nothing after it can then be chosen. After the first clean batch,
+    at most EXTRA_BATCHES later ones are tried whose placement's own width (floors, by placement)
+    is below the chosen attempt's, and their workers stop once a round is as wide as that.
     """
+    global _best
     jobs = jobs or len(os.sched_getaffinity(0))
     log = log or sys.stderr
     tried = []
     outputs = [port for port, (direction, _) in ports.items() if direction == "output"]
+    chosen, extra = None, 0
     for start in range(0, len(variants), BATCH):
         batch = variants[start:start + BATCH]
+        if chosen is not None:
+            if floors is None or extra == EXTRA_BATCHES:
+                break
+            if min(floors[index] for index, _ in batch) >= chosen.width:
+                continue
+            extra += 1
         tasks = [(name, index, offset, options[index], str(work), ports, outputs, start + number)
                  for number, (index, offset) in enumerate(batch)]
         if jobs > 1:
-            results = _run_workers(name, tasks, min(jobs, len(tasks)), log)
+            results = _run_workers(name, tasks, min(jobs, len(tasks)), log, chosen)
         else:
             results = []
-            for task in tasks:
-                results.append(_attempt(task))
-                print(results[-1].progress(name), file=log, flush=True)
-                if _settled(results, tasks):
-                    break
+            _best = multiprocessing.RawValue("q", _key(chosen) if chosen else 0)
+            try:
+                for task in tasks:
+                    results.append(_attempt(task))
+                    print(results[-1].progress(name), file=log, flush=True)
+                    _record_clean(results[-1])
+                    if _settled(results, tasks):
+                        break
+            finally:
+                _best = None
         results.sort(key=lambda attempt: attempt.position)
         tried += results
-        chosen = narrowest(results)
-        if chosen is not None:
-            return chosen, tried
-    return None, tried
+        chosen = narrowest(tried)
+    return chosen, tried
 
 
-def _run_workers(name, tasks, jobs, log):
+def _run_workers(name, tasks, jobs, log, chosen=None):
     """Each attempt in a worker process of its own, at most jobs at once, until the batch is settled.
 
     Workers run in process groups of their own and are killed with their Magic runs when the batch
@@ -473,7 +490,7 @@ def _run_workers(name, tasks, jobs, log):
     global _best, _rounds
     context = multiprocessing.get_context("fork")
     # one writer each and single words, so no locks: a worker killed while it held one would stop the build
-    _best = context.RawValue("q", 0)
+    _best = context.RawValue("q", _key(chosen) if chosen else 0)
     _rounds = context.RawArray("q", len(tasks))
     waiting = list(tasks)
     running = {}
@@ -525,11 +542,14 @@ def _run_workers(name, tasks, jobs, log):
     return results
 
 
+def _key(attempt):
+    return attempt.width << POSITION_BITS | attempt.position
+
+
 def _record_clean(attempt):
     """Let running workers know the narrowest clean attempt so far."""
-    key = attempt.width << POSITION_BITS | attempt.position
-    if attempt.clean and (not _best.value or key < _best.value):
-        _best.value = key
+    if attempt.clean and (not _best.value or _key(attempt) < _best.value):
+        _best.value = _key(attempt)
 
 
 def _worker(task, writer, parent, slot=None):

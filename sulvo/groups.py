@@ -94,13 +94,36 @@ def _tgates(devices):
     return pairs
 
 
+def _inverters(devices):
+    """Inverters among the devices: an NMOS to VSS and a PMOS to VDD on one gate and one drain."""
+    found = []
+    for nmos in devices:
+        if nmos.kind != "n" or "VSS" not in nmos.channel():
+            continue
+        drain = next((net for net in nmos.channel() if net != "VSS"), None)
+        for pmos in devices:
+            if pmos.kind == "p" and pmos.gate == nmos.gate and set(pmos.channel()) == {drain, "VDD"} \
+                    and drain not in RAILS:
+                found.append((nmos, pmos, drain))
+                break
+    return found
+
+
 def classify(devices, sources=()):
-    """Groups of one channel-connected component: a static stack, or its transmission gates
-    and what is left of it as stacks and pass groups."""
+    """Groups of one channel-connected component: a static stack, or its inverters, its transmission
+    gates and what is left of it as stacks and pass groups."""
     output = _static(devices)
     if output is not None:
         return [Group("stack", devices, [output])]
     result = []
+
+    # an inverter that drives pass devices is a stack of its own, and its output parts them like an input
+    inverters = _inverters(devices)
+    result += [Group("stack", [nmos, pmos], [drain]) for nmos, pmos, drain in inverters]
+    sources = set(sources) | {drain for _, _, drain in inverters}
+    peeled = {device.name for nmos, pmos, _ in inverters for device in (nmos, pmos)}
+    devices = [device for device in devices if device.name not in peeled]
+
     pairs = _tgates(devices)
     paired = {device.name for pair in pairs for device in pair}
     rest = [device for device in devices if device.name not in paired]

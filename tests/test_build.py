@@ -238,6 +238,55 @@ def test_narrowest_clean_recorded(best, reverse):
     assert (best.value >> build.POSITION_BITS, best.value & 0xFFFF) == (2400, 4)
 
 
+# after the first clean batch, later placements that could be narrower are tried, a fixed count of them
+
+def fake_search(monkeypatch, widths, floors):
+    """_search over placements whose attempts end at the given widths (None: not routed), one job."""
+    ran = []
+
+    def fake_attempt(task):
+        _, index, offset, _, _, _, _, position = task
+        ran.append(index)
+        width = widths[index]
+        if width is None:
+            return build.Attempt(index, offset, position=position, floor=floors[index], error="congestion")
+        return build.Attempt(index, offset, width=width, position=position, floor=floors[index], drc=0)
+
+    monkeypatch.setattr(build, "_attempt", fake_attempt)
+    variants = [(index, offset) for index in range(len(widths)) for offset in build.OFFSETS]
+    chosen, tried = build._search("CELL", [None] * len(widths), variants, "", {}, 1, io.StringIO(), floors)
+    return chosen, sorted(set(ran))
+
+
+def test_later_placement_narrower_than_the_first_clean_wins(monkeypatch):
+    chosen, ran = fake_search(monkeypatch, [3360, 2880, 2400, 1920], [2400, 2400, 2400, 2400])
+    assert build.EXTRA_BATCHES == 2
+    assert ran == [0, 1, 2] and chosen.index == 2
+
+
+def test_later_placements_no_narrower_are_not_tried(monkeypatch):
+    chosen, ran = fake_search(monkeypatch, [2880, 2400, 1920, 1440], [2400, 2880, 2880, 1440])
+    assert ran == [0, 3] and chosen.index == 3
+
+
+def test_a_first_placement_clean_at_its_own_width_ends_the_search(monkeypatch):
+    chosen, ran = fake_search(monkeypatch, [2400, 1920, 1920], [2400, 2400, 2400])
+    assert ran == [0] and chosen.index == 0
+
+
+def test_no_floors_keeps_the_first_clean_batch(monkeypatch):
+    monkeypatch.setattr(build, "_attempt", lambda task: build.Attempt(
+        task[1], task[2], width=2880 - 480 * task[1], position=task[-1], floor=1440, drc=0))
+    variants = [(index, offset) for index in range(3) for offset in build.OFFSETS]
+    chosen, tried = build._search("CELL", [None] * 3, variants, "", {}, 1, io.StringIO())
+    assert chosen.index == 0 and {attempt.index for attempt in tried} == {0}
+
+
+def test_unrouted_first_batches_do_not_count_as_extra(monkeypatch):
+    chosen, ran = fake_search(monkeypatch, [None, None, 3360, 2880, 2400, 1920], [2400] * 6)
+    assert ran == [0, 1, 2, 3, 4] and chosen.index == 4
+
+
 # a placement that stays congested is spread target by target, then every gate, then wider
 
 def test_spread_rounds(tmp_path, monkeypatch):

@@ -40,35 +40,71 @@ def test_mixed_groups_told_apart(order, tmp_path):
 
 
 def test_inputs_part_pass_groups():
-    # the two halves of XX2_1 meet only at A and B, so they are one group when inputs are not boundaries
-    spec = library_cell("XX2_1")
-    cell = read(ROOT / "cells" / "XX2_1.spice", ports=spec.ports)
+    # the two halves of the module meet only at A and B, so they are one group when inputs are not boundaries
+    ports = ["A", "B", "X", "XN", "VDD", "VSS"]
+    cell = read(CASES / "groups_xx2m.spice", ports=ports)
+    halves = {frozenset({"XP0", "XP1", "XN0", "XN1", "XN4"}), frozenset({"XN2", "XN3", "XP2", "XP3", "XP4"})}
     joined = kinds(cell, [])
-    assert joined[frozenset({"XP0", "XP1", "XN0", "XN1", "XN4", "XN2", "XN3", "XP2", "XP3", "XP4"})] == "pass"
+    assert joined[frozenset().union(*halves)] == "pass"
     assert len(joined) == 3
+    parted = kinds(cell, ["A", "B"])
+    assert all(parted[half] == "pass" for half in halves) and len(parted) == 4
 
 
 def test_xx2_groups():
+    # the input inverters drive the module's pass sources, so A_N and B_N part the halves as A and B did
     spec = library_cell("XX2_1")
     cell = read(ROOT / "cells" / "XX2_1.spice", ports=spec.ports)
-    assert kinds(cell, spec.inputs) == {
+    expected = {
+        frozenset({"XN7", "XP7"}): "stack",
+        frozenset({"XN8", "XP8"}): "stack",
         frozenset({"XP0", "XP1", "XN0", "XN1", "XN4"}): "pass",
         frozenset({"XN2", "XN3", "XP2", "XP3", "XP4"}): "pass",
         frozenset({"XN5", "XP5"}): "stack",
         frozenset({"XN6", "XP6"}): "stack",
     }
+    assert kinds(cell, spec.inputs) == expected
+    assert kinds(cell, []) == expected
 
 
 def test_mux2t_groups():
-    # the two gates into M make a 2:1 multiplexer, so they are placed as one group
+    # the two gates into M_N make a 2:1 multiplexer, so they are placed as one group
     spec = library_cell("MUX2T_1")
     cell = read(ROOT / "cells" / "MUX2T_1.spice", ports=spec.ports)
     assert kinds(cell, spec.inputs) == {
         frozenset({"XN0", "XP0"}): "stack",
-        frozenset({"XN1", "XP1", "XN2", "XP2"}): "pass",
-        frozenset({"XN3", "XP3"}): "stack",
-        frozenset({"XN4", "XP4"}): "stack",
+        frozenset({"XN1", "XP1"}): "stack",
+        frozenset({"XN2", "XP2"}): "stack",
+        frozenset({"XN3", "XP3", "XN4", "XP4"}): "pass",
+        frozenset({"XN5", "XP5"}): "stack",
     }
+
+
+INVERTER_AND_PAIR = """* inverter into an NMOS pass pair, and a feedback pair
+.subckt peel A B Y VDD VSS
+XN0 A_N A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1
+XP0 A_N A VDD VDD sg13_lv_pmos w=1.12u l=130.00n ng=1 m=1
+XN1 Y A_N B VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 m=1
+XN2 Y B A_N VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 m=1
+XN3 Y Z VSS VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 m=1
+XP3 Z Y VDD VDD sg13_lv_pmos w=840.00n l=130.00n ng=1 m=1
+XN4 Z Y B VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 m=1
+.ends
+"""
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_inverter_inside_a_pass_component_is_a_stack(tmp_path, order):
+    path = tmp_path / "peel.spice"
+    path.write_text(INVERTER_AND_PAIR)
+    if order == "reversed":
+        (tmp_path / "reversed").mkdir()
+        path = reversed_devices(path, tmp_path / "reversed")
+    found = kinds(read(path, ports=["A", "B", "Y", "VDD", "VSS"]), ["A", "B"])
+    # XN3 and XP3 sit on the rails with crossed gates and drains, so they are no inverter
+    assert found == {frozenset({"XN0", "XP0"}): "stack",
+                     frozenset({"XN1", "XN2", "XN3"}): "pass",
+                     frozenset({"XP3", "XN4"}): "pass"}
 
 
 # transmission gates from D0, D1 and D2 into Y, with an inverter on Y; the selects come from outside

@@ -234,18 +234,18 @@ def test_transmission_gates_share_diffusion(template):
     spec, cell = mux2t(template)
     found = groups(cell, spec.inputs)
     for columns in candidates(found, *widest(template)):
-        at_m = [index for index, column in enumerate(columns) if column.kind == "diff" and "M" in (column.n, column.p)]
+        at_m = [index for index, column in enumerate(columns) if column.kind == "diff" and "M_N" in (column.n, column.p)]
         assert len(at_m) == 1
         middle = columns[at_m[0]]
-        assert (middle.n, middle.p) == ("M", "M")
+        assert (middle.n, middle.p) == ("M_N", "M_N")
         beside = [columns[at_m[0] - 1], columns[at_m[0] + 1]]
-        assert {column.n.device for column in beside} == {"XN1", "XN2"}
-        assert {column.p.device for column in beside} == {"XP1", "XP2"}
-    # and the two NMOS and two PMOS Activ meet over M
+        assert {column.n.device for column in beside} == {"XN3", "XN4"}
+        assert {column.p.device for column in beside} == {"XP3", "XP4"}
+    # and the two NMOS and two PMOS Activ meet over M_N
     columns = candidates(found, *widest(template))[0]
     plan = floorplan(columns, template, spec.ports)
     activ = {finger.device: rect for finger, rect in plan.devices}
-    for one, other in (("XN1", "XN2"), ("XP1", "XP2")):
+    for one, other in (("XN3", "XN4"), ("XP3", "XP4")):
         assert activ[one].touches(activ[other])
 
 
@@ -263,10 +263,11 @@ def test_pass_rows_aligned_on_gate_nets(template):
 
 
 def test_multiplexer_pair_crosses_in_the_diffusion(template):
-    # the PMOS row runs the other way, so both gate columns are whole and A0 and A1 cross
+    # the PMOS row runs the other way, so both gate columns are whole and A0_N and A1_N cross
     spec, cell = mux2t(template)
     for columns in candidates(groups(cell, spec.inputs), *widest(template)):
-        gates = [column for column in columns if column.kind == "gate" and column.n and column.n.device in ("XN1", "XN2")]
+        gates = [column for column in columns if column.kind == "gate" and column.n and column.n.device in ("XN3", "XN4")]
         assert len(gates) == 2 and all(column.n.gate == column.p.gate for column in gates)
-        ends = [(column.n, column.p) for column in columns if column.kind == "diff" and {column.n, column.p} <= {"A0", "A1"}]
-        assert sorted(ends) == [("A0", "A1"), ("A1", "A0")]
+        ends = [(column.n, column.p) for column in columns
+                if column.kind == "diff" and column.n != column.p and {column.n, column.p} <= {"A0_N", "A1_N"}]
+        assert sorted(ends) == [("A0_N", "A1_N"), ("A1_N", "A0_N")]

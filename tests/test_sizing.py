@@ -1,5 +1,7 @@
+import os
 import re
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -89,7 +91,7 @@ def test_every_role_names_devices_of_the_cell():
 def test_nmos_and_pmos_leave_the_output_stages():
     assert widths(nmos=960, pmos=1240) == {
         "XP0": 1240, "XP1": 1240, "XN0": 960, "XN1": 960, "XN2": 960, "XN3": 960,
-        "XP2": 1240, "XP3": 1240, "XP4": 1240, "XN4": 960}
+        "XP2": 1240, "XP3": 1240, "XP4": 1240, "XN4": 960, "XN7": 960, "XN8": 960, "XP7": 1240, "XP8": 1240}
 
 
 def test_a_role_after_nmos_wins():
@@ -112,7 +114,7 @@ def test_width_past_a_limit_fails(role, nm):
 
 
 def test_nmos_past_its_limit_fails():
-    with pytest.raises(SulvoError, match="XN0 at 0.965 um is outside 0.15 to 0.96 um"):
+    with pytest.raises(SulvoError, match="XN7 at 0.965 um is outside 0.15 to 0.96 um"):
         widths(nmos=965)
 
 
@@ -145,7 +147,7 @@ def test_sized_netlist_changes_only_w(tmp_path):
     before, after = XX2_NETLIST.read_text().splitlines(), target.read_text().splitlines()
     changed = [(old, new) for old, new in zip(before, after) if old != new]
     assert len(before) == len(after) and len(changed) == 2
-    assert changed[0][1] == "XP0 XOR A B VDD sg13_lv_pmos w=1.24u l=130.00n ng=1 m=1"
+    assert changed[0][1] == "XP0 XOR A_N B_N VDD sg13_lv_pmos w=1.24u l=130.00n ng=1 m=1"
     assert changed[1][1] == "XN4 XOR XNOR VSS VSS sg13_lv_nmos w=645.00n l=130.00n ng=1 m=1"
 
 
@@ -156,8 +158,8 @@ def test_width_on_a_continuation_line_fails(tmp_path):
     assert "\n+ w=" in folded
     source.write_text(folded)
     width = {device.name: device.w for device in xx2_cell().devices}["XP4"]
-    with pytest.raises(SulvoError, match=f"XP4 reads back as {width:g} um, not 0.42 um"):
-        lowvdd.sized_netlist(source, XX2, {"XP4": 420}, tmp_path / "XX2_1.spice")
+    with pytest.raises(SulvoError, match=f"XP4 reads back as {width:g} um, not 0.50 um"):
+        lowvdd.sized_netlist(source, XX2, {"XP4": 500}, tmp_path / "XX2_1.spice")
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -180,7 +182,7 @@ def test_inner_nodes_are_sampled():
     lines = lowvdd.stimulus(XX2, WALK, VDD, NODES).splitlines()
     assert ".meas tran s_xdut_xor_000 find v(xdut.xor) at=99.5n" in lines
     assert ".meas tran s_xdut_xnor_012 find v(xdut.xnor) at=1299.5n" in lines
-    assert sum(line.startswith(".meas") for line in lines) == 4 * len(WALK)
+    assert sum(line.startswith(".meas") for line in lines) == 6 * len(WALK)
 
 
 def test_every_node_table_parses():
@@ -287,7 +289,34 @@ def test_bench_counts_node_samples(ngspice, tmp_path):
     del values["s_xdut_xor_012"]
     ngspice(values)
     bench = lowvdd.Bench(XX2, tmp_path / "deck.spice", XX2_NETLIST, tmp_path / "runs", tmp_path / "kit", NODES)
-    with pytest.raises(SulvoError, match="ngspice exit 0, 51 of 52 samples"):
+    with pytest.raises(SulvoError, match="ngspice exit 0, 77 of 78 samples"):
+        bench.run("ss", -40, 500)
+
+
+STALLING = """#!/bin/sh
+if grep -q reltol run.spice; then cat "$FAKE_NGSPICE_OUT"; exit 0; fi
+echo "doAnalyses: TRAN:  Timestep too small; trouble with node xdut.a_n"
+exit 1
+"""
+
+
+def test_a_stalled_run_is_repeated_once_with_a_tighter_tolerance(ngspice, tmp_path):
+    ngspice(ideal())
+    fake = Path(os.environ["PATH"].split(os.pathsep)[0]) / "ngspice"
+    fake.write_text(STALLING)
+    bench = lowvdd.Bench(XX2, tmp_path / "deck.spice", XX2_NETLIST, tmp_path / "runs", tmp_path / "kit", NODES)
+    assert bench.run("ss", -40, 500) == (True, None)
+    folder = tmp_path / "runs" / "ss_-40C" / "500mV"
+    assert lowvdd.RETRY_OPTION in (folder / "run.spice").read_text()
+    assert "Timestep too small" in (folder / "ngspice_stalled.log").read_text()
+
+
+def test_a_run_that_stalls_twice_fails(ngspice, tmp_path):
+    ngspice(ideal())
+    fake = Path(os.environ["PATH"].split(os.pathsep)[0]) / "ngspice"
+    fake.write_text(STALLING.replace("grep -q reltol run.spice", "false"))
+    bench = lowvdd.Bench(XX2, tmp_path / "deck.spice", XX2_NETLIST, tmp_path / "runs", tmp_path / "kit", NODES)
+    with pytest.raises(SulvoError, match="ngspice exit 1, 0 of 78 samples"):
         bench.run("ss", -40, 500)
 
 
