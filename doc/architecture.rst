@@ -42,18 +42,19 @@ Values are read as the kit writes them (``640.00n``, ``1.000u``, ``2.176e-13``):
 Channel-connected groups
 ------------------------
 
-``sulvo/groups.py`` joins devices that share a channel net other than the rails and the cell's inputs. The inputs are driven from outside the cell, so two pass devices that meet only at an input (the two halves of XX2_1 meet at A and B) stay apart. A group is a static CMOS stack when its NMOS devices never touch VDD, its PMOS devices never touch VSS, both halves have the same gate nets, and they share exactly one net (the output), which reaches VSS through NMOS and VDD through PMOS. In any other group, each NMOS and PMOS on the same two channel nets, neither a rail, is taken out as a transmission gate, and what is left is split again into stacks and pass groups. Two transmission gates that make a 2:1 multiplexer are then put back together as one pass group. They must meet at a net that is neither a cell input nor the output of a stack, and the NMOS gate net of each must be the PMOS gate net of the other (n S_N with p S, and n S with p S_N). A third gate on the same net stays alone.
+``sulvo/groups.py`` joins devices that share a channel net other than the rails and the cell's inputs. The inputs are driven from outside the cell, so two pass devices that meet only at an input stay apart. A group is a static CMOS stack when its NMOS devices never touch VDD, its PMOS devices never touch VSS, both halves have the same gate nets, and they share exactly one net (the output), which reaches VSS through NMOS and VDD through PMOS. In any other group, each inverter (an NMOS to VSS and a PMOS to VDD on one gate net and one drain net) is taken out as a stack of its own, and its output then parts the rest of the group as an input does. The input inverters of XX2_1 are an example, and without this rule they and both halves of the module would be one group of fourteen devices, placed with three split columns. Each NMOS and PMOS that is left on the same two channel nets, neither a rail, is taken out as a transmission gate, and what is left is split again into stacks and pass groups. Two transmission gates that make a 2:1 multiplexer are then put back together as one pass group. They must meet at a net that is neither a cell input nor the output of a stack, and the NMOS gate net of each must be the PMOS gate net of the other (n S_N with p S, and n S with p S_N). A third gate on the same net stays alone.
 
 ==========  ==================================  ===========================================
 cell        group                               devices
 ==========  ==================================  ===========================================
 MAJ3_1      stack                               the mirror majority
 MAJ3_1      stack                               the output inverter
+XX2_1       stack                               each of the two input inverters
 XX2_1       pass                                the XOR node: PMOS pass pair, series NMOS pair, feedback NMOS
 XX2_1       pass                                the XNOR node: NMOS pass pair, series PMOS pair, feedback PMOS
 XX2_1       stack                               each of the two output inverters
-MUX2T_1     pass                                the two transmission gates into M, a 2:1 multiplexer
-MUX2T_1     stack                               the select inverter and each buffer inverter
+MUX2T_1     pass                                the two transmission gates into M_N, a 2:1 multiplexer
+MUX2T_1     stack                               the select inverter, each data inverter and the output inverter
 ==========  ==================================  ===========================================
 
 Placement
@@ -61,7 +62,7 @@ Placement
 
 Each device is cut into fingers of equal width on the grid, as many as its ``ng`` or as the band needs, and the drain and source swap from one finger to the next. ``sulvo/placement.py`` then builds one graph per row in networkx, with nets as nodes and fingers as edges, and walks the two graphs together, taking a step only where the NMOS and PMOS fingers have the same gate. A walk that uses every finger is a dual Euler trail, and the gate order is the same in both rows. The search tries the odd-degree nets first as starting points, keeps up to 64 trails, and allows diffusion breaks only when no trail without them exists.
 
-A transmission gate or a pass group is placed row by row. Each row gets its own Euler trails with the fewest breaks, and the PMOS trail, forwards or reversed, is slid along the NMOS trail to the offset that gives the fewest columns, then the fewest columns whose two gates differ, then the most columns whose two diffusions carry one net. Where one row has more devices than the other, the extra columns hold one device and leave the other row empty. The XOR half of XX2_1, for example, becomes three columns with the PMOS pass pair over the series NMOS pair, on the same gate nets A and B, and the feedback NMOS alone in the third. A transmission gate placed alone is one column whose NMOS and PMOS have different gates, a split column. A multiplexer pair is aligned the other way. Its PMOS row runs opposite to its NMOS row, so that each column has one gate net in both rows, and the two data nets cross in the diffusion instead. MUX2T_1 becomes ``[A0|A1] <S_N> [M|M] <S> [A1|A0]``, with NMOS over PMOS in each diffusion, whole poly stripes on S_N and S, and M shared in both rows. A split column costs two contact pads in the band between the rows and pushes its neighbours out (section Floorplan), while the crossing costs one Metal2 jog, so the pair is the narrower and easier layout to route. Two neighbouring groups share a diffusion when each row carries the same net on both sides, or has no device on one of them.
+A transmission gate or a pass group is placed row by row. Each row gets its own Euler trails with the fewest breaks, and the PMOS trail, forwards or reversed, is slid along the NMOS trail to the offset that gives the fewest columns, then the fewest columns whose two gates differ, then the most columns whose two diffusions carry one net. Where one row has more devices than the other, the extra columns hold one device and leave the other row empty. The XOR half of XX2_1, for example, becomes three columns with the PMOS pass pair over the series NMOS pair, on the same gate nets A_N and B_N, and the feedback NMOS alone in the third. A transmission gate placed alone is one column whose NMOS and PMOS have different gates, a split column. A multiplexer pair is aligned the other way. Its PMOS row runs opposite to its NMOS row, so that each column has one gate net in both rows, and the two data nets cross in the diffusion instead. MUX2T_1's pair becomes ``[A0_N|A1_N] <S_N> [M_N|M_N] <S> [A1_N|A0_N]``, with NMOS over PMOS in each diffusion, whole poly stripes on S_N and S, and M_N shared in both rows. A split column costs two contact pads in the band between the rows and pushes its neighbours out (section Floorplan), while the crossing costs one Metal2 jog, so the pair is the narrower and easier layout to route. Two neighbouring groups share a diffusion when each row carries the same net on both sides, or has no device on one of them.
 
 The candidates for the whole cell are every order of the groups combined with every trail of each group, forwards and reversed, as long as the orders times the trail choices come to at most 5,000 (``ENUMERATION_LIMIT``). Where two neighbours end and start on the same pair of nets, their diffusion is shared, and otherwise a break is put in. The candidates are ranked by breaks, then by the total column span of the nets, then by a seeded random number, and the first 24 distinct ones are kept. The fixed seed makes every build of a netlist give the same list. A cell with more combinations than that is ordered by a local search instead (section Scaling).
 
@@ -108,7 +109,7 @@ Artwork and the Magic script
 The build
 ---------
 
-``sulvo build NAME`` (``sulvo/build.py``) reads the cell, groups and places it, and tries the first eight placements with each of the three shifts, in batches of three. Each attempt routes, draws and paints in its own folder, in a worker process of its own, with at most ``--jobs`` workers running at once, and ``sulvo build`` prints a line for each attempt on stderr. A worker that raises an unexpected error, or ends without a result, fails its own attempt, and the line gives the error's type, message and source line or the way the worker ended. An attempt is clean when it has no error and Magic counts no DRC error. The first batch that holds a clean attempt ends the search, and its narrowest clean attempt wins. Between clean attempts of the same width the earlier variant wins, in placement order and then in the order of the shifts (align, centre, left). The build keeps the width and position of the best clean attempt of the running batch where every worker can read it, and each worker keeps there the width of the round it is in. A worker stops its attempt before a round that could no longer be chosen, one wider than that attempt, or as wide and later in the order, and the build looks at the workers' rounds every half second (``POLL``) and stops a worker whose round has become such a round since it started. The winner's files are copied into a temporary folder and moved into place only when all of them exist.
+``sulvo build NAME`` (``sulvo/build.py``) reads the cell, groups and places it, and tries the first eight placements with each of the three shifts, in batches of three. Each attempt routes, draws and paints in its own folder, in a worker process of its own, with at most ``--jobs`` workers running at once, and ``sulvo build`` prints a line for each attempt on stderr. A worker that raises an unexpected error, or ends without a result, fails its own attempt, and the line gives the error's type, message and source line or the way the worker ended. An attempt is clean when it has no error and Magic counts no DRC error. The narrowest clean attempt of the batches tried wins, and between clean attempts of the same width the earlier variant, in placement order and then in the order of the shifts (align, centre, left). Once a batch holds a clean attempt, the search goes on only to placements whose own width (the floorplan with no spread) is below the chosen attempt's, and to at most two more batches (``EXTRA_BATCHES``). A placement that routes only after its gates are spread can so lose to a later one that routes at its own width. XX2_1 is an example: its first placement is 13 sites wide but routes only at 20, and its third routes at its own 14. The build keeps the width and position of the best clean attempt so far where every worker can read it, and each worker keeps there the width of the round it is in. A worker stops its attempt before a round that could no longer be chosen, one wider than that attempt, or as wide and later in the order, and the build looks at the workers' rounds every half second (``POLL``) and stops a worker whose round has become such a round since it started. The winner's files are copied into a temporary folder and moved into place only when all of them exist.
 
 ==============================  ========================================================  ===================
 path under build/               contents                                                  written by
@@ -123,6 +124,11 @@ path under build/               contents                                        
 ==============================  ========================================================  ===================
 
 A cell that fails loses every output, so nothing stale can pass for it. ``build/cells/NAME`` then holds only ``FAILED`` (the cell, the step and the message), and ``build/lef/NAME.lef``, ``build/extracted/NAME.spice``, ``build/verilog/NAME.v``, the cell's characterisation folders, every Liberty file in ``build/lib`` that holds the cell and the last sign-off report in ``build/signoff`` are removed. A bad entry in the library file fails the cell in the same way, at the read step. A build stopped by SIGTERM or Ctrl-C fails the same way too, with the message ``interrupted``. Each worker runs in a process group of its own, and the build kills the groups (the workers' Magic runs included) before it writes the record, so a stopped build ends at once and leaves nothing running. A worker also dies with the build when the build itself is killed, and a temporary folder whose process is gone (after a SIGKILL, say) is removed at the next build. A name that is not in the library file is refused before anything is written, and the message lists the cells there are. ``sulvo misses NAME...`` prints the record of each cell without a layout and exits 1 if there is one. The committed views in ``lef/``, ``lib/`` and ``verilog/`` are copied from build/ by ``make update-views``.
+
+Pins that feed pass devices
+---------------------------
+
+A cell's Liberty is made with ideal sources on its inputs, and it stays true in a row only if the cell asks nothing of its drivers but the charge of its pins. A pin that feeds the source or drain of a pass device or transmission gate breaks this. Its driver then carries the cell's internal current, and on XX2_1 as first built, a kit sg13g2_buf_1 on B made the arc from A twice as slow as its table, because the XNOR node had to fall through an NMOS pass device into B's driver while the feedback PMOS held it up. We therefore give every such pin an inverter of its own, so the pin sees only gates, and the inverter drives the pass devices as hard as the sizing needs. The logic is rewritten around the inversion. XOR and XNOR are unchanged when both inputs are inverted, so XX2_1's module runs on A_N and B_N, and MUX2T_1 passes A0_N or A1_N and ends in a single output inverter, where the paper's buffer had two. A pin that drives only gates (MAJ3_1, and S of MUX2T_1) needs nothing. The cells still to come follow the same rule: FA_1 and CMPR42_1 get an inverter on each pin that feeds a pass device of their XOR-XNOR modules or multiplexers. The driven-input bench of ``make check`` (Characterisation, section Driven inputs) checks every library cell against its tables with kit buffers on its pins and kit gates on its outputs.
 
 Characterisation
 ----------------

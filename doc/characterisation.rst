@@ -44,6 +44,38 @@ The internal energy of an edge is the energy drawn from the supply over its wind
 
 Pin capacitance is the charge that the input source delivers over an edge's window divided by the supply, averaged over all edges of the grid. The ranges give the least and the greatest. Leakage is the supply current at a DC operating point for every input state, with the outputs checked against the function.
 
+Driven inputs
+-------------
+
+The tables describe a cell whose inputs are ideal ramps, and sign-off's arcs check simulates them again the same way. In a row, each input is driven by another cell, and where a pin feeds the source of a pass device that driver also carries the cell's internal current. ``benches/driven.py`` (``make driven``, run by ``make check``) checks that the tables still hold there. Every input of every library cell is driven by a kit sg13g2_buf_1 from an ideal 20 ps ramp on its input, and every output is loaded with the inputs of one sg13g2_buf_1 and four sg13g2_inv_1. The stimulus is the characteriser's walk of each input through every state of the others. The extraction is simulated at each corner of the sign-off limits, with the kit's transistor netlists for the drivers and loads and the time step held to 2 ps.
+
+Each edge is timed from the cell's own pin: the delay from the pin at 50 % to the output at 50 %, and the output slew from 20 % to 80 %. The Liberty of the same corner is read at the pin's measured slew and at the load that the kit's Liberty gives the load cells' pins (0.0137 pF at typ_1p20V_27C, 0.0129 pF at slow_1p08V_125C), bilinear between grid points, and extended in a line below the first slew, as OpenSTA does, since a buffer on a small pin gives a slew just below the grid's 18.6 ps. Each timing group of the Liberty and each output edge is compared with the side states it covers, the delay in the state whose delay ratio (bench over Liberty) is greatest and the slew in the state whose slew ratio is greatest, because each of our tables is the slowest state at its grid point. The Liberty must be in ns and pF with delays at 50 % and slews from 20 % to 80 % stored as they are, and its tables indexed by input slew and then load, or the bench fails. A default arc without a ``when`` is left out where arcs with a ``when`` cover the same pin and output, and an arc that covers no edge of the bench, or an edge that no arc covers, fails the bench.
+
+Gate loads are not the lumped capacitor that the tables describe, and they stretch the end of the output edge. Under them the 20-80 % slew of every cell, the kit's included, is 1.29 to 1.47 times the table's at the Liberty load in the run below, while the delay is not. The bench therefore runs each input twice. The delay is taken with the kit gates on the outputs, and the output slew with a capacitor of the Liberty load on each output instead, the drivers being the same in both runs. The report gives the slew under the gates as well.
+
+The limit is 10 % of the table value or 5 ps, whichever is larger, on the delay and on the slew of every arc, at both corners. The kit's sg13g2_xor2_1 and sg13g2_mux2_1 run through the same bench against the kit's own Liberty of the same process and supply, at that Liberty's temperature. They are simulated from the kit's transistor netlist, which has no wiring parasitics, while our cells are simulated from their extractions. They are the reference, so a kit cell past the limit fails the bench. A library cell past the limit fails it too, unless it has a row ``miss:driven_input:NAME`` in ``signoff/pending``. A row whose cell meets the limit at every corner run fails the bench as well. ``tests/test_driven.py`` checks the bench against a cell made of two delay lines (``tests/cases/driven``), whose output is its input 120 ps late on a rising edge and 80 ps late on a falling one, so its delays are known without simulation. The bench reads both within 1 ps, and a Liberty with the delays doubled or the edges swapped fails.
+
+The report goes to ``build/driven/report.md``. In the run of ``make driven`` on the views of the commit that added the bench, every library cell met the limit at both corners:
+
+===============  ===============  ==========================  ===========  ==========  ==================
+cell             corner           worst arc                   delay ratio  slew ratio  share of the limit
+===============  ===============  ==========================  ===========  ==========  ==================
+XX2_1            typ_1p20V_27C    A to XN rise when B         1.043        0.946       0.54
+MUX2T_1          typ_1p20V_27C    S to X rise when !A0&A1     1.087        0.987       0.87
+MAJ3_1           typ_1p20V_27C    A to X rise                 1.079        0.990       0.79
+sg13g2_xor2_1    typ_1p20V_27C    A to X fall when B          1.013        1.029       0.29
+sg13g2_mux2_1    typ_1p20V_27C    S to X rise when !A0*A1     1.043        0.969       0.43
+XX2_1            slow_1p08V_125C  A to XN rise when B         1.046        0.945       0.55
+MUX2T_1          slow_1p08V_125C  S to X rise when !A0&A1     1.086        0.986       0.86
+MAJ3_1           slow_1p08V_125C  A to X rise                 1.085        0.987       0.85
+sg13g2_xor2_1    slow_1p08V_125C  A to X fall when B          1.013        1.035       0.35
+sg13g2_mux2_1    slow_1p08V_125C  S to X rise when !A0*A1     1.050        0.967       0.50
+===============  ===============  ==========================  ===========  ==========  ==================
+
+The share of the limit is the larger of the delay's and the slew's error over what the limit allows, so 1 is the limit itself. Before the input inverters (commit 9381ca6) the same bench put XX2_1 at a delay ratio of 2.08 and MUX2T_1 at 1.18 (their notes, section Driven inputs).
+
+A static cell whose pins see only gates is still up to 8.5 % slow on the bench (MAJ3_1), against at most 5 % for the kit's two cells. The buffer's edge ends in a tail, where the ideal ramp of the same 20-80 % slew reaches the rail in a straight line, and an arc whose output moves late in the input edge waits for that tail. The kit does not say how its own tables were made. Ours keep the straight ramps, because sign-off's arcs check simulates with them.
+
 Runs
 ----
 

@@ -89,7 +89,7 @@ A second review read the architecture and the specification again and raised fiv
    * - 1
      - In MUX2T_1, XX2_1, FA_1 and the compressors a side input can drive a pin that reaches a channel, so the current of an arc is drawn through that input's driver. Tables that leave out the driver make static timing optimistic.
      - An arc whose current is drawn through a side input's driver is characterised with that input driven by the weakest kit gate the library allows, or the pin is isolated by an input inverter. The extra delay goes into the tables. MAJ3_1 is not affected, because its inputs drive only gates.
-     - Not met. MUX2T_1 and XX2_1 are built, but their tables come from ideal ramps on every input (their notes, section Characterisation). Listed in ``signoff/pending``.
+     - Met for the built cells by the input inverter. XX2_1 and MUX2T_1 now have one on each pin that fed a pass device (Architecture, section Pins that feed pass devices), and the driven-input bench of ``make check`` (Characterisation, section Driven inputs) holds every library cell to its tables with kit buffers on its pins. FA_1 and the compressors follow the same rule once built, and their rows in ``signoff/pending`` say so.
    * - 2
      - When one input edge switches several outputs, the internal energy of the cell is counted once for each switching output.
      - Subtract CV\ :sup:`2` for each output that rises, then split the remaining energy among the outputs that switch, so it is counted once. The total is checked on XX2_1 and CMPR42_1.
@@ -97,7 +97,7 @@ A second review read the architecture and the specification again and raised fiv
    * - 3
      - The power comparison counts supply energy alone, so the energy that enters a cell through its input pins is left out.
      - The bench adds the net energy entering through each input pin (the integral of v times i) to the supply energy, for our cells and for the kit's alike. The Liberty includes the part that pin capacitance does not already count.
-     - Not built yet (paper bench and characterisation). Listed in ``signoff/pending``.
+     - The Liberty part is met by the rule of case 1. Every pin of a library cell now drives only gates, so what enters through it is the charge of its pin capacitance, and the internal energy of MUX2T_1 from A0 is positive again (its notes, section Characterisation). The paper bench is not built yet, and its part is listed in ``signoff/pending``.
    * - 4
      - A lowest functional supply found without naming a process corner can sit below the minimum at another corner.
      - Publish the highest minimum over the five corners (tt, ss, ff, sf, fs), together with its corner.
