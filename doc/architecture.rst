@@ -109,7 +109,7 @@ Artwork and the Magic script
 The build
 ---------
 
-``sulvo build NAME`` (``sulvo/build.py``) reads the cell, groups and places it, and tries the first eight placements with each of the three shifts, in batches of three. Each attempt routes, draws and paints in its own folder, in a worker process of its own, with at most ``--jobs`` workers running at once, and ``sulvo build`` prints a line for each attempt on stderr. A worker that raises an unexpected error, or ends without a result, fails its own attempt, and the line gives the error's type, message and source line or the way the worker ended. An attempt is clean when it has no error and Magic counts no DRC error. The narrowest clean attempt of the batches tried wins, and between clean attempts of the same width the earlier variant, in placement order and then in the order of the shifts (align, centre, left). Once a batch holds a clean attempt, the search goes on only to placements whose own width (the floorplan with no spread) is below the chosen attempt's, and to at most two more batches (``EXTRA_BATCHES``). A placement that routes only after its gates are spread can so lose to a later one that routes at its own width. XX2_1 is an example: its first placement is 13 sites wide but routes only at 20, and its third routes at its own 14. The build keeps the width and position of the best clean attempt so far where every worker can read it, and each worker keeps there the width of the round it is in. A worker stops its attempt before a round that could no longer be chosen, one wider than that attempt, or as wide and later in the order, and the build looks at the workers' rounds every half second (``POLL``) and stops a worker whose round has become such a round since it started. The winner's files are copied into a temporary folder and moved into place only when all of them exist.
+``sulvo build NAME`` (``sulvo/build.py``) reads the cell, groups and places it, and tries the first eight placements with each of the three shifts, in batches of three. Each attempt routes, draws and paints in its own folder, in a worker process of its own, with at most ``--jobs`` workers running at once, and ``sulvo build`` prints a line for each attempt on stderr. A worker that raises an unexpected error, or ends without a result, fails its own attempt, and the line gives the error's type, message and source line or the way the worker ended. An attempt is clean when it has no error and Magic counts no DRC error. The narrowest clean attempt of the batches tried wins, and between clean attempts of the same width the earlier variant, in placement order and then in the order of the shifts (align, centre, left). Once a batch holds a clean attempt, the search goes on only to placements whose own width (the floorplan with no spread) is below the chosen attempt's, and to at most two more batches (``EXTRA_BATCHES``). An attempt in such a later batch stops before any round wider than its first, so it costs only the rounds at that width and wins only where its placement routes at the width it starts at. A placement that routes only after its gates are spread can so lose to a later one that routes at its own width. XX2_1 is an example: its first placement is 13 sites wide but routes only at 20, and its third routes at its own 14. The build keeps the width and position of the best clean attempt so far where every worker can read it, and each worker keeps there the width of the round it is in. A worker stops its attempt before a round that could no longer be chosen, one wider than that attempt, or as wide and later in the order, and the build looks at the workers' rounds every half second (``POLL``) and stops a worker whose round has become such a round since it started. The winner's files are copied into a temporary folder and moved into place only when all of them exist.
 
 ==============================  ========================================================  ===================
 path under build/               contents                                                  written by

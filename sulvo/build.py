@@ -104,7 +104,7 @@ def _attempt(job):
         width_of = lambda trial: floorplan(columns, template, signal_ports, 0, trial).width  # noqa: E731
         gates = [index for index, column in enumerate(columns) if column.kind == "gate"]
         step = _spread_step(template)
-        level = round_number = 0
+        level = round_number = own = 0
         if len(gates) > LARGE_GATES:
             level = 1
             spread = {index: EVERY_GATE[0][0] * step for index in gates}
@@ -112,9 +112,13 @@ def _attempt(job):
             plan = None
             every = level > 0
             opened = every and EVERY_GATE[level - 1][1]
-            if _beaten(width_of(spread), position):
-                raise SulvoError(_stopped(width_of(spread)))
-            _report(width_of(spread))
+            width = width_of(spread)
+            if _beaten(width, position):
+                raise SulvoError(_stopped(width))
+            if _own_width and own and width > own:
+                raise SulvoError(f"stopped at {width / 1000:g} um, wider than its first round in a later batch")
+            own = own or width
+            _report(width)
             try:
                 restarts = RESTARTS if every or len(gates) <= SMALL_GATES else SPREAD_RESTARTS
                 plan, grid, routes = _route(columns, template, signal_ports, offset, spread, outputs, restarts, opened)
@@ -156,6 +160,8 @@ def _attempt(job):
 _best = None
 _rounds = None
 _slot = None
+# in a batch after the first clean one, an attempt keeps to the width of its first round
+_own_width = False
 POSITION_BITS = 16
 # seconds between the build's looks at the rounds its workers are in
 POLL = 0.5
@@ -443,9 +449,10 @@ def _search(name, options, variants, work, ports, jobs, log=None, floors=None):
     A batch stops early once an attempt is clean at its placement's own width and every variant
     before it has ended, because nothing after it can then be chosen. After the first clean batch,
     at most EXTRA_BATCHES later ones are tried whose placement's own width (floors, by placement)
-    is below the chosen attempt's, and their workers stop once a round is as wide as that.
+    is below the chosen attempt's. Their attempts stop once a round is as wide as that, or wider
+    than their own first round, so they cost little when they cannot route as placed.
     """
-    global _best
+    global _best, _own_width
     jobs = jobs or len(os.sched_getaffinity(0))
     log = log or sys.stderr
     tried = []
@@ -461,20 +468,24 @@ def _search(name, options, variants, work, ports, jobs, log=None, floors=None):
             extra += 1
         tasks = [(name, index, offset, options[index], str(work), ports, outputs, start + number)
                  for number, (index, offset) in enumerate(batch)]
-        if jobs > 1:
-            results = _run_workers(name, tasks, min(jobs, len(tasks)), log, chosen)
-        else:
-            results = []
-            _best = multiprocessing.RawValue("q", _key(chosen) if chosen else 0)
-            try:
-                for task in tasks:
-                    results.append(_attempt(task))
-                    print(results[-1].progress(name), file=log, flush=True)
-                    _record_clean(results[-1])
-                    if _settled(results, tasks):
-                        break
-            finally:
-                _best = None
+        _own_width = chosen is not None
+        try:
+            if jobs > 1:
+                results = _run_workers(name, tasks, min(jobs, len(tasks)), log, chosen)
+            else:
+                results = []
+                _best = multiprocessing.RawValue("q", _key(chosen) if chosen else 0)
+                try:
+                    for task in tasks:
+                        results.append(_attempt(task))
+                        print(results[-1].progress(name), file=log, flush=True)
+                        _record_clean(results[-1])
+                        if _settled(results, tasks):
+                            break
+                finally:
+                    _best = None
+        finally:
+            _own_width = False
         results.sort(key=lambda attempt: attempt.position)
         tried += results
         chosen = narrowest(tried)

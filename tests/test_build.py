@@ -325,6 +325,36 @@ def test_spread_rounds(tmp_path, monkeypatch):
     assert rounds[-1][2] > rounds[-2][2]
 
 
+def test_a_later_batch_keeps_to_its_first_width(tmp_path, monkeypatch):
+    from sulvo.floorplan import build as floorplan
+    from sulvo.groups import groups
+    from sulvo.netlist import read
+    from sulvo.placement import candidates
+    from sulvo.routing import RouteError
+    from sulvo.rules import Rules
+    from sulvo.template import Template
+
+    rules = Rules()
+    template = Template(rules)
+    spec = build.library.cell("MAJ3_1")
+    cell = read(ROOT / "cells" / "MAJ3_1.spice", "MAJ3_1", rules, spec.ports)
+    columns = candidates(groups(cell, spec.inputs), template.widest_finger("n"), template.widest_finger("p"), rules.grid)[0]
+    widths = []
+
+    def congested(columns, template, ports, offset, spread, outputs=(), restarts=0, opened=False):
+        plan = floorplan(columns, template, ports, 0, spread)
+        widths.append(plan.width)
+        error = RouteError("congestion left after 1 start", hot=[plan.xs[1]])
+        error.plan = plan
+        raise error
+
+    monkeypatch.setattr(build, "_route", congested)
+    monkeypatch.setattr(build, "_own_width", True)
+    tried = build._attempt(("MAJ3_1", 0, "left", columns, str(tmp_path), build.port_table(spec), spec.outputs, 0))
+    assert "wider than its first round" in tried.error
+    assert widths and set(widths) == {widths[0]}
+
+
 def test_large_cell_starts_with_every_gate_spread(tmp_path, monkeypatch):
     from sulvo.floorplan import build as floorplan
     from sulvo.groups import groups
