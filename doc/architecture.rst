@@ -161,7 +161,7 @@ Pass-dense cells. The compressors are made mostly of pass devices and transmissi
 
 The candidates of a large cell also differ more than before (section Group order, ``VARIETY``), and a worker stops an attempt that can no longer be chosen (section The build).
 
-The result is in Run-time budget (section Cell build), from ``make bench`` at c2ce1d7 on a fresh clone. Every pass-dense case builds clean in the first batch, and CI's ``signoff run signoff/scaling.toml`` passes drc, lvs, pex, lef and abutment on all eight scaling cases. Each pass-dense case misses its width target, and PASS20S and PASS58 miss their time targets. PASS20 routes in the every-gate rounds, at 20 sites against 16 for its placement before any spread and 14 allowed. PASS58 needs two steps of spread on every one of its 31 gates, which makes it more than twice its lower bound. The code before these changes had no clean attempt of PASS20 in 900 s (Design review, section Pass-dense review). The static cases keep their widths, and the two largest are now about six times faster (32 s and 52 s against 184 s and 339 s at b7abf50), because they no longer spend four targeted rounds first.
+The result is in Run-time budget (section Cell build), from ``make bench`` at f58f97d on a fresh clone. Every pass-dense case builds clean, and CI's ``signoff run signoff/scaling.toml`` passes drc, lvs, pex, lef and abutment on all eight scaling cases. Each pass-dense case misses its width target, and all but PASS26 miss their time targets. PASS20 routes in the every-gate rounds, at 20 sites against 16 for its placement before any spread and 14 allowed. PASS26 and PASS58 route on their second placement, tried after the first had routed wider (section The build). PASS58 so came down from 66 sites to 55, and its build went from 417 s at c2ce1d7 to 1204 s, because the second placement is routed as well. The code before the pass-dense changes had no clean attempt of PASS20 in 900 s (Design review, section Pass-dense review). The static cases keep their widths, and the two largest are about six times faster than at b7abf50 (40 s and 54 s against 184 s and 339 s), because they no longer spend four targeted rounds first. The two smaller ones are slower than there (26 s and 98 s against 10 s and 51 s), because their later placements are tried and none routes at its own width.
 
 We kept the router and did not take the other ways that were open. Placing a large cell as its modules, each routed in a window of its own and joined on Metal2, would need a second router for the joins, and in these cells the nets that join the modules (inputs that reach every module, selects that reach several multiplexers) are most of the wiring, so the join would be most of the problem, as with clusters below. A Metal2 plan of horizontal tracks with pins reached through a local keep-out would change every pin and the pin-access test with it, at a time when the block that the pins must serve is not built yet. Pads shared between split columns on one select lose most of their point once a multiplexer's gates are whole columns.
 

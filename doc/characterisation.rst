@@ -19,7 +19,7 @@ Each input is simulated once at each point of the grid. The input is an ideal st
 
 Each edge has a window that ends once the outputs have settled. The window is the ramp plus a settling time; an edge that switches no output gets a quarter of it. The settling times come from the four corner points of the grid, which are run first for every input with a generous guess: the longest time an output took after the end of a ramp to come within 2 % of its rail is interpolated over the load and given 30 % and 30 ps more. After a run every output must sit within 2 % of its expected rail at the end of every window. Where one does not, the run is repeated with twice the settling time, up to four times, and then the cell fails. An output that settles to the wrong rail (a netlist that does not do its function) fails the same way.
 
-The time step is limited to 100 ps, and ngspice runs with ``trtol=1`` and ``chgtol=1e-16``. Output crossings are found on a cubic through the two samples on either side, because ngspice's own points are too far apart on a fast edge for a straight line. ``make bench`` compares these runs with a 0.25 ps fixed step and ngspice's default tolerances at five grid points of the first input of the first library cell and gives the largest difference in the Run-time budget. In its run at c2ce1d7 that cell was XX2_1, and the difference came to 2.3 ps at the typical corner and 2.8 ps at the slow one, as in the run at b7abf50, more than the 2 ps the step is set for. The miss is listed in ``signoff/pending``. ``tests/test_characterise.py`` repeats the comparison on an inverter at the fastest grid point and requires 2 ps.
+The time step is limited to 100 ps, and ngspice runs with ``trtol=1`` and ``chgtol=1e-16``. Output crossings are found on a cubic through the two samples on either side, because ngspice's own points are too far apart on a fast edge for a straight line. ``make bench`` compares these runs with a 0.25 ps fixed step and ngspice's default tolerances at five grid points of the first input of the first library cell and gives the largest difference in the Run-time budget. In its run at f58f97d that cell was XX2_1, and the difference came to 1.8 ps at the typical corner and 1.9 ps at the slow one, within the 2 ps the step is set for. The runs at b7abf50 and c2ce1d7, on XX2_1 before its input inverters, gave 2.3 and 2.8 ps. ``tests/test_characterise.py`` repeats the comparison on an inverter at the fastest grid point and requires 2 ps.
 
 Tables
 ------

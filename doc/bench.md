@@ -1,21 +1,22 @@
 # Run-time budget
 
-Made by `benches/budget.py` on CPUs 0,1 (`make bench` runs it on CPUs 0,1) on 2026-12-20, at commit c2ce1d7, with 2 cores given. Core-seconds are the CPU time of each command and of every process it waited for.
+Made by `benches/budget.py` on CPUs 0,1 (`make bench` runs it on CPUs 0,1) on 2026-12-20, at commit f58f97d, with 2 cores given. Core-seconds are the CPU time of each command and of every process it waited for.
 
 | part | wall (s) | core-seconds |
 |---|---|---|
-| unit tests | 34 | 40 |
-| cell build | 43 | 71 |
+| unit tests | 35 | 41 |
+| cell build | 137 | 216 |
 | sign-off extraction | 1 | 1 |
-| XX2_1 typ_1p20V_27C | 6 | 11 |
-| XX2_1 slow_1p08V_125C | 7 | 12 |
-| MUX2T_1 typ_1p20V_27C | 8 | 15 |
-| MUX2T_1 slow_1p08V_125C | 9 | 17 |
+| XX2_1 typ_1p20V_27C | 7 | 13 |
+| XX2_1 slow_1p08V_125C | 8 | 14 |
+| MUX2T_1 typ_1p20V_27C | 9 | 18 |
+| MUX2T_1 slow_1p08V_125C | 10 | 19 |
 | MAJ3_1 typ_1p20V_27C | 9 | 17 |
-| MAJ3_1 slow_1p08V_125C | 10 | 18 |
-| STANDIN typ_1p20V_27C | 128 | 244 |
-| STANDIN slow_1p08V_125C | 142 | 279 |
-| signoff run | 134 | 241 |
+| MAJ3_1 slow_1p08V_125C | 10 | 19 |
+| STANDIN typ_1p20V_27C | 136 | 258 |
+| STANDIN slow_1p08V_125C | 159 | 312 |
+| driven-input bench | 63 | 124 |
+| signoff run | 238 | 376 |
 
 STANDIN is five extracted MAJ3_1 in three levels (60 devices, five inputs, three outputs), a stand-in for CMPR42_1 and CMPR42_2. The grids are subsets of the kit's 7x7 index with both ends kept:
 
@@ -30,12 +31,12 @@ The release has 10 cells. The projection counts each of the 2 compressors as STA
 
 | corner | small cell (core-s) | compressor (core-s) |
 |---|---|---|
-| typ_1p20V_27C | 17 | 244 |
-| slow_1p08V_125C | 18 | 279 |
+| typ_1p20V_27C | 18 | 258 |
+| slow_1p08V_125C | 19 | 312 |
 
-Projected: 1327 core-seconds, 11.1 minutes on two cores, against a budget of 25 minutes. The budget holds.
+Projected: 1440 core-seconds, 12.0 minutes on two cores, against a budget of 25 minutes. The budget holds.
 
-The parts of today's `make check` above, without STANDIN, took 4.3 minutes of wall time together, against 50 for the whole release.
+The parts of today's `make check` above, without STANDIN, took 8.8 minutes of wall time together, against 50 for the whole release.
 
 ## Cell build
 
@@ -43,23 +44,23 @@ Each cell is built alone with `sulvo build --jobs 2`. The lower bound is the gat
 
 | cell | wall (s) | core-seconds | width (sites) | gate columns | lower bound (sites) | allowed (s, sites) |
 |---|---|---|---|---|---|---|
-| XX2_1 | 33 | 53 | 12 | 7 | 8 | 60, 10 |
-| MUX2T_1 | 4 | 6 | 9 | 5 | 6 | 60, 7 |
-| MAJ3_1 | 5 | 10 | 8 | 6 | 7 | 10, 8 |
-| SCALE14 | 8 | 14 | 11 | 7 | 8 | 60, 10 |
-| SCALE28 | 56 | 99 | 20 | 14 | 15 | 60, 19 |
-| SCALE42 | 32 | 46 | 34 | 21 | 23 | 60, 29 |
-| SCALE56 | 52 | 104 | 44 | 28 | 30 | 60, 39 |
-| PASS20 | 98 | 160 | 20 | 10 | 11 | 120, 14 |
-| PASS20S | 148 | 232 | 24 | 10 | 11 | 120, 14 |
-| PASS26 | 64 | 99 | 23 | 13 | 14 | 120, 18 |
-| PASS58 | 417 | 656 | 66 | 29 | 31 | 300, 40 |
+| XX2_1 | 112 | 171 | 14 | 9 | 10 | 60, 13 |
+| MUX2T_1 | 40 | 68 | 11 | 6 | 7 | 60, 9 |
+| MAJ3_1 | 6 | 12 | 8 | 6 | 7 | 10, 8 |
+| SCALE14 | 26 | 47 | 11 | 7 | 8 | 60, 10 |
+| SCALE28 | 98 | 168 | 20 | 14 | 15 | 60, 19 |
+| SCALE42 | 40 | 55 | 34 | 21 | 23 | 60, 29 |
+| SCALE56 | 54 | 107 | 44 | 28 | 30 | 60, 39 |
+| PASS20 | 151 | 238 | 20 | 10 | 11 | 120, 14 |
+| PASS20S | 225 | 363 | 24 | 10 | 11 | 120, 14 |
+| PASS26 | 98 | 161 | 21 | 13 | 14 | 120, 18 |
+| PASS58 | 1204 | 1996 | 55 | 29 | 31 | 300, 40 |
 
-Targets missed: XX2_1 is 12 sites wide, more than 10; MUX2T_1 is 9 sites wide, more than 7; SCALE14 is 11 sites wide, more than 10; SCALE28 is 20 sites wide, more than 19; SCALE28 took 56 s, slower than 51 s at b7abf50; SCALE42 is 34 sites wide, more than 29; SCALE56 is 44 sites wide, more than 39; PASS20 is 20 sites wide, more than 14; PASS20S took 148 s, more than 120; PASS20S is 24 sites wide, more than 14; PASS26 is 23 sites wide, more than 18; PASS58 took 417 s, more than 300; PASS58 is 66 sites wide, more than 40.
+Targets missed: XX2_1 took 112 s, more than 60; XX2_1 is 14 sites wide, more than 13; MUX2T_1 is 11 sites wide, more than 9; SCALE14 is 11 sites wide, more than 10; SCALE14 took 26 s, slower than 10 s at b7abf50; SCALE28 took 98 s, more than 60; SCALE28 is 20 sites wide, more than 19; SCALE28 took 98 s, slower than 51 s at b7abf50; SCALE42 is 34 sites wide, more than 29; SCALE56 is 44 sites wide, more than 39; PASS20 took 151 s, more than 120; PASS20 is 20 sites wide, more than 14; PASS20S took 225 s, more than 120; PASS20S is 24 sites wide, more than 14; PASS26 is 21 sites wide, more than 18; PASS58 took 1204 s, more than 300; PASS58 is 55 sites wide, more than 40.
 
 ## Time step
 
 Delays and slews of the first input of XX2_1 against runs with a 0.25 ps fixed step and ngspice's default tolerances, at the four corners and the centre of the grid:
 
-- accuracy XX2_1 A typ_1p20V_27C: 2.251 ps at most over 5 grid points
-- accuracy XX2_1 A slow_1p08V_125C: 2.763 ps at most over 5 grid points
+- accuracy XX2_1 A typ_1p20V_27C: 1.781 ps at most over 5 grid points
+- accuracy XX2_1 A slow_1p08V_125C: 1.890 ps at most over 5 grid points
