@@ -289,12 +289,11 @@ def test_unrouted_first_batches_do_not_count_as_extra(monkeypatch):
 
 # a placement that stays congested is spread target by target, then every gate, then wider
 
-def test_spread_rounds(tmp_path, monkeypatch):
-    from sulvo.floorplan import build as floorplan
+def maj3_columns():
+    """The first placement of MAJ3_1, its spec and the template."""
     from sulvo.groups import groups
     from sulvo.netlist import read
     from sulvo.placement import candidates
-    from sulvo.routing import RouteError
     from sulvo.rules import Rules
     from sulvo.template import Template
 
@@ -303,7 +302,13 @@ def test_spread_rounds(tmp_path, monkeypatch):
     spec = build.library.cell("MAJ3_1")
     cell = read(ROOT / "cells" / "MAJ3_1.spice", "MAJ3_1", rules, spec.ports)
     columns = candidates(groups(cell, spec.inputs), template.widest_finger("n"), template.widest_finger("p"), rules.grid)[0]
-    rounds = []
+    return columns, spec, template
+
+
+def congested_routes(rounds):
+    """A _route that fails every round with a conflict at the first column, recording (spread, opened, width)."""
+    from sulvo.floorplan import build as floorplan
+    from sulvo.routing import RouteError
 
     def congested(columns, template, ports, offset, spread, outputs=(), restarts=0, opened=False):
         plan = floorplan(columns, template, ports, 0, spread)
@@ -312,7 +317,13 @@ def test_spread_rounds(tmp_path, monkeypatch):
         error.plan = plan
         raise error
 
-    monkeypatch.setattr(build, "_route", congested)
+    return congested
+
+
+def test_spread_rounds(tmp_path, monkeypatch):
+    columns, spec, template = maj3_columns()
+    rounds = []
+    monkeypatch.setattr(build, "_route", congested_routes(rounds))
     ports = build.port_table(spec)
     tried = build._attempt(("MAJ3_1", 0, "left", columns, str(tmp_path), ports, spec.outputs, 0))
     assert tried.error.startswith("congestion left")
@@ -326,33 +337,13 @@ def test_spread_rounds(tmp_path, monkeypatch):
 
 
 def test_a_later_batch_keeps_to_its_first_width(tmp_path, monkeypatch):
-    from sulvo.floorplan import build as floorplan
-    from sulvo.groups import groups
-    from sulvo.netlist import read
-    from sulvo.placement import candidates
-    from sulvo.routing import RouteError
-    from sulvo.rules import Rules
-    from sulvo.template import Template
-
-    rules = Rules()
-    template = Template(rules)
-    spec = build.library.cell("MAJ3_1")
-    cell = read(ROOT / "cells" / "MAJ3_1.spice", "MAJ3_1", rules, spec.ports)
-    columns = candidates(groups(cell, spec.inputs), template.widest_finger("n"), template.widest_finger("p"), rules.grid)[0]
-    widths = []
-
-    def congested(columns, template, ports, offset, spread, outputs=(), restarts=0, opened=False):
-        plan = floorplan(columns, template, ports, 0, spread)
-        widths.append(plan.width)
-        error = RouteError("congestion left after 1 start", hot=[plan.xs[1]])
-        error.plan = plan
-        raise error
-
-    monkeypatch.setattr(build, "_route", congested)
+    columns, spec, _ = maj3_columns()
+    rounds = []
+    monkeypatch.setattr(build, "_route", congested_routes(rounds))
     monkeypatch.setattr(build, "_own_width", True)
     tried = build._attempt(("MAJ3_1", 0, "left", columns, str(tmp_path), build.port_table(spec), spec.outputs, 0))
     assert "wider than its first round" in tried.error
-    assert widths and set(widths) == {widths[0]}
+    assert rounds and {width for _, _, width in rounds} == {rounds[0][2]}
 
 
 def test_large_cell_starts_with_every_gate_spread(tmp_path, monkeypatch):

@@ -302,35 +302,18 @@ def test_delay_line_fails_a_doubled_or_swapped_liberty(delay_runs, rise, fall):
 
 # runs that cannot be read
 
-FAKE = "#!/bin/sh\nprintf '%s' \"$FAKE_RAW\" > run.raw\necho done\n"
-
-
-@pytest.fixture
-def fake_ngspice(tmp_path, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "ngspice").write_text(FAKE)
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{__import__('os').environ['PATH']}")
-    return monkeypatch
-
-
 @pytest.mark.parametrize("raw", ["", "Title: x\nNo. Variables: 2\nNo. Points: 5\nVariables:\nBinary:\nabc"],
                          ids=["empty", "short"])
 def test_a_garbled_raw_file_fails(fake_ngspice, tmp_path, raw):
-    fake_ngspice.setenv("FAKE_RAW", raw)
+    fake_ngspice("done\n", raw=raw)
     subject = driven.Subject(DELAY_SPEC, CASE / "DELAY.spice", CASE / "delay.lib", False)
     corner = chars.corners()[0]
     with pytest.raises(SulvoError, match="no Binary: or Values: section|0 of 2 variables"):
         driven.simulate(subject, corner, corner.temp, "A", tmp_path / "run", kit_root())
 
 
-def test_no_raw_file_fails(tmp_path, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    (tools / "ngspice").write_text("#!/bin/sh\necho done\n")
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{__import__('os').environ['PATH']}")
+def test_no_raw_file_fails(fake_ngspice, tmp_path):
+    fake_ngspice("done\n")
     subject = driven.Subject(DELAY_SPEC, CASE / "DELAY.spice", CASE / "delay.lib", False)
     corner = chars.corners()[0]
     with pytest.raises(SulvoError, match="wrote no run.raw"):
