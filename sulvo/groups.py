@@ -96,15 +96,16 @@ def _tgates(devices):
 
 def _inverters(devices):
     """Inverters among the devices: an NMOS to VSS and a PMOS to VDD on one gate and one drain."""
-    found = []
+    found, used = [], set()
     for nmos in devices:
         if nmos.kind != "n" or "VSS" not in nmos.channel():
             continue
         drain = next((net for net in nmos.channel() if net != "VSS"), None)
         for pmos in devices:
-            if pmos.kind == "p" and pmos.gate == nmos.gate and set(pmos.channel()) == {drain, "VDD"} \
-                    and drain not in RAILS:
+            if pmos.kind == "p" and pmos.name not in used and pmos.gate == nmos.gate \
+                    and set(pmos.channel()) == {drain, "VDD"} and drain not in RAILS:
                 found.append((nmos, pmos, drain))
+                used.add(pmos.name)
                 break
     return found
 

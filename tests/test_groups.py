@@ -93,6 +93,17 @@ XN4 Z Y B VSS sg13_lv_nmos w=640.00n l=130.00n ng=1 m=1
 """
 
 
+def test_an_inverter_pmos_is_taken_once(tmp_path):
+    # two NMOS in parallel under one PMOS: one of them pairs with it, the other stays with the pass devices
+    path = tmp_path / "peel.spice"
+    path.write_text(INVERTER_AND_PAIR.replace(
+        "XP0 A_N A VDD VDD", "XN5 A_N A VSS VSS sg13_lv_nmos w=740.00n l=130.00n ng=1 m=1\nXP0 A_N A VDD VDD"))
+    found = kinds(read(path, ports=["A", "B", "Y", "VDD", "VSS"]), ["A", "B"])
+    members = [name for group in found for name in group]
+    assert sorted(members) == sorted(set(members))
+    assert frozenset({"XN0", "XP0"}) in found
+
+
 @pytest.mark.parametrize("order", ["as written", "reversed"])
 def test_inverter_inside_a_pass_component_is_a_stack(tmp_path, order):
     path = tmp_path / "peel.spice"
