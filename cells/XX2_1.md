@@ -70,7 +70,7 @@ benches/lowvdd.py --cell XX2_1 --width feedback_p=0.3 --width feedback_n=0.3
 
 Each cell of the table gives the lowest functional supply at -40 C and at 125 C. Row 1 kept the feedback pair of the module's own sizing and put inv_1 inverters in front of it. Its ngspice run at sf, -40 C and 970 mV stopped on a time step and passed when repeated with the tighter tolerance, and so did row 2's at ff, 125 C and 1270 mV. The slow corner at -40 C is the worst in every row. The step that fails there is mostly 00 to 01 or 01 to 00, the steps on which a pass device in series with an input inverter must win the contest or a series pair must restore a node, where before the input inverters it was only the restoring steps.
 
-Wider input inverters help both the minimum and the speed, because they drive the contest. Rows 1 to 3 give 0.51, 0.52 and 0.50 V, and the slowest edge falls from 441 ps to 270 ps at the typical corner as the inverters grow from 0.55 / 0.84 to the widest single finger. Row 3 has the lowest minimum of all, but its feedback pair, still at 0.84 / 0.64 um, makes the edges that must overpower it 40 % slower than the others (XN falling, 270 ps, against 176 ps for X falling). A narrower feedback pair shortens the contest. At 0.42 / 0.32 um (row 5) the four edges lie between 185 and 202 ps at the typical corner, and the slowest is 25 % faster than in row 3, for 10 mV more minimum supply. Narrower still (row 6) gains nothing at the slow corner and costs another 10 mV, because the weaker pair restores the weak levels more slowly at low supply. We chose row 5.
+Wider input inverters help both the minimum and the speed, because they drive the contest. Rows 1 to 3 give 0.51, 0.52 and 0.50 V, and the slowest edge falls from 441 ps to 270 ps at the typical corner as the inverters grow from 0.55 / 0.84 to the widest single finger. Row 3 has the lowest minimum of all, but its feedback pair, still at 0.84 / 0.64 um, makes the edges that must overpower it about half as slow again as the others (XN falling, 270 ps, against 176 ps for X falling). A narrower feedback pair shortens the contest. At 0.42 / 0.32 um (row 5) the four edges lie between 185 and 202 ps at the typical corner, and the slowest is 25 % faster than in row 3, for 10 mV more minimum supply. Narrower still (row 6) gains nothing at the slow corner and costs another 10 mV, because the weaker pair restores the weak levels more slowly at low supply. We chose row 5.
 
 Lowest functional supply of the chosen sizing, from `benches/lowvdd.py --cell XX2_1` (row 5, 234 runs):
 
