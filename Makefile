@@ -16,7 +16,8 @@ all: install layout extract lib views
 
 install: $(VENV)/installed
 
-$(VENV)/installed: pyproject.toml
+# the compiled maze search (sulvo/_maze.c) is built by pip into sulvo/
+$(VENV)/installed: pyproject.toml setup.py sulvo/_maze.c
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'

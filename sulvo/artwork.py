@@ -3,8 +3,10 @@
 from dataclasses import dataclass, field
 
 import klayout.db as kdb
+import numpy
 
 from . import SulvoError
+from ._maze import near
 from .geometry import Rect, nm
 from .routing import CONT, M1, M2, POLY
 
@@ -175,13 +177,22 @@ def _centre(rect):
 
 
 def _others_clear(art, layer, net, rect, grid):
-    for (each, other), rects in art.wires.items():
-        if each != layer or other == net:
-            continue
-        for shape in rects:
-            if shape.touches(rect) or shape.closer_than(rect, grid.clearance(layer, shape)):
-                return False
-    return True
+    """Whether no other net's shape on the layer touches the rectangle or comes within its clearance."""
+    rows, nets = _layer_table(art, layer, grid)
+    return all(nets[index] == net for index in near(rows, 0, rect.x1, rect.y1, rect.x2, rect.y2, -1))
+
+
+def _layer_table(art, layer, grid):
+    """Every shape of the layer with its clearance, made again only when the layer's wires have changed."""
+    tables = art.__dict__.setdefault("_tables", {})
+    keys = tuple(sorted((net, id(rects), len(rects)) for (each, net), rects in art.wires.items() if each == layer))
+    found = tables.get(layer)
+    if found is None or found[0] != keys:
+        shapes = [(net, shape) for (each, net), rects in art.wires.items() if each == layer for shape in rects]
+        rows = numpy.array([(0, shape.x1, shape.y1, shape.x2, shape.y2, grid.clearance(layer, shape))
+                            for _, shape in shapes], dtype=numpy.int64).reshape(-1, 6)
+        found = tables[layer] = (keys, rows, [net for net, _ in shapes])
+    return found[1], found[2]
 
 
 def _grow_contact(art, terminal, pads, grid):

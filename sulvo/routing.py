@@ -1,7 +1,5 @@
 """Grid router on poly, Metal1 and Metal2 with negotiated congestion."""
 
-import heapq
-import itertools
 import math
 import random
 from dataclasses import dataclass
@@ -9,6 +7,7 @@ from dataclasses import dataclass
 import numpy
 
 from . import SulvoError
+from ._maze import Conflicts, Maze, fill_costs, near
 from .geometry import Rect, RulesNm, nm
 
 POLY, M1, M2, CONT, VIA1 = "GatPoly", "Metal1", "Metal2", "Cont", "Via1"
@@ -142,14 +141,21 @@ class Grid:
                 margin = rules["Gat.b"] - rules["Gat.b"] // 2
                 if rect.x1 < margin or rect.x2 > self.width - margin:
                     return False
-                if any(rect.overlaps(activ) or rect.closer_than(activ, rules["Gat.d"]) for activ in self.activ):
+                if self._near_activ(rect, rules["Gat.d"]):
                     return False
             elif layer == CONT:
-                if any(rect.overlaps(activ) or rect.closer_than(activ, rules["Cnt.e"]) for activ in self.activ):
+                if self._near_activ(rect, rules["Cnt.e"]):
                     return False
             elif layer in (M1, M2, VIA1) and not self.inside(layer, rect):
                 return False
         return True
+
+    def _near_activ(self, rect, space):
+        """Whether the shape overlaps Activ or comes closer to it than space (a positive rule)."""
+        if getattr(self, "_activ_rows", None) is None:
+            self._activ_rows = numpy.array([(0, activ.x1, activ.y1, activ.x2, activ.y2, 0) for activ in self.activ],
+                                           dtype=numpy.int64).reshape(-1, 6)
+        return bool(near(self._activ_rows, 0, rect.x1, rect.y1, rect.x2, rect.y2, space))
 
     def margin(self, layer):
         """Half the layer's spacing, on the grid, kept from a cell edge that another cell may abut."""
@@ -169,17 +175,20 @@ class Grid:
 
     def _owner(self, shapes, net=None):
         """The one net allowed to use these shapes, None for any, False for none."""
+        if getattr(self, "_fixed_rows", None) is None:
+            self._fixed_rows = numpy.array([(LAYERS.index(layer), rect.x1, rect.y1, rect.x2, rect.y2,
+                                             self.clearance(layer, rect)) for layer, rect, _ in self.fixed],
+                                           dtype=numpy.int64).reshape(-1, 6)
         owner = net
         for layer, rect in shapes:
-            for fixed_layer, fixed_rect, fixed_net in self.fixed:
-                if fixed_layer != layer:
-                    continue
-                space = self.clearance(layer, fixed_rect)
-                if fixed_rect.touches(rect) or fixed_rect.closer_than(rect, space):
-                    if owner is None:
-                        owner = fixed_net
-                    elif owner != fixed_net:
-                        return False
+            if layer not in LAYERS:
+                continue
+            for index in near(self._fixed_rows, LAYERS.index(layer), rect.x1, rect.y1, rect.x2, rect.y2, -1):
+                fixed_net = self.fixed[index][2]
+                if owner is None:
+                    owner = fixed_net
+                elif owner != fixed_net:
+                    return False
         return owner
 
     def _add(self, name, shapes, base, net=None):
@@ -409,44 +418,22 @@ class Grid:
     # conflicts between resources of different nets
 
     def _conflicts(self):
-        """Every shape in arrays by layer; each resource's conflicts are found when first asked."""
-        self.cache = {}
-        by_layer = {}
-        for index, resource in enumerate(self.resources):
-            for layer, rect in resource.shapes:
-                by_layer.setdefault(layer, []).append((rect.x1, rect.y1, rect.x2, rect.y2, index))
-        self.table = {}
-        for layer, rows in by_layer.items():
-            array = numpy.array(rows, dtype=numpy.int64)
-            order = numpy.argsort(array[:, 0], kind="stable")
-            array = array[order]
-            # the widest shape bounds how far left of a query a shape can start and still reach it
-            widest = int((array[:, 2] - array[:, 0]).max())
-            self.table[layer] = (array, widest)
+        """Every shape in one table, sorted by layer and left edge; each resource's conflicts are found
+        when first asked for. Resources that only one and the same net may use never conflict."""
+        layers = sorted({layer for resource in self.resources for layer, _ in resource.shapes})
+        code = {layer: number for number, layer in enumerate(layers)}
+        rows = [(code[layer], rect.x1, rect.y1, rect.x2, rect.y2, index)
+                for index, resource in enumerate(self.resources) for layer, rect in resource.shapes]
+        shapes = numpy.array(rows, dtype=numpy.int64).reshape(-1, 6)
+        spaces = numpy.array([self.space(layer) for layer in layers], dtype=numpy.int64)
+        nets = {net: number for number, net in enumerate(sorted({resource.allowed for resource in self.resources
+                                                                  if resource.allowed is not None}), 1)}
+        owners = numpy.array([nets.get(resource.allowed, 0) for resource in self.resources], dtype=numpy.int64)
+        self.table = Conflicts(shapes, spaces, owners)
 
     def conflicts(self, index):
         """Resources whose shapes come closer than the layer's space to this one's."""
-        found = self.cache.get(index)
-        if found is not None:
-            return found
-        resource = self.resources[index]
-        result = set()
-        for layer, rect in resource.shapes:
-            space = self.space(layer)
-            array, widest = self.table[layer]
-            first = numpy.searchsorted(array[:, 0], rect.x1 - space - widest, side="left")
-            last = numpy.searchsorted(array[:, 0], rect.x2 + space, side="right")
-            near = array[first:last]
-            dx = numpy.maximum(numpy.maximum(rect.x1, near[:, 0]) - numpy.minimum(rect.x2, near[:, 2]), 0)
-            dy = numpy.maximum(numpy.maximum(rect.y1, near[:, 1]) - numpy.minimum(rect.y2, near[:, 3]), 0)
-            hit = (dx * dx + dy * dy < space * space) | ((dx == 0) & (dy == 0))
-            result.update(near[hit, 4].tolist())
-        result.discard(index)
-        if resource.allowed is not None:
-            result = {other for other in result if self.resources[other].allowed != resource.allowed}
-        found = sorted(result)
-        self.cache[index] = found
-        return found
+        return self.table.of(index)
 
 
 class Router:
@@ -466,7 +453,8 @@ class Router:
         self.base = numpy.array([resource.base + NODE_COST for resource in grid.resources])
         owners = sorted({resource.allowed for resource in grid.resources if resource.allowed is not None})
         self.owner_code = {net: code for code, net in enumerate(owners, 1)}
-        self.owners = numpy.array([self.owner_code.get(resource.allowed, 0) for resource in grid.resources])
+        self.owners = numpy.array([self.owner_code.get(resource.allowed, 0) for resource in grid.resources],
+                                  dtype=numpy.int64)
         self.history = numpy.zeros(count)
         # uses of each resource and of its conflicting neighbours, in all and by net
         self.load = numpy.zeros(count, dtype=numpy.int64)
@@ -478,9 +466,9 @@ class Router:
         self.order = sorted(grid.groups, key=lambda net: (-len(grid.groups[net]), net))
         self.reach = {}
         self.strikes = {}
-        self._touched = {}
         self._kept = {}
         self._spans = {}
+        self._windows = {}
 
     # windows
 
@@ -510,13 +498,6 @@ class Router:
 
     # occupancy
 
-    def _conflicting(self, resource):
-        found = self._touched.get(resource)
-        if found is None:
-            found = numpy.array([resource, *self.grid.conflicts(resource)], dtype=numpy.int64)
-            self._touched[resource] = found
-        return found
-
     def _kept_metal2(self, resource):
         found = self._kept.get(resource)
         if found is None:
@@ -532,9 +513,7 @@ class Router:
         own = self.own.get(net)
         if own is None:
             own = self.own[net] = numpy.zeros(self.count, dtype=numpy.int64)
-        touched = numpy.concatenate([self._conflicting(resource) for resource in resources])
-        numpy.add.at(self.load, touched, sign)
-        numpy.add.at(own, touched, sign)
+        self.grid.table.add((self.load, own), resources, sign)
         pins = [resource for resource in resources if self.grid.resources[resource].name[0] == "pin"]
         if pins:
             kept = numpy.concatenate([self._kept_metal2(pin) for pin in pins])
@@ -547,13 +526,10 @@ class Router:
 
     def _costs(self, net, factor, history=True):
         """Cost of every resource for this net; infinite where another net owns it."""
-        own = self.own.get(net)
-        own_keep = self.keep_own.get(net)
-        pressure = self.load + self.keep - (own if own is not None else 0) - (own_keep if own_keep is not None else 0)
-        weight = (1.0 + self.history) if history else 1.0
-        costs = self.base * weight * (1.0 + factor * pressure)
-        costs[(self.owners != 0) & (self.owners != self.owner_code.get(net, -1))] = math.inf
-        return costs.tolist()
+        costs = numpy.empty(self.count)
+        fill_costs(costs, self.base, self.history, self.load, self.keep, self.own.get(net), self.keep_own.get(net),
+                   self.owners, self.owner_code.get(net, -1), factor, history)
+        return costs
 
     # search
 
@@ -580,26 +556,39 @@ class Router:
         self.links = [[(self.ids[node], -1 if resource is None else resource) for node, resource in grid.virtual[name]]
                       for name in virtual]
         self.joined = [[self.ids[node] for node in grid.joins[name]] for name in virtual]
+        self.maze = self._maze()
+
+    def _maze(self):
+        """The grid as flat lists for the compiled search."""
+        next_start, next_other, next_edge = [0], [], []
+        for links in self.next_to:
+            next_other.extend(other for other, _ in links)
+            next_edge.extend(edge for _, edge in links)
+            next_start.append(len(next_other))
+        link_start, link_node, link_resource = [0], [], []
+        for links in self.links:
+            link_node.extend(node for node, _ in links)
+            link_resource.extend(resource for _, resource in links)
+            link_start.append(len(link_node))
+        return Maze(next_start, next_other, next_edge, self.node_resource, self.column, self.at_x, self.at_y,
+                    link_start, link_node, link_resource, self.count)
 
     def _route_net(self, net, factor, window=None, history=True):
         self._index()
-        grid = self.grid
         low, high = window or self.window(net)
+        groups = self._reaching(net, low, high)
+        if groups is None:
+            return None
+        groups = list(groups)
         costs = self._costs(net, factor, history)
-        costs.append(0.0)  # resource -1: a link with nothing drawn
-        groups = []
-        for group in grid.groups[net]:
-            inside = [self.ids[virtual] for virtual in group if self._links(self.ids[virtual], low, high)]
-            if not inside:
-                return None
-            groups.append(inside)
         # start from a group with one choice, pins last
         groups.sort(key=lambda group: (len(group) > 1, group[0]))
         sources = set(groups.pop(0))
         tree = set()
         used = []
         while groups:
-            found = self._search(tree, sources, groups, costs, low, high)
+            targets = [virtual for group in groups for virtual in group]
+            found = self.maze.search(costs, tree, sources, targets, low, high)
             if found is None:
                 return None
             target, steps = found
@@ -614,87 +603,20 @@ class Router:
             sources = set()
         return used
 
-    def _links(self, virtual, low, high):
-        column = self.column
-        return [(node, resource) for node, resource in self.links[virtual - self.first_virtual]
-                if low <= column[node] <= high]
-
-    def _search(self, tree, sources, groups, costs, low, high):
-        first_virtual = self.first_virtual
-        column, at_x, at_y = self.column, self.at_x, self.at_y
-        node_resource, next_to = self.node_resource, self.next_to
-        inf = math.inf
-        targets = {virtual for group in groups for virtual in group}
-        entry = {}
-        for virtual in sorted(targets):
-            for node, resource in self._links(virtual, low, high):
-                entry.setdefault(node, []).append((virtual, resource))
-        low_x = min(at_x[node] for node in entry)
-        high_x = max(at_x[node] for node in entry)
-        low_y = min(at_y[node] for node in entry)
-        high_y = max(at_y[node] for node in entry)
-
-        counter = itertools.count()
-        best, came, frontier = {}, {}, []
-        push = heapq.heappush
-
-        def visit(node, total, link):
-            if total < best.get(node, inf):
-                best[node] = total
-                came[node] = link
-                if node >= first_virtual:
-                    guess = 0.0
-                else:
-                    x, y = at_x[node], at_y[node]
-                    guess = ((low_x - x if x < low_x else x - high_x if x > high_x else 0)
-                             + (low_y - y if y < low_y else y - high_y if y > high_y else 0)) * 0.9
-                push(frontier, (total + guess, next(counter), node))
-
-        for node in sorted(tree):
-            visit(node, 0.0, None)
-        for virtual in sorted(sources):
-            for node, resource in self._links(virtual, low, high):
-                total = costs[resource] + costs[node_resource[node]]
-                if total < inf:
-                    visit(node, total, (virtual, (resource, node_resource[node])))
-        done = set()
-        pop = heapq.heappop
-        while frontier:
-            _, _, node = pop(frontier)
-            if node in done:
-                continue
-            done.add(node)
-            if node in targets:
-                return node, self._backtrack(came, node)
-            if node >= first_virtual:
-                continue
-            here = best[node]
-            for virtual, resource in entry.get(node, ()):
-                cost = costs[resource]
-                if cost < inf:
-                    visit(virtual, here + cost, (node, (resource,)))
-            for other, edge in next_to[node]:
-                if low <= column[other] <= high:
-                    total = here + costs[edge] + costs[node_resource[other]]
-                    if total < inf:
-                        visit(other, total, (node, (edge, node_resource[other])))
-        return None
-
-    def _backtrack(self, came, node):
-        steps = []
-        while True:
-            link = came.get(node)
-            if link is None:
-                steps.append((node, ()))
-                break
-            previous, resources = link
-            steps.append((node, resources))
-            if previous >= self.first_virtual:
-                steps.append((previous, ()))
-                break
-            node = previous
-        steps.reverse()
-        return steps
+    def _reaching(self, net, low, high):
+        """The net's terminal groups as ids, each cut to the choices with a link inside the window;
+        None when a group has none."""
+        key = (net, low, high)
+        if key not in self._windows:
+            groups = []
+            for group in self.grid.groups[net]:
+                inside = self.maze.reaching([self.ids[virtual] for virtual in group], low, high)
+                if not inside:
+                    groups = None
+                    break
+                groups.append(inside)
+            self._windows[key] = groups
+        return self._windows[key]
 
     # negotiation
 
