@@ -8,7 +8,7 @@ PYTEST := $(VENV)/bin/python -m pytest
 CELLS ?= XX2_1 MUX2T_1 MAJ3_1
 JOBS ?= $(shell nproc)
 CONFIG := signoff/sulvo.toml
-SCALING := SCALE14 SCALE28 SCALE42 SCALE56 PASS20 PASS20S PASS26 PASS58
+SCALING := SCALE14 SCALE28 SCALE42 SCALE56 PASS18 PASS20 PASS20S PASS26 PASS58
 
 .PHONY: all install layout extract lib views check test driven signoff cases scaling bench update-views clean
 

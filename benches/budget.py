@@ -21,7 +21,7 @@ from sulvo import characterise  # noqa: E402
 
 STANDIN = BENCHES / "standin"
 SCALING = ROOT / "tests" / "cases" / "scaling"
-SCALING_CASES = ["SCALE14", "SCALE28", "SCALE42", "SCALE56", "PASS20", "PASS20S", "PASS26", "PASS58"]
+SCALING_CASES = ["SCALE14", "SCALE28", "SCALE42", "SCALE56", "PASS18", "PASS20", "PASS20S", "PASS26", "PASS58"]
 WORK = ROOT / "build" / "bench"
 PYTHON = sys.executable
 SULVO = str(Path(PYTHON).parent / "sulvo")
@@ -34,11 +34,13 @@ COMPRESSORS = 2
 
 # cell build targets on two cores: seconds, and width as sites or as a multiple of the lower bound;
 # a cell without targets of its own takes the architecture's minute and the scaling cases' ratio
-BUILD_SECONDS = {"MAJ3_1": 10}
+BUILD_SECONDS = {"MAJ3_1": 10, "XX2_1": 30, "PASS58": 240}
 BUILD_SITES = {"MAJ3_1": 8}
 SCALING_SECONDS = 60
 SCALING_RATIO = 1.3
-PASS_SECONDS = {"PASS20": 120, "PASS20S": 120, "PASS26": 120, "PASS58": 300}
+# no case may be wider than the make bench run at f58f97d made it (sites), before the router was compiled
+TODAY = {"XX2_1": 14, "MUX2T_1": 11, "SCALE14": 11, "SCALE28": 20, "SCALE42": 34, "SCALE56": 44, "PASS20": 20,
+         "PASS20S": 24, "PASS26": 21, "PASS58": 55}
 # the static cases may also be no slower and no wider than in the make bench run at b7abf50 (s, sites)
 EARLIER = {"SCALE14": (10, 11), "SCALE28": (51, 20), "SCALE42": (184, 34), "SCALE56": (339, 44)}
 
@@ -135,9 +137,8 @@ class Build:
 
     def limits(self):
         """Seconds and sites allowed."""
-        if self.name in BUILD_SECONDS:
-            return BUILD_SECONDS[self.name], BUILD_SITES[self.name]
-        return PASS_SECONDS.get(self.name, SCALING_SECONDS), math.floor(SCALING_RATIO * self.bound + 1e-9)
+        sites = BUILD_SITES.get(self.name, math.floor(SCALING_RATIO * self.bound + 1e-9))
+        return BUILD_SECONDS.get(self.name, SCALING_SECONDS), sites
 
     def misses(self):
         seconds, sites = self.limits()
@@ -149,6 +150,8 @@ class Build:
             found.append(f"{self.name} took {self.wall:.0f} s, more than {seconds}")
         if self.sites > sites:
             found.append(f"{self.name} is {self.sites} sites wide, more than {sites}")
+        if self.name in TODAY and self.sites > TODAY[self.name]:
+            found.append(f"{self.name} is {self.sites} sites wide, wider than {TODAY[self.name]} at f58f97d")
         if self.name in EARLIER:
             seconds, sites = EARLIER[self.name]
             # the earlier figures are whole seconds

@@ -141,6 +141,11 @@ def build(columns, template, ports, offset=0, spread=None):
                 left = xs[index - 1] + half + spread.get(index - 1, 0)
                 if contacted[index]:
                     xs[index] = left + cnt_f + cut // 2
+                    # and its PMOS pad from the contact of the diffusion on its right
+                    if split(gate) and _needs_contact(columns, index, "p", ports) and column.p != gate.p.gate:
+                        widths = [finger.w for finger in (gate.p, _finger(columns, index + 1, "p")) if finger is not None]
+                        while _pad_crowds(xs[index], xs[index - 1], "p", min(widths), gate, template, rules):
+                            xs[index] += step
                 else:
                     following = columns[index + 1] if index + 1 < len(columns) else None
                     if following is not None and following.kind == "gate":
@@ -175,6 +180,12 @@ def build(columns, template, ports, offset=0, spread=None):
                     xs[index] += push
                     if index >= 2 and columns[index - 2].kind != "break":
                         xs[index - 1] += push // 2
+            # a split gate's NMOS pad keeps M1.b from the contact of the diffusion on its left
+            if split(column) and contacted[index - 1] and _needs_contact(columns, index - 1, "n", ports) \
+                    and columns[index - 1].n != column.n.gate:
+                widths = [finger.w for finger in (_finger(columns, index - 2, "n"), column.n) if finger is not None]
+                while _pad_crowds(xs[index - 1], xs[index], "n", min(widths), column, template, rules):
+                    xs[index] += 2 * step
             band_right = xs[index] + room(column, rules)
             last_split = split(column)
         else:
@@ -284,6 +295,34 @@ def _stripes(column, x, rects, rules):
     stripes[0].high_activ = n_rect.y2
     stripes[1].low_activ = p_rect.y1
     return stripes
+
+
+def _finger(columns, index, row):
+    """The device of a row in a gate column, or None where there is no such gate."""
+    if 0 <= index < len(columns) and columns[index].kind == "gate":
+        return getattr(columns[index], row)
+    return None
+
+
+def _pad_crowds(diff_x, gate_x, row, width, gate, template, rules):
+    """Whether a split gate's contact pad on the side of this row comes closer than M1.b to the
+    Metal1 of a diffusion contact beside it, with the contact's cut as far from the pad as the
+    diffusion allows. A narrow device leaves its contact no room to move away."""
+    cut = rules["Cnt.a"]
+    landing = (cut + 2 * rules["M1.c"], cut + 2 * rules["M1.c1"])
+    if row == "n":
+        edge = nm(template.nmos_band().top)
+        pad_y = edge + rules["Cnt.e"] + cut // 2
+        cut_y = edge - nm(width) + rules["Cnt.c"] + cut // 2
+        pad_x = gate_x - stagger(rules, length(gate))
+    else:
+        edge = nm(template.pmos_band().bottom)
+        pad_y = edge - rules["Cnt.e"] - cut // 2
+        cut_y = edge + nm(width) - rules["Cnt.c"] - cut // 2
+        pad_x = gate_x + stagger(rules, length(gate))
+    pad = Rect.centred(pad_x, pad_y, *landing)
+    contact = Rect.centred(diff_x, cut_y, *landing)
+    return pad.touches(contact) or pad.closer_than(contact, rules["M1.b"])
 
 
 def _series_gap(left, right, rules):

@@ -81,16 +81,29 @@ def test_scaling_limits(wall, sites, misses):
     assert len([miss for miss in build.misses() if "b7abf50" not in miss]) == misses
 
 
-@pytest.mark.parametrize("wall, sites, misses", [(120, 13, 0), (120.5, 13, 1), (120, 14, 1)])
+@pytest.mark.parametrize("wall, sites, misses", [(60, 13, 0), (60.5, 13, 1), (60, 14, 1)])
 def test_pass_limits(wall, sites, misses):
-    build = budget.Build("PASS20", wall, wall, sites, 10, 10)
-    assert build.limits() == (120, 13)
+    build = budget.Build("PASS18", wall, wall, sites, 10, 10)
+    assert build.limits() == (60, 13)
     assert len(build.misses()) == misses
 
 
 def test_large_pass_limits():
-    assert budget.Build("PASS58", 300, 300, 39, 30, 30).misses() == []
-    assert budget.Build("PASS58", 300.5, 300, 39, 30, 30).misses() == ["PASS58 took 300 s, more than 300"]
+    assert budget.Build("PASS58", 240, 240, 40, 30, 31).misses() == []
+    assert budget.Build("PASS58", 240.5, 240, 40, 30, 31).misses() == ["PASS58 took 240 s, more than 240"]
+    assert budget.Build("PASS58", 240, 240, 41, 30, 31).misses() == ["PASS58 is 41 sites wide, more than 40"]
+
+
+def test_no_wider_than_before_the_compiled_router():
+    # a lower bound of 11 sites allows 14; PASS20 was 20 sites wide at f58f97d
+    assert budget.Build("PASS20", 30, 30, 20, 10, 11).misses() == ["PASS20 is 20 sites wide, more than 14"]
+    assert budget.Build("PASS20", 30, 30, 21, 10, 11).misses() == [
+        "PASS20 is 21 sites wide, more than 14", "PASS20 is 21 sites wide, wider than 20 at f58f97d"]
+
+
+def test_xx2_limits():
+    assert budget.Build("XX2_1", 30, 30, 13, 9, 10).misses() == []
+    assert budget.Build("XX2_1", 30.5, 30, 13, 9, 10).misses() == ["XX2_1 took 30 s, more than 30"]
 
 
 @pytest.mark.parametrize("wall, sites, misses", [(10.4, 11, 0), (10.6, 11, 1), (10, 12, 1), (11, 12, 2)])

@@ -271,3 +271,37 @@ def test_multiplexer_pair_crosses_in_the_diffusion(template):
         ends = [(column.n, column.p) for column in columns
                 if column.kind == "diff" and column.n != column.p and {column.n, column.p} <= {"A0_N", "A1_N"}]
         assert sorted(ends) == [("A0_N", "A1_N"), ("A1_N", "A0_N")]
+
+
+# a split gate's contact pad and the contact of a narrow diffusion beside it
+
+def test_split_pad_beside_a_narrow_contact(template):
+    from types import SimpleNamespace
+
+    from sulvo.floorplan import _pad_crowds
+    from sulvo.geometry import RulesNm
+
+    rules = RulesNm(template.rules)
+    gate = SimpleNamespace(kind="gate", n=SimpleNamespace(gate="X", l=0.13, w=0.32),
+                           p=SimpleNamespace(gate="Y", l=0.13, w=0.84))
+    # a 0.32 um device keeps its cut 130 nm below the pad's Metal1, so the pad must sit 125 nm
+    # clear sideways: the columns 680 nm apart, not 675
+    for row in ("n", "p"):
+        assert _pad_crowds(*((0, 675) if row == "n" else (675, 0)), row, 0.32, gate, template, rules)
+        assert not _pad_crowds(*((0, 680) if row == "n" else (680, 0)), row, 0.32, gate, template, rules)
+    # a wide device lets its cut move away from the pad
+    assert not _pad_crowds(0, 440, "n", 0.96, gate, template, rules)
+
+
+def test_every_contact_has_room_beside_split_gates(template):
+    """PASS18 puts a 0.32 um NMOS beside split gates; every placement gets a contact on each diffusion."""
+    from sulvo import routing
+
+    spec = library_cell("PASS18", ROOT / "tests" / "cases" / "scaling" / "library.toml")
+    cell = read(ROOT / "tests" / "cases" / "scaling" / "PASS18.spice", "PASS18", template.rules, spec.ports)
+    options = candidates(groups(cell, spec.inputs), template.widest_finger("n"), template.widest_finger("p"),
+                         template.rules.grid)
+    ports = list(spec.ports)
+    for columns in options[:8]:
+        grid = routing.Grid(floorplan(columns, template, ports), template, ports)
+        assert all(grid.virtual[("diff", number)] for number in range(len(grid.plan.terminals)))

@@ -13,7 +13,7 @@ from sulvo.rules import Rules
 CASES = Path(__file__).parent / "cases" / "scaling"
 LIBRARY = CASES / "library.toml"
 STATIC = ["SCALE14", "SCALE28", "SCALE42", "SCALE56"]
-PASS = ["PASS20", "PASS20S", "PASS26", "PASS58"]
+PASS = ["PASS18", "PASS20", "PASS20S", "PASS26", "PASS58"]
 NAMES = STATIC + PASS
 VDD = 1.2
 LEVEL = re.compile(r"^level (\d+)(.*)$", re.MULTILINE)

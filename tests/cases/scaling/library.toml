@@ -48,3 +48,9 @@ description = "Three 2:1 transmission-gate multiplexers on one select, each with
 inputs = ["A0", "A1", "B0", "B1", "C0", "C1", "S"]
 outputs = ["X", "Y", "Z"]
 function = { X = "!((S&A1)|(!S&A0))", Y = "!((S&B1)|(!S&B0))", Z = "!((S&C1)|(!S&C0))" }
+
+[PASS18]
+description = "XX2_1 with XN0's drain moved from XOR to XNOR: no longer an XOR, but a legal netlist whose NMOS contacts sit beside split gates"
+inputs = ["A", "B"]
+outputs = ["X", "XN"]
+function = { X = "!(A&B)", XN = "!(A^B)" }

@@ -50,7 +50,7 @@ The other cells of the library, the fast corner's Liberty, the routed 6x6 multip
 | `make update-views` | copies the freshly built LEF and Liberty over the committed ones and writes the Verilog from the new typical Liberty |
 | `make bench` | times every part on two cores, the build of each library cell and scaling case included, and writes doc/bench.md |
 | `make cases` | builds the layout test case EDGE_1 into build/cases and runs the drawn checks of signoff/cases.toml on it |
-| `make scaling` | builds the eight scaling cases of tests/cases/scaling into build/cases (four static cells of 14 to 56 devices and four pass-dense cells of 20 to 58) and runs the drawn checks of signoff/scaling.toml on them |
+| `make scaling` | builds the nine scaling cases of tests/cases/scaling into build/cases (four static cells of 14 to 56 devices and five pass-dense cells of 18 to 58) and runs the drawn checks of signoff/scaling.toml on them |
 
 The characterisation is described in doc/characterisation.rst, and each cell's topology and sizing in cells/NAME.md.
 
