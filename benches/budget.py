@@ -126,6 +126,54 @@ def accuracy(cell, corner_name, reference_step=0.25e-12):
     print(f"accuracy {cell} {pin} {corner_name}: {worst:.3f} ps at most over {len(points)} grid points")
 
 
+def profile(name, placement=0, level=1, count=8):
+    """One routing of a scaling case's placement with every gate spread, as an attempt runs it, under cProfile.
+
+    Prints the wall time without the profiler, then the entries that took the most time of their own.
+    """
+    import cProfile
+    import pstats
+
+    from sulvo import build, library, netlist, routing
+    from sulvo.groups import groups
+    from sulvo.placement import candidates
+    from sulvo.rules import Rules
+    from sulvo.template import Template
+
+    spec = library.cell(name, SCALING / "library.toml")
+    rules = Rules()
+    template = Template(rules)
+    cell = netlist.read(SCALING / f"{name}.spice", name, rules, spec.ports)
+    columns = candidates(groups(cell, spec.inputs), template.widest_finger("n"), template.widest_finger("p"),
+                         rules.grid)[placement]
+    ports = [port for port in spec.ports if port not in ("VDD", "VSS")] + ["VDD", "VSS"]
+    steps, opened = build.EVERY_GATE[level - 1]
+    spread = {index: steps * build._spread_step(template) for index, column in enumerate(columns) if column.kind == "gate"}
+
+    def route():
+        try:
+            build._route(columns, template, ports, "align", spread, list(spec.outputs), routing.RESTARTS, opened)
+            return "routed"
+        except routing.RouteError as error:
+            return str(error).split(" at ")[0]
+
+    start = time.monotonic()
+    ended = route()
+    wall = time.monotonic() - start
+    profiler = cProfile.Profile()
+    profiler.enable()
+    route()
+    profiler.disable()
+    stats = pstats.Stats(profiler)
+    total = stats.total_tt
+    print(f"profile {name} placement {placement} level {level}: {wall:.1f} s without the profiler, "
+          f"{total:.1f} s with it; {ended}")
+    rows = sorted(stats.stats.items(), key=lambda item: -item[1][2])[:count]
+    for (filename, line, function), (_, calls, own, cumulative, _) in rows:
+        where = f"{Path(filename).name}:{line} {function}" if line else function
+        print(f"profile | {where} | {calls} | {own:.1f} | {100 * own / total:.0f} % | {cumulative:.1f} |")
+
+
 @dataclass
 class Build:
     name: str
@@ -331,6 +379,7 @@ def main():
     parser.add_argument("--standin", help=argparse.SUPPRESS)
     parser.add_argument("--accuracy", help=argparse.SUPPRESS)
     parser.add_argument("--builds", action="store_true", help="only build and time the cells; print the table")
+    parser.add_argument("--profile", help=argparse.SUPPRESS)
     args = parser.parse_args()
     args.cells = args.cells or library_cells()
     if args.builds:
@@ -339,6 +388,9 @@ def main():
         return 1 if misses else 0
     if args.standin:
         standin(args.standin)
+        return 0
+    if args.profile:
+        profile(args.profile)
         return 0
     if args.accuracy:
         for corner in characterise.corners():

@@ -1,5 +1,6 @@
 """Grid router on poly, Metal1 and Metal2 with negotiated congestion."""
 
+import bisect
 import math
 import random
 from dataclasses import dataclass
@@ -159,9 +160,12 @@ class Grid:
 
     def margin(self, layer):
         """Half the layer's spacing, on the grid, kept from a cell edge that another cell may abut."""
-        space = {M1: self.rules["M1.b"], M2: self.rules["M2.b"], VIA1: self.rules["V1.b"]}[layer]
-        half = space - space // 2
-        return half + (-half) % self.rules.grid
+        margins = self.__dict__.setdefault("_margins", {})
+        if layer not in margins:
+            space = {M1: self.rules["M1.b"], M2: self.rules["M2.b"], VIA1: self.rules["V1.b"]}[layer]
+            half = space - space // 2
+            margins[layer] = half + (-half) % self.rules.grid
+        return margins[layer]
 
     def inside(self, layer, rect):
         """Whether a shape keeps its margin from the cell's sides, and for Metal2 and Via1 from the
@@ -347,27 +351,31 @@ class Grid:
             self.virtual[virtual] = links
             self.joins[virtual] = [node for node, _ in links]
             self.groups[net].append([virtual])
+        # each pin rectangle's Metal1 nodes and access bands, the same for every net
+        wire = self.wire(M1)
+        half = wire // 2
+        pins = []
+        for rect in self.pin_rects():
+            links = []
+            for i in range(bisect.bisect_right(self.xs, rect.x1 - half), bisect.bisect_left(self.xs, rect.x2 + half)):
+                x = self.xs[i]
+                for j in range(bisect.bisect_right(self.ys, rect.y1 - half), bisect.bisect_left(self.ys, rect.y2 + half)):
+                    if (M1, i, j) not in self.nodes:
+                        continue
+                    foot = Rect.centred(x, self.ys[j], wire, wire)
+                    common = foot.intersection(rect)
+                    if common and (common.width >= foot.width or common.height >= foot.height) and common.area:
+                        links.append((M1, i, j))
+            pins.append((rect, links, {side: self.access_bands(rect, side) for side in SIDES}))
         for net in self.ports:
             if net in self.power:
                 continue
             candidates = []
-            for number, rect in enumerate(self.pin_rects()):
-                links = []
-                wire = self.wire(M1)
-                for i, x in enumerate(self.xs):
-                    if x + wire // 2 <= rect.x1 or x - wire // 2 >= rect.x2:
-                        continue
-                    for j, y in enumerate(self.ys):
-                        if y + wire // 2 <= rect.y1 or y - wire // 2 >= rect.y2 or (M1, i, j) not in self.nodes:
-                            continue
-                        foot = Rect.centred(x, y, wire, wire)
-                        common = foot.intersection(rect)
-                        if common and (common.width >= foot.width or common.height >= foot.height) and common.area:
-                            links.append((M1, i, j))
+            for number, (rect, links, bands) in enumerate(pins):
                 # the block router reaches the pin on Metal2 from above or from below, whichever is kept free
                 for side in SIDES:
                     virtual = ("pin", net, number, side)
-                    shapes = [(M1, rect)] + [(M2, band) for band in self.access_bands(rect, side)]
+                    shapes = [(M1, rect)] + [(M2, band) for band in bands[side]]
                     resource = self._add(virtual, shapes, PIN_COST, net)
                     if resource is not None and links:
                         self.virtual[virtual] = [(node, resource) for node in links]
