@@ -300,7 +300,27 @@ def revision():
     return text + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
-def report(parts, cells, corners, grids, cores, accuracy_lines=(), builds=()):
+def profile_report(printed):
+    """The profile section from the lines that --profile prints."""
+    heads = [line for line in printed.splitlines() if line.startswith("profile ") and not line.startswith("profile |")]
+    rows = [line.removeprefix("profile ") for line in printed.splitlines() if line.startswith("profile |")]
+    if len(heads) != 1 or not rows:
+        raise SystemExit(f"budget: the profile printed no summary or no entries:\n{printed[-2000:]}")
+    return [
+        "## Profile",
+        "",
+        "One routing of PASS58's first placement with every gate spread one step, as an attempt runs it "
+        f"(`benches/budget.py --profile PASS58`, one core). {heads[0].removeprefix('profile ')}. "
+        "The entries that took the most time of their own under cProfile:",
+        "",
+        "| entry | calls | own (s) | share of the run | cumulative (s) |",
+        "|---|---|---|---|---|",
+        *rows,
+        "",
+    ]
+
+
+def report(parts, cells, corners, grids, cores, accuracy_lines=(), builds=(), profile_lines=()):
     def row(part):
         return f"| {part.name} | {part.wall:.0f} | {part.core:.0f} |"
 
@@ -360,6 +380,7 @@ def report(parts, cells, corners, grids, cores, accuracy_lines=(), builds=()):
     ]
     if builds:
         lines += build_report(builds)[0]
+    lines += list(profile_lines)
     if accuracy_lines:
         lines += ["## Time step",
                   "",
@@ -429,11 +450,14 @@ def main():
     _, printed = timed("accuracy", [PYTHON, str(Path(__file__).resolve()), "--accuracy", args.cells[0]], env)
     print(printed, end="", flush=True)
     builds = build_cells(cores, args.cells)
+    _, profiled = timed("profile", [PYTHON, str(Path(__file__).resolve()), "--profile", "PASS58"], env)
+    print(profiled, end="", flush=True)
 
     small = characterise.SMALL_INPUTS
     grids = [(f"up to {small} inputs", characterise.default_grid(inputs=small)),
              (f"more than {small} inputs", characterise.default_grid(inputs=small + 1))]
-    text, holds = report(parts, args.cells, corners, grids, cores, printed.splitlines(), builds)
+    text, holds = report(parts, args.cells, corners, grids, cores, printed.splitlines(), builds,
+                         profile_report(profiled))
     args.out.write_text(text)
     print(f"wrote {args.out}; the characterisation budget {'holds' if holds else 'does not hold'}")
     return 0

@@ -152,3 +152,18 @@ def test_failed_build_is_a_miss():
     lines, misses = budget.build_report([budget.Build("SCALE56", 900, 1700, 0, 28, 30)])
     assert misses == ["SCALE56 did not build in 900 s"]
     assert "| SCALE56 | 900 | 1700 | not built | 28 | 30 | 60, 39 |" in lines
+
+
+def test_profile_report():
+    printed = ("profile PASS58 placement 0 level 1: 9.0 s without the profiler, 12.0 s with it; routed\n"
+               "profile | <method 'search'> | 100 | 4.0 | 33 % | 4.0 |\n")
+    lines = budget.profile_report(printed)
+    assert "| <method 'search'> | 100 | 4.0 | 33 % | 4.0 |" in lines
+    assert any("9.0 s without the profiler" in line for line in lines)
+
+
+@pytest.mark.parametrize("printed", ["", "profile | a | 1 | 1.0 | 1 % | 1.0 |\n",
+                                     "profile PASS58 placement 0 level 1: 9.0 s without the profiler\n"])
+def test_profile_report_refuses_a_missing_part(printed):
+    with pytest.raises(SystemExit, match="profile"):
+        budget.profile_report(printed)
