@@ -69,7 +69,7 @@ The candidates for the whole cell are every order of the groups combined with ev
 Floorplan
 ---------
 
-``sulvo/floorplan.py`` turns a column order into positions in nanometres. A diffusion that carries a rail, a port or a net used elsewhere gets a contact, and the gates on either side keep Cnt.f from it. Between two series gates without a contact, the poly keeps Gat.b and leaves room for a poly contact pad, and a break keeps Act.b. Each finger's Activ is drawn from its band's inner edge, and a wider device stops Gat.d short of a narrower neighbour's poly. A split column has its poly cut between the rows, and each half gets its own contact. The band between the rows is 0.62 um (1.44 um to 2.06 um), which cannot hold two poly pads one above the other with Gat.b between them. The NMOS contact is therefore placed to the left of the column and the PMOS contact to the right, each at Cnt.e from its own row's Activ, so the NMOS cut is lower in the band than the PMOS cut. A pad's centre lies half a gate length, Gat.b and half a pad (Cnt.a plus two Cnt.d) from the column, 0.395 um here, and a strap of poly Gat.a high joins it to its own half along the bottom of the NMOS pad and the top of the PMOS pad. The other half's poly then stays Gat.b away, and each half keeps its Gat.c end cap. The neighbouring gates must keep Gat.b from the pads and still have room for a pad of their own on their column, so a split column pushes the next gate out to 1.5 pads + 2 Gat.b + L/2 from its own centre, rounded up to two grid steps (0.88 um against 0.51 um across a contacted diffusion), and the diffusion between moves by half as much. Without the room for its own pad, a whole gate between a contacted diffusion and a split column can be left with no legal place for a contact, and no route for its net at any spread. Two split columns side by side keep Gat.b between the pads that face each other. A column with one device only has a stripe over its own row, and its row neighbours end their Activ at their contacts.
+``sulvo/floorplan.py`` turns a column order into positions in nanometres. A diffusion that carries a rail, a port or a net used elsewhere gets a contact, and the gates on either side keep Cnt.f from it. Between two series gates without a contact, the poly keeps Gat.b and leaves room for a poly contact pad, and a break keeps Act.b. Each finger's Activ is drawn from its band's inner edge, and a wider device stops Gat.d short of a narrower neighbour's poly. A split column has its poly cut between the rows, and each half gets its own contact. The band between the rows is 0.62 um (1.44 um to 2.06 um), which cannot hold two poly pads one above the other with Gat.b between them. The NMOS contact is therefore placed to the left of the column and the PMOS contact to the right, each at Cnt.e from its own row's Activ, so the NMOS cut is lower in the band than the PMOS cut. A pad's centre lies half a gate length, Gat.b and half a pad (Cnt.a plus two Cnt.d) from the column, 0.395 um here, and a strap of poly Gat.a high joins it to its own half along the bottom of the NMOS pad and the top of the PMOS pad. The other half's poly then stays Gat.b away, and each half keeps its Gat.c end cap. The neighbouring gates must keep Gat.b from the pads and still have room for a pad of their own on their column, so a split column pushes the next gate out to 1.5 pads + 2 Gat.b + L/2 from its own centre, rounded up to two grid steps (0.88 um against 0.51 um across a contacted diffusion), and the diffusion between moves by half as much. Without the room for its own pad, a whole gate between a contacted diffusion and a split column can be left with no legal place for a contact, and no route for its net at any spread. Two split columns side by side keep Gat.b between the pads that face each other. A contacted diffusion beside a split column must also keep its contact's Metal1 M1.b from the pad on its side, the NMOS pad for a diffusion on the left and the PMOS pad for one on the right. A wide device lets its cut move away from the pad, but a narrow one leaves it no room. A 0.32 um NMOS has its only cut position 130 nm below the pad's Metal1, so the pad must also sit 125 nm clear of the contact sideways, and the split column then moves out until it does. Without this, such a diffusion had no legal contact at any spread. The scaling case PASS18, XX2_1 with XN0's drain on XNOR instead of XOR, failed all 24 attempts that way. A column with one device only has a stripe over its own row, and its row neighbours end their Activ at their contacts.
 
 The cell is the placement plus half of Act.b on each side (or half of Gat.b beyond a contact pad that reaches further), rounded up to whole sites, and the placement can be shifted inside the spare width (left, centred, or with the first output's diffusion on a Metal2 track).
 
@@ -89,6 +89,24 @@ round  spread of each gate  Metal2 and Via1 cost
 4      two steps            Metal2 5 times Metal1, Via1 as 1 um of it
 5      three steps          as above
 =====  ===================  =========================================
+
+The search and the bookkeeping around it are compiled code, in ``sulvo/_maze.c``, which pip builds from the project's source with ``-O2 -ffp-contract=off`` and no ``-march``. ``Maze`` holds the grid as flat integer lists (each real node's neighbours and edges, each virtual node's links) and runs one A* search from the net's tree and its first terminal group to the cheapest terminal of the others, inside the window of columns. The heap is ordered by the estimate and then by the order of the pushes, as Python's heapq orders its tuples, and every sum is rounded as Python rounds it, so the compiled search finds the same path as the Python search it replaced, ties included. That search is kept in ``tests/reference_search.py``, and ``tests/test_maze.py`` holds the two to the same result on small grids and over every search of one MAJ3_1 negotiation. ``Conflicts`` finds the resources that a resource's shapes come too close to, the first time they are asked for, from the shapes sorted by layer, band of height and left edge. ``fill_costs`` writes a net's cost of every resource in one pass, and ``near`` answers the grid's and the artwork's questions of which fixed shapes or other nets' wires are within a space of a rectangle. The Magic scripts of the three library cells and the eight scaling cases of that time came out byte for byte the same with the compiled search as without it.
+
+A negotiation start ends when 12 rounds (``STALL``) have passed without fewer conflicts than its best, or after 100 rounds. We also tried two further rules on every library cell and scaling case. The first gave up a start whose fewest conflicts after 20 rounds were still more than a fifth of its first round's. Set from the conflict counts of every start of those builds, it lost no start that routed there, and saved about 16 % of the rounds. In the builds themselves it made MUX2T_1 12 sites wide instead of 11 and SCALE28 21 instead of 20. A net's window stays grown from one start to the next, so a start that ends sooner changes the starts after it. The second gave every gate that four or more nets cross (nets with a contact or stripe on both sides of it) room for a wire before the first round. It made SCALE28 22 sites and PASS26 24, and with targeted rounds instead of the every-gate start in large cells it made PASS58 66 sites instead of 55. Both rules are therefore left out. The figures come from one build of each case with ``sulvo build --jobs 2`` on two cores, at commit c4132bb with each rule added as a switch (since removed), four such builds running side by side on the machine's other cores.
+
+==========  ============  ===============  ==============  ======================================
+case        neither rule  round count      gates crossed   crossings, then targeted rounds in the
+                          rule             by four nets    three cells of more than 16 gates
+==========  ============  ===============  ==============  ======================================
+MUX2T_1     11 sites      12 sites         11 sites        not run
+SCALE28     20            21               22              not run
+PASS26      21            21               24              not run
+SCALE42     34 (10 s)     34               34              32 (45 s)
+SCALE56     44 (8 s)      44               44              44 (57 s)
+PASS58      55 (96 s)     55               55              66 (178 s)
+==========  ============  ===============  ==============  ======================================
+
+MAJ3_1, XX2_1, SCALE14, PASS18, PASS20 and PASS20S had the same width under both rules and with neither. The round count rule was off in the last column, and thresholds of three and five crossings there gave PASS58 66 sites as well.
 
 A step is the extra room that makes a gate's column a Metal1 track beside two contacts. The cheaper Metal2 lets the negotiation use it for the crossings of a pass-dense cell before it stalls on Metal1, and it is kept out of the earlier rounds so that a cell which routes there keeps its Metal2 free for the block router. A failure in the last round fails the attempt, so a placement is routed at most ten times.
 
@@ -140,7 +158,7 @@ Scaling
 
 The release needs cells of 26 to 60 devices (FA_1, CMPR42_1, CMPR42_2). Nearly all of a build's time is spent negotiating routes, and most of that in negotiations that fail and lead to a wider gate spread. We keep the router's model (real shapes as resources, conflicts by spacing rule, negotiated congestion) and made four changes, whose result was measured on MAJ3_1 and on the scaling cases in ``tests/cases/scaling`` (static cells of 14, 28, 42 and 56 devices). ``make bench`` times them (Run-time budget, section Cell build).
 
-Cheaper rounds. The cost of every resource for a net is now computed at once with numpy before the net's search, the occupancy of a route is added and removed as whole arrays, and the conflicts of a shape are found by a sorted sweep over arrays of the shapes on its layer. The search itself runs over integer node ids. These keep every tie in the same order as before. No recorded run compares MAJ3_1's Magic script with and without them.
+Cheaper rounds. The cost of every resource for a net is computed at once before the net's search, the occupancy of a route is added and removed as whole arrays, and the conflicts of a shape are found from the shapes sorted by layer and position. The search runs over integer node ids in compiled code (section Routing). These keep every tie in the same order as before.
 
 Windows. Each net is searched inside a window of grid columns that spans its diffusion contacts and gate stripes, widened by three columns on each side (``WINDOW``), over the full cell height. A net still in conflict after two rounds gets a window twice as wide, and then the whole cell, and it keeps the wider window for the rest of the attempt. If nothing joins inside the window (every pin candidate outside it, say), the window grows at once. A net that is routable at all is therefore never lost to its window. The polish pass searches over the whole cell.
 
@@ -152,7 +170,7 @@ More changes came from the scaling cases. A placement gets four rounds of target
 
 Every scaling case builds clean. The build times and widths are in Run-time budget (section Cell build), and the targets they still miss are listed in ``signoff/pending``.
 
-Pass-dense cells. The compressors are made mostly of pass devices and transmission gates, and such cells did not route at first. The project's pass-dense cases are a 4:1 transmission-gate multiplexer (PASS20), three 2:1 multiplexers on one select (PASS20S), a transmission-gate full adder (PASS26) and a 58-device 4-2 compressor in XOR-MUX form with three XOR-XNOR modules (PASS58), each checked in ngspice over every input vector by ``tests/test_scaling_cases.py``. Four things stood in their way, and each has its change.
+Pass-dense cells. The compressors are made mostly of pass devices and transmission gates, and such cells did not route at first. The project's pass-dense cases are a 4:1 transmission-gate multiplexer (PASS20), three 2:1 multiplexers on one select (PASS20S), a transmission-gate full adder (PASS26) and a 58-device 4-2 compressor in XOR-MUX form with three XOR-XNOR modules (PASS58), each checked in ngspice over every input vector by ``tests/test_scaling_cases.py``. PASS18, added later, is XX2_1 with one drain on the wrong node (section Floorplan). Four things stood in their way, and each has its change.
 
 * Split columns. Every transmission gate was its own split column, whose two staggered pads fill the band between the rows and push the neighbours out. The gates of a 2:1 multiplexer are now one group whose rows cross in the diffusion instead (section Placement), so a multiplexer tree has whole gate columns only.
 * No legal contact. A whole gate between a contacted diffusion and a split column could be left with no place for a poly contact, so its net could not be routed at any spread. A split column now keeps room for a pad on its neighbours' columns (section Floorplan).

@@ -1,4 +1,5 @@
-/* A* maze search of the router (sulvo/routing.py), compiled.
+/* The router's inner loops (sulvo/routing.py): the A* maze search, conflicts between resources,
+ * costs, and nearness of shapes.
  *
  * The search visits nodes, pushes them on the heap and breaks ties exactly as the reference search
  * in tests/reference_search.py does, so that both give the same path. Built with -ffp-contract=off so
@@ -608,7 +609,11 @@ get_array(PyObject *object, Py_buffer *view, char kind, int writable, Py_ssize_t
     int real = kind == 'd' && strcmp(format, "d") == 0;
     if (view->itemsize != 8 || !(integer || real) ||
         (length >= 0 && view->len / 8 != length)) {
-        PyErr_Format(PyExc_ValueError, "%s must be %s, %zd long", what, kind == 'q' ? "int64" : "float64", length);
+        if (length >= 0)
+            PyErr_Format(PyExc_ValueError, "%s must be %s, %zd long", what, kind == 'q' ? "int64" : "float64",
+                         length);
+        else
+            PyErr_Format(PyExc_ValueError, "%s must be %s", what, kind == 'q' ? "int64" : "float64");
         PyBuffer_Release(view);
         return -1;
     }
@@ -621,8 +626,6 @@ typedef struct {
     PyObject_HEAD
     int64_t count, shapes, layers;
     int64_t *rows;              /* layer, x1, y1, x2, y2, resource; sorted by layer, then x1 */
-    int64_t *layer_start;       /* rows of each layer */
-    int64_t *widest;            /* widest shape of each layer */
     /* each layer cut into bands of rows; a bin holds the rows that reach into one band of one layer,
        sorted by x1, with its widest shape */
     int64_t bands, band_low, band_height;
@@ -659,8 +662,6 @@ conflicts_dealloc(Conflicts *self)
     PyMem_Free(self->found);
     PyMem_Free(self->found_count);
     PyMem_Free(self->rows);
-    PyMem_Free(self->layer_start);
-    PyMem_Free(self->widest);
     PyMem_Free(self->bin_start);
     PyMem_Free(self->bin_rows);
     PyMem_Free(self->bin_widest);
@@ -787,14 +788,12 @@ conflicts_init(Conflicts *self, PyObject *args, PyObject *kwargs)
         }
     int64_t *order = PyMem_Malloc(sizeof(int64_t) * (shapes ? shapes : 1));
     self->rows = PyMem_Malloc(sizeof(int64_t) * 6 * (shapes ? shapes : 1));
-    self->layer_start = PyMem_Calloc(self->layers + 1, sizeof(int64_t));
-    self->widest = PyMem_Calloc(self->layers, sizeof(int64_t));
     self->own_start = PyMem_Calloc(self->count + 1, sizeof(int64_t));
     self->own_rows = PyMem_Malloc(sizeof(int64_t) * (shapes ? shapes : 1));
     self->found = PyMem_Calloc(self->count ? self->count : 1, sizeof(int64_t *));
     self->found_count = PyMem_Calloc(self->count ? self->count : 1, sizeof(int64_t));
     self->met = PyMem_Calloc(self->count ? self->count : 1, sizeof(uint64_t));
-    if (!order || !self->rows || !self->layer_start || !self->widest || !self->own_start || !self->own_rows ||
+    if (!order || !self->rows || !self->own_start || !self->own_rows ||
         !self->found || !self->found_count || !self->met) {
         PyMem_Free(order);
         PyBuffer_Release(&shapes_view);
@@ -811,13 +810,8 @@ conflicts_init(Conflicts *self, PyObject *args, PyObject *kwargs)
     PyBuffer_Release(&shapes_view);
     for (int64_t index = 0; index < shapes; index++) {
         const int64_t *row = self->rows + 6 * index;
-        self->layer_start[row[0] + 1]++;
         self->own_start[row[5] + 1]++;
-        if (row[3] - row[1] > self->widest[row[0]])
-            self->widest[row[0]] = row[3] - row[1];
     }
-    for (int64_t index = 0; index < self->layers; index++)
-        self->layer_start[index + 1] += self->layer_start[index];
     for (int64_t index = 0; index < self->count; index++)
         self->own_start[index + 1] += self->own_start[index];
     int64_t *fill = PyMem_Calloc(self->count ? self->count : 1, sizeof(int64_t));

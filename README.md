@@ -21,6 +21,7 @@ Run the unit tests, build, and sign off:
 | tool | used for |
 |---|---|
 | Python 3.11 | the synthesiser and characteriser (networkx, numpy, klayout from PyPI, installed by `make`) |
+| gcc and Python's headers | the router's compiled search, `sulvo/_maze.c`, which pip builds when `make` installs the package |
 | Magic 8.3 | painting, GDS, LEF and extraction |
 | ngspice | sizing benches and characterisation |
 | OpenROAD (`openroad`) | the pin-access test, tests/test_pin_access.py |
