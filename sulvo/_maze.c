@@ -27,6 +27,7 @@ typedef struct {
     int64_t real;               /* real nodes: 0 .. real - 1; virtual nodes follow */
     int64_t total;
     int64_t resources;          /* resource ids run from 0 to resources - 1; -1 is a link with nothing drawn */
+    int ready;                  /* set up in full */
     int64_t *next_start, *next_other, *next_edge;
     int64_t *node_resource, *column, *at_x, *at_y;
     int64_t *link_start, *link_node, *link_resource;
@@ -191,6 +192,7 @@ maze_init(Maze *self, PyObject *args, PyObject *kwargs)
         PyErr_NoMemory();
         return -1;
     }
+    self->ready = 1;
     return 0;
 }
 
@@ -396,7 +398,7 @@ static int
 visit(Maze *self, Bounds *bounds, int64_t node, double total, int64_t from, int count, int64_t first,
       int64_t second)
 {
-    if (self->seen[node] == self->search && !(total < self->best[node]))
+    if (!(total < (self->seen[node] == self->search ? self->best[node] : INFINITY)))
         return 0;
     self->seen[node] = self->search;
     self->best[node] = total;
@@ -423,7 +425,7 @@ maze_search(Maze *self, PyObject *args, PyObject *kwargs)
     if (!PyArg_ParseTupleAndKeywords(args, kwargs, "OOOOLL", keywords, &costs_object, &tree_object, &sources_object,
                                      &targets_object, &low, &high))
         return NULL;
-    if (self->next_start == NULL) {
+    if (!self->ready) {
         PyErr_SetString(PyExc_RuntimeError, "the maze was never set up");
         return NULL;
     }
@@ -542,7 +544,7 @@ maze_reaching(Maze *self, PyObject *args)
     long long low, high;
     if (!PyArg_ParseTuple(args, "OLL", &virtuals_object, &low, &high))
         return NULL;
-    if (self->next_start == NULL) {
+    if (!self->ready) {
         PyErr_SetString(PyExc_RuntimeError, "the maze was never set up");
         return NULL;
     }
@@ -638,6 +640,7 @@ typedef struct {
     int64_t scratch_capacity;
     uint64_t *met;              /* the search in which a resource was last met */
     uint64_t search;
+    int ready;                  /* set up in full */
 } Conflicts;
 
 static const int64_t *sort_rows;
@@ -824,7 +827,10 @@ conflicts_init(Conflicts *self, PyObject *args, PyObject *kwargs)
         self->own_rows[self->own_start[resource] + fill[resource]++] = index;
     }
     PyMem_Free(fill);
-    return conflicts_bin(self);
+    if (conflicts_bin(self))
+        return -1;
+    self->ready = 1;
+    return 0;
 }
 
 static int
@@ -909,7 +915,7 @@ conflicts_find(Conflicts *self, int64_t resource)
 static int
 conflicts_ready(Conflicts *self)
 {
-    if (self->rows == NULL) {
+    if (!self->ready) {
         PyErr_SetString(PyExc_RuntimeError, "the conflict table was never set up");
         return -1;
     }

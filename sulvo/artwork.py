@@ -39,8 +39,11 @@ class Artwork:
     nwell: Rect = None
     psd: list = field(default_factory=list)
 
+    changes: int = 0                                    # wires added, so that tables of them can be made again
+
     def add(self, layer, net, rect):
         self.wires.setdefault((layer, net), []).append(rect)
+        self.changes += 1
 
     def pin_shapes(self, net):
         """The pin rectangle, then the rest of the net's Metal1 as rectangles that do not overlap it."""
@@ -183,9 +186,11 @@ def _others_clear(art, layer, net, rect, grid):
 
 
 def _layer_table(art, layer, grid):
-    """Every shape of the layer with its clearance, made again only when the layer's wires have changed."""
+    """Every shape of the layer with its clearance, made again when a wire has been added or a net's list
+    has changed; wires are only ever added through Artwork.add."""
     tables = art.__dict__.setdefault("_tables", {})
-    keys = tuple(sorted((net, id(rects), len(rects)) for (each, net), rects in art.wires.items() if each == layer))
+    keys = (art.changes, tuple(sorted((net, id(rects), len(rects))
+                                      for (each, net), rects in art.wires.items() if each == layer)))
     found = tables.get(layer)
     if found is None or found[0] != keys:
         shapes = [(net, shape) for (each, net), rects in art.wires.items() if each == layer for shape in rects]

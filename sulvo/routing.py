@@ -463,6 +463,7 @@ class Router:
         self.owner_code = {net: code for code, net in enumerate(owners, 1)}
         self.owners = numpy.array([self.owner_code.get(resource.allowed, 0) for resource in grid.resources],
                                   dtype=numpy.int64)
+        self.is_pin = [resource.name[0] == "pin" for resource in grid.resources]
         self.history = numpy.zeros(count)
         # uses of each resource and of its conflicting neighbours, in all and by net
         self.load = numpy.zeros(count, dtype=numpy.int64)
@@ -522,7 +523,7 @@ class Router:
         if own is None:
             own = self.own[net] = numpy.zeros(self.count, dtype=numpy.int64)
         self.grid.table.add((self.load, own), resources, sign)
-        pins = [resource for resource in resources if self.grid.resources[resource].name[0] == "pin"]
+        pins = [resource for resource in resources if self.is_pin[resource]]
         if pins:
             kept = numpy.concatenate([self._kept_metal2(pin) for pin in pins])
             numpy.add.at(self.keep, kept, sign)

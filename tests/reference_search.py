@@ -23,7 +23,7 @@ class ReferenceMaze:
         column, at_x, at_y = router.column, router.at_x, router.at_y
         node_resource, next_to = router.node_resource, router.next_to
         inf = math.inf
-        costs = list(costs) + [0.0]    # resource -1: a link with nothing drawn
+        costs = [float(cost) for cost in costs] + [0.0]    # resource -1: a link with nothing drawn
         targets = set(targets)
         entry = {}
         for virtual in sorted(targets):

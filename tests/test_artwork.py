@@ -85,3 +85,14 @@ def test_landing_grows_across_and_along(grid):
     grown = artwork._extend(art, M1, "A", landing, least, grid)
     assert grown is not None and grown.area >= least and grown.contains(landing)
     assert artwork._others_clear(art, M1, "A", grown, grid)
+
+
+def test_clearance_table_follows_wires_made_again(grid):
+    """A net's wires removed and added again, in a list that may reuse the old one's id, are seen afresh."""
+    art = artwork.Artwork("CELL", 4800, 3780)
+    far, near = Rect(3000, 1000, 3160, 1160), Rect(1200, 1000, 1360, 1160)
+    probe = Rect(1000, 1000, 1160, 1160)
+    for round_number in range(20):
+        art.add(M1, "B", far if round_number % 2 else near)
+        assert artwork._others_clear(art, M1, "A", probe, grid) is bool(round_number % 2)
+        del art.wires[(M1, "B")]

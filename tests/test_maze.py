@@ -328,3 +328,32 @@ def test_near_refuses_garbled_rows():
         near(numpy.zeros(5, dtype=numpy.int64), 0, 0, 0, 1, 1, 0)
     with pytest.raises(ValueError):
         near(numpy.zeros(6), 0, 0, 0, 1, 1, 0)
+
+
+def test_a_total_past_the_largest_float_is_no_path():
+    router = lattice(3, 1, links=[[(0, 0, -1)], [(2, 0, 6)]])
+    router.count = 7
+    compiled, reference = both(router)
+    costs = numpy.ones(router.count)
+    costs[2] = costs[6] = 1.7e308
+    first = router.first_virtual
+    assert reference.search(costs, [], [first], [first + 1], 0, 2) is None
+    assert compiled.search(costs, [], [first], [first + 1], 0, 2) is None
+
+
+def test_a_maze_whose_set_up_failed_cannot_be_searched():
+    router = lattice(2, 2, links=[[(0, 0, -1)], [(1, 1, -1)]])
+    lists = maze_lists(router)
+    lists["link_node"] = [0, 99]
+    maze = Maze.__new__(Maze)
+    with pytest.raises(ValueError):
+        maze.__init__(**lists)
+    with pytest.raises(RuntimeError, match="never set up"):
+        maze.search(numpy.ones(router.count), [], [4], [5], 0, 1)
+    with pytest.raises(RuntimeError, match="never set up"):
+        maze.reaching([4], 0, 1)
+    table = Conflicts.__new__(Conflicts)
+    with pytest.raises(ValueError):
+        table.__init__(numpy.array([(0, 10, 0, 5, 10, 0)], dtype=numpy.int64), [180], [0])
+    with pytest.raises(RuntimeError, match="never set up"):
+        table.of(0)
