@@ -179,7 +179,7 @@ Pass-dense cells. The compressors are made mostly of pass devices and transmissi
 
 The candidates of a large cell also differ more than before (section Group order, ``VARIETY``), and a worker stops an attempt that can no longer be chosen (section The build).
 
-The result is in Run-time budget (section Cell build), from ``make bench`` at f58f97d on a fresh clone. Every pass-dense case builds clean, and CI's ``signoff run signoff/scaling.toml`` passes drc, lvs, pex, lef and abutment on all eight scaling cases. Each pass-dense case misses its width target, and all but PASS26 miss their time targets. PASS20 routes in the every-gate rounds, at 20 sites against 16 for its placement before any spread and 14 allowed. PASS26 and PASS58 route on their second placement, tried after the first had routed wider (section The build). PASS58 so came down from 66 sites to 55, and its build went from 417 s at c2ce1d7 to 1204 s, because the second placement is routed as well. The code before the pass-dense changes had no clean attempt of PASS20 in 900 s (Design review, section Pass-dense review). The static cases keep their widths, and the two largest are about six times faster than at b7abf50 (40 s and 54 s against 184 s and 339 s), because they no longer spend four targeted rounds first. The two smaller ones are slower than there (26 s and 98 s against 10 s and 51 s), because their later placements are tried and none routes at its own width.
+The result is in Run-time budget (section Cell build), from ``make bench`` at bd4655a on a fresh clone. Every pass-dense case builds clean, and CI's ``signoff run signoff/scaling.toml`` passes drc, lvs, pex, lef and abutment on all nine scaling cases. Each case builds within its time, XX2_1 in 30 s at its limit and PASS58 in 115 s, and each that built before the search was compiled is as wide as then, which misses every width target but MAJ3_1's. The bench at f58f97d, with the Python search, took 1204 s for PASS58, 112 s for XX2_1 and 225 s for PASS20S, where the bench at bd4655a took 115 s, 30 s and 41 s. PASS20 routes in the every-gate rounds, at 20 sites against 16 for its placement before any spread and 14 allowed. PASS26 and PASS58 route on their second placement, tried after the first had routed wider (section The build), which brought PASS58 from 66 sites to 55. Every placement of PASS58 is 43 to 45 sites before any spread and 54 to 56 with every gate spread one step, and in single routings of its second placement with half or a third of its gates spread (48 to 50 sites) hundreds of conflicts were left. The code before the pass-dense changes had no clean attempt of PASS20 in 900 s (Design review, section Pass-dense review).
 
 We kept the router and did not take the other ways that were open. Placing a large cell as its modules, each routed in a window of its own and joined on Metal2, would need a second router for the joins, and in these cells the nets that join the modules (inputs that reach every module, selects that reach several multiplexers) are most of the wiring, so the join would be most of the problem, as with clusters below. A Metal2 plan of horizontal tracks with pins reached through a local keep-out would change every pin and the pin-access test with it, at a time when the block that the pins must serve is not built yet. Pads shared between split columns on one select lose most of their point once a multiplexer's gates are whole columns.
 

@@ -216,3 +216,41 @@ The changes for pass-dense cells went through one review by a reader who had no 
      - low
      - The draft gave no reasons for leaving out module windows and a Metal2 track plan, and the case of a module wider than its share of the cell does not apply without modules.
      - The reasons are in Architecture, section Scaling.
+
+Router review
+-------------
+
+The compiled router went through one review by a reader who had no part in it. It read the requirement (the maze search in compiled code with the same costs and tie order, grid construction and conflict queries below the search in the profile, starts that cannot converge stopped by a count of rounds, a first spread from the routing demand, narrower cells, the review's 18-device netlist built) and the changed design at commit bd4655a, and tried to break it on a copy of that code, on two to four cores beside other work. What held: 90,000 searches on small lattices with random costs, ties, infinite costs, repeated ids and windows, and 4,073 searches of whole negotiations of XX2_1, MUX2T_1, PASS18 and SCALE14, gave the same result in the compiled search as in ``tests/reference_search.py``. Fifteen placements of five cells at three spreads, both Metal2 costs and all three offsets gave the same routes as at 676613a, or the same error. The conflicts of every resource of five cells' grids (53,248 resources) matched a brute force, and 20,000 to 50,000 calls of each compiled entry point left the memory in use flat. Its profile of one PASS58 routing put the search first, at 33 % of the time. It did not run sign-off, the whole test suite, or the builds of six of the scaling cases. The last column says what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 7 30 30
+
+   * - no.
+     - severity
+     - case
+     - what was done
+   * - 1
+     - medium
+     - The documents still described the Python search, the build's need for a C compiler was nowhere, and the two rules of the requirement's third item that were tried and left out had no record of their figures.
+     - Architecture, sections Routing and Scaling, describe the compiled search and give the widths under each rule with the run that made them. The README names gcc among the tools.
+   * - 2
+     - medium
+     - PASS58 builds in 105 s at 55 sites, against the 46 that the requirement asks for.
+     - Not met, and a row of ``signoff/pending`` with the figure of the ``make bench`` run. Every placement of PASS58 is 43 to 45 sites before any spread and 54 to 56 with every gate spread one step, and spreads of half the gates or fewer left hundreds of conflicts.
+   * - 3
+     - low
+     - A target whose total cost overflowed to infinity was taken by the compiled search on first sight, where the Python search drops it. No real cost comes near.
+     - The compiled search refuses such a total as the Python one does. ``tests/test_maze.py`` has the case.
+   * - 4
+     - low
+     - A maze whose set-up raised could still be searched, and crashed the interpreter.
+     - Both compiled types keep a flag that only a set-up run to its end sets, and refuse to be used without it. ``tests/test_maze.py`` has the case for each.
+   * - 5
+     - low
+     - The artwork's table of each layer's wires was keyed on each net's list by its id and length. A list removed and made again at the same length can take the old one's id, and gave stale answers in half of 200 trials.
+     - ``Artwork.add`` counts the wires added and the key holds the count. ``tests/test_artwork.py`` removes and adds a net's wire 20 times and checks each answer. A rectangle replaced inside a list, which no code does, is still not seen.
+   * - 6
+     - low
+     - Picking the pin resources of a route by their names was third in the profile, at 7 %.
+     - The router flags its pin resources once.

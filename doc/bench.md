@@ -1,22 +1,22 @@
 # Run-time budget
 
-Made by `benches/budget.py` on CPUs 0,1 (`make bench` runs it on CPUs 0,1) on 2026-12-20, at commit f58f97d, with 2 cores given. Core-seconds are the CPU time of each command and of every process it waited for.
+Made by `benches/budget.py` on CPUs 0,1 (`make bench` runs it on CPUs 0,1) on 2026-12-21, at commit bd4655a, with 2 cores given. Core-seconds are the CPU time of each command and of every process it waited for.
 
 | part | wall (s) | core-seconds |
 |---|---|---|
-| unit tests | 35 | 41 |
-| cell build | 137 | 216 |
-| sign-off extraction | 1 | 1 |
-| XX2_1 typ_1p20V_27C | 7 | 13 |
-| XX2_1 slow_1p08V_125C | 8 | 14 |
-| MUX2T_1 typ_1p20V_27C | 9 | 18 |
-| MUX2T_1 slow_1p08V_125C | 10 | 19 |
-| MAJ3_1 typ_1p20V_27C | 9 | 17 |
-| MAJ3_1 slow_1p08V_125C | 10 | 19 |
-| STANDIN typ_1p20V_27C | 136 | 258 |
-| STANDIN slow_1p08V_125C | 159 | 312 |
-| driven-input bench | 63 | 124 |
-| signoff run | 238 | 376 |
+| unit tests | 72 | 77 |
+| cell build | 38 | 65 |
+| sign-off extraction | 3 | 3 |
+| XX2_1 typ_1p20V_27C | 17 | 32 |
+| XX2_1 slow_1p08V_125C | 20 | 36 |
+| MUX2T_1 typ_1p20V_27C | 24 | 46 |
+| MUX2T_1 slow_1p08V_125C | 23 | 43 |
+| MAJ3_1 typ_1p20V_27C | 17 | 32 |
+| MAJ3_1 slow_1p08V_125C | 25 | 47 |
+| STANDIN typ_1p20V_27C | 241 | 463 |
+| STANDIN slow_1p08V_125C | 262 | 517 |
+| driven-input bench | 112 | 221 |
+| signoff run | 205 | 394 |
 
 STANDIN is five extracted MAJ3_1 in three levels (60 devices, five inputs, three outputs), a stand-in for CMPR42_1 and CMPR42_2. The grids are subsets of the kit's 7x7 index with both ends kept:
 
@@ -31,12 +31,12 @@ The release has 10 cells. The projection counts each of the 2 compressors as STA
 
 | corner | small cell (core-s) | compressor (core-s) |
 |---|---|---|
-| typ_1p20V_27C | 18 | 258 |
-| slow_1p08V_125C | 19 | 312 |
+| typ_1p20V_27C | 46 | 463 |
+| slow_1p08V_125C | 47 | 517 |
 
-Projected: 1440 core-seconds, 12.0 minutes on two cores, against a budget of 25 minutes. The budget holds.
+Projected: 2705 core-seconds, 22.5 minutes on two cores, against a budget of 25 minutes. The budget holds.
 
-The parts of today's `make check` above, without STANDIN, took 8.8 minutes of wall time together, against 50 for the whole release.
+The parts of today's `make check` above, without STANDIN, took 9.2 minutes of wall time together, against 50 for the whole release.
 
 ## Cell build
 
@@ -44,19 +44,35 @@ Each cell is built alone with `sulvo build --jobs 2`. The lower bound is the gat
 
 | cell | wall (s) | core-seconds | width (sites) | gate columns | lower bound (sites) | allowed (s, sites) |
 |---|---|---|---|---|---|---|
-| XX2_1 | 112 | 171 | 14 | 9 | 10 | 60, 13 |
-| MUX2T_1 | 40 | 68 | 11 | 6 | 7 | 60, 9 |
-| MAJ3_1 | 6 | 12 | 8 | 6 | 7 | 10, 8 |
-| SCALE14 | 26 | 47 | 11 | 7 | 8 | 60, 10 |
-| SCALE28 | 98 | 168 | 20 | 14 | 15 | 60, 19 |
-| SCALE42 | 40 | 55 | 34 | 21 | 23 | 60, 29 |
-| SCALE56 | 54 | 107 | 44 | 28 | 30 | 60, 39 |
-| PASS20 | 151 | 238 | 20 | 10 | 11 | 120, 14 |
-| PASS20S | 225 | 363 | 24 | 10 | 11 | 120, 14 |
-| PASS26 | 98 | 161 | 21 | 13 | 14 | 120, 18 |
-| PASS58 | 1204 | 1996 | 55 | 29 | 31 | 300, 40 |
+| XX2_1 | 30 | 46 | 14 | 9 | 10 | 30, 13 |
+| MUX2T_1 | 13 | 21 | 11 | 6 | 7 | 60, 9 |
+| MAJ3_1 | 4 | 6 | 8 | 6 | 7 | 10, 8 |
+| SCALE14 | 9 | 15 | 11 | 7 | 8 | 60, 10 |
+| SCALE28 | 28 | 44 | 20 | 14 | 15 | 60, 19 |
+| SCALE42 | 9 | 13 | 34 | 21 | 23 | 60, 29 |
+| SCALE56 | 14 | 26 | 44 | 28 | 30 | 60, 39 |
+| PASS18 | 26 | 43 | 18 | 9 | 10 | 60, 13 |
+| PASS20 | 32 | 52 | 20 | 10 | 11 | 60, 14 |
+| PASS20S | 41 | 68 | 24 | 10 | 11 | 60, 14 |
+| PASS26 | 20 | 34 | 21 | 13 | 14 | 60, 18 |
+| PASS58 | 115 | 180 | 55 | 29 | 31 | 240, 40 |
 
-Targets missed: XX2_1 took 112 s, more than 60; XX2_1 is 14 sites wide, more than 13; MUX2T_1 is 11 sites wide, more than 9; SCALE14 is 11 sites wide, more than 10; SCALE14 took 26 s, slower than 10 s at b7abf50; SCALE28 took 98 s, more than 60; SCALE28 is 20 sites wide, more than 19; SCALE28 took 98 s, slower than 51 s at b7abf50; SCALE42 is 34 sites wide, more than 29; SCALE56 is 44 sites wide, more than 39; PASS20 took 151 s, more than 120; PASS20 is 20 sites wide, more than 14; PASS20S took 225 s, more than 120; PASS20S is 24 sites wide, more than 14; PASS26 is 21 sites wide, more than 18; PASS58 took 1204 s, more than 300; PASS58 is 55 sites wide, more than 40.
+Targets missed: XX2_1 is 14 sites wide, more than 13; MUX2T_1 is 11 sites wide, more than 9; SCALE14 is 11 sites wide, more than 10; SCALE28 is 20 sites wide, more than 19; SCALE42 is 34 sites wide, more than 29; SCALE56 is 44 sites wide, more than 39; PASS18 is 18 sites wide, more than 13; PASS20 is 20 sites wide, more than 14; PASS20S is 24 sites wide, more than 14; PASS26 is 21 sites wide, more than 18; PASS58 is 55 sites wide, more than 40.
+
+## Profile
+
+One routing of PASS58's first placement with every gate spread one step, as an attempt runs it (`benches/budget.py --profile PASS58`, one core). PASS58 placement 0 level 1: 13.7 s without the profiler, 16.9 s with it; congestion left after 4 starts. The entries that took the most time of their own under cProfile:
+
+| entry | calls | own (s) | share of the run | cumulative (s) |
+|---|---|---|---|---|
+| <method 'search' of 'sulvo._maze.Maze' objects> | 14378 | 5.1 | 30 % | 5.1 |
+| <method 'add' of 'sulvo._maze.Conflicts' objects> | 7560 | 2.1 | 13 % | 2.1 |
+| routing.py:525 <listcomp> | 7560 | 1.2 | 7 % | 1.2 |
+| <built-in method sulvo._maze.fill_costs> | 3792 | 0.9 | 5 % | 0.9 |
+| routing.py:584 _route_net | 3792 | 0.7 | 4 % | 8.8 |
+| routing.py:513 <listcomp> | 322 | 0.5 | 3 % | 1.0 |
+| <method 'extend' of 'list' objects> | 339599 | 0.5 | 3 % | 0.9 |
+| routing.py:209 _build | 1 | 0.5 | 3 % | 2.9 |
 
 ## Time step
 
