@@ -597,6 +597,18 @@ static PyTypeObject MazeType = {
     .tp_methods = maze_methods,
 };
 
+/* whether a rectangle and a row's (x1, y1, x2, y2 from its second place) touch or come closer than space */
+
+static inline int
+within(int64_t x1, int64_t y1, int64_t x2, int64_t y2, const int64_t *row, int64_t space)
+{
+    int64_t dx = (x1 > row[1] ? x1 : row[1]) - (x2 < row[3] ? x2 : row[3]);
+    int64_t dy = (y1 > row[2] ? y1 : row[2]) - (y2 < row[4] ? y2 : row[4]);
+    dx = dx > 0 ? dx : 0;
+    dy = dy > 0 ? dy : 0;
+    return (dx == 0 && dy == 0) || dx * dx + dy * dy < space * space;
+}
+
 /* arrays shared with numpy */
 
 static int
@@ -889,11 +901,7 @@ conflicts_find(Conflicts *self, int64_t resource)
                 if (other == resource || self->met[other] == self->search ||
                     (owner != 0 && self->owners[other] == owner))
                     continue;
-                int64_t dx = (a[1] > b[1] ? a[1] : b[1]) - (a[3] < b[3] ? a[3] : b[3]);
-                int64_t dy = (a[2] > b[2] ? a[2] : b[2]) - (a[4] < b[4] ? a[4] : b[4]);
-                dx = dx > 0 ? dx : 0;
-                dy = dy > 0 ? dy : 0;
-                if (dx * dx + dy * dy < space * space || (dx == 0 && dy == 0)) {
+                if (within(a[1], a[2], a[3], a[4], b, space)) {
                     self->met[other] = self->search;
                     if (scratch_add(self, &size, other))
                         return -1;
@@ -1092,11 +1100,7 @@ near(PyObject *Py_UNUSED(module), PyObject *args)
         if (row[0] != layer)
             continue;
         int64_t gap = space >= 0 ? space : row[5];
-        int64_t dx = (x1 > row[1] ? x1 : row[1]) - (x2 < row[3] ? x2 : row[3]);
-        int64_t dy = (y1 > row[2] ? y1 : row[2]) - (y2 < row[4] ? y2 : row[4]);
-        dx = dx > 0 ? dx : 0;
-        dy = dy > 0 ? dy : 0;
-        if ((dx == 0 && dy == 0) || dx * dx + dy * dy < gap * gap) {
+        if (within(x1, y1, x2, y2, row, gap)) {
             PyObject *item = PyLong_FromLongLong(index);
             if (item == NULL || PyList_Append(found, item))
                 Py_CLEAR(found);

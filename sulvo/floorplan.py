@@ -278,7 +278,7 @@ def _stripes(column, x, rects, rules):
     p_bottom = p_y + pad // 2 - gat_a
     if n_top < n_rect.y2 + gat_c or p_bottom > p_rect.y1 - gat_c or p_bottom - n_top < gat_b:
         raise SulvoError(f"no room between the rows for the split gate at x = {x / 1000:g} um")
-    landing = (cut + 2 * rules["M1.c"], cut + 2 * rules["M1.c1"])
+    landing = landing_size(rules)
     stripes = []
     for net, side, y, stripe, strap in (
         (column.n.gate, -1, n_y, Rect(x - half, n_rect.y1 - gat_c, x + half, n_top),
@@ -297,6 +297,11 @@ def _stripes(column, x, rects, rules):
     return stripes
 
 
+def landing_size(rules):
+    """Width and height of the Metal1 over a poly contact's cut."""
+    return rules["Cnt.a"] + 2 * rules["M1.c"], rules["Cnt.a"] + 2 * rules["M1.c1"]
+
+
 def _finger(columns, index, row):
     """The device of a row in a gate column, or None where there is no such gate."""
     if 0 <= index < len(columns) and columns[index].kind == "gate":
@@ -309,7 +314,7 @@ def _pad_crowds(diff_x, gate_x, row, width, gate, template, rules):
     Metal1 of a diffusion contact beside it, with the contact's cut as far from the pad as the
     diffusion allows. A narrow device leaves its contact no room to move away."""
     cut = rules["Cnt.a"]
-    landing = (cut + 2 * rules["M1.c"], cut + 2 * rules["M1.c1"])
+    landing = landing_size(rules)
     if row == "n":
         edge = nm(template.nmos_band().top)
         pad_y = edge + rules["Cnt.e"] + cut // 2

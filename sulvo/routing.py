@@ -568,7 +568,11 @@ class Router:
         self.maze = self._maze()
 
     def _maze(self):
-        """The grid as flat lists for the compiled search."""
+        return Maze(**self.flat_lists())
+
+    def flat_lists(self):
+        """The grid as the flat lists of the compiled search: each real node's neighbours and edges,
+        each virtual node's links, and the count of resources."""
         next_start, next_other, next_edge = [0], [], []
         for links in self.next_to:
             next_other.extend(other for other, _ in links)
@@ -579,8 +583,9 @@ class Router:
             link_node.extend(node for node, _ in links)
             link_resource.extend(resource for _, resource in links)
             link_start.append(len(link_node))
-        return Maze(next_start, next_other, next_edge, self.node_resource, self.column, self.at_x, self.at_y,
-                    link_start, link_node, link_resource, self.count)
+        return dict(next_start=next_start, next_other=next_other, next_edge=next_edge,
+                    node_resource=self.node_resource, column=self.column, at_x=self.at_x, at_y=self.at_y,
+                    link_start=link_start, link_node=link_node, link_resource=link_resource, resources=self.count)
 
     def _route_net(self, net, factor, window=None, history=True):
         self._index()

@@ -52,7 +52,7 @@ def lattice(columns, rows, pitch=100, links=()):
 
 
 def both(router):
-    return routing.Router._maze(router), ReferenceMaze(router)
+    return Maze(**maze_lists(router)), ReferenceMaze(router)
 
 
 def path_cost(router, costs, found):
@@ -126,19 +126,7 @@ def test_no_target_in_the_window_fails():
 
 
 def maze_lists(router):
-    next_start, next_other, next_edge = [0], [], []
-    for links in router.next_to:
-        next_other += [other for other, _ in links]
-        next_edge += [edge for _, edge in links]
-        next_start.append(len(next_other))
-    link_start, link_node, link_resource = [0], [], []
-    for links in router.links:
-        link_node += [node for node, _ in links]
-        link_resource += [resource for _, resource in links]
-        link_start.append(len(link_node))
-    return dict(next_start=next_start, next_other=next_other, next_edge=next_edge,
-                node_resource=router.node_resource, column=router.column, at_x=router.at_x, at_y=router.at_y,
-                link_start=link_start, link_node=link_node, link_resource=link_resource, resources=router.count)
+    return routing.Router.flat_lists(router)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -163,7 +151,7 @@ def test_garbled_or_empty_grid_fails(change, message):
 
 def test_garbled_search_input_fails():
     router = lattice(3, 3, links=[[(0, 0, -1)], [(2, 2, -1)]])
-    compiled = routing.Router._maze(router)
+    compiled = Maze(**maze_lists(router))
     first = router.first_virtual
     with pytest.raises(ValueError, match="float64"):
         compiled.search(numpy.ones(router.count, dtype=numpy.float32), [], [first], [first + 1], 0, 2)
