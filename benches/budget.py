@@ -431,7 +431,7 @@ def main():
         print(f"{part.name}: {part.wall:.0f} s, {part.core:.0f} core-s", flush=True)
     for cell in args.cells:
         for corner in corners:
-            part, _ = timed(f"{cell} {corner.name}", [SULVO, "characterise", "--corner", corner.name, "--out",
+            part, _ = timed(f"{cell} {corner.name}", [SULVO, "characterise", "--corner", corner.name, "--tables",
                                                       str(WORK / "lib"), "--work", str(WORK / "work"), cell], env)
             parts.append(part)
             print(f"{part.name}: {part.wall:.0f} s, {part.core:.0f} core-s", flush=True)

@@ -6,6 +6,7 @@ import concurrent.futures
 import math
 import re
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -438,6 +439,21 @@ def subjects(names, corner, kit, libraries, extracted):
     return found
 
 
+def say_done(runs, began, log=None):
+    """A line as the last run of each subject at a corner ends; runs maps (cell, corner, ...) to a future."""
+    left = {}
+    for key in runs:
+        left[key[:2]] = left.get(key[:2], 0) + 1
+    total = dict(left)
+    owner = {future: key for key, future in runs.items()}
+    for future in concurrent.futures.as_completed(owner):
+        group = owner[future][:2]
+        left[group] -= 1
+        if not left[group]:
+            print(f"driven: {group[0]} {group[1]}: {total[group]} runs done, {time.monotonic() - began:.0f} s "
+                  "from the start", file=log or sys.stderr, flush=True)
+
+
 def run(names, corner_names, work, jobs=None, kit=None, folder=None, extracted=None):
     """{(cell, corner): (subject, load, readings, arcs left out)} of every subject at every corner.
 
@@ -462,12 +478,14 @@ def run(names, corner_names, work, jobs=None, kit=None, folder=None, extracted=N
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=chars.workers(jobs))
     try:
         runs = {}
+        began = time.monotonic()
         for subject, corner, temperature, load in plans:
             for pin in subject.spec.inputs:
                 for loading, lumped in (("gates", None), ("lumped", load)):
                     runs[(subject.spec.name, corner.name, pin, loading)] = pool.submit(
                         simulate, subject, corner, temperature, pin,
                         Path(work) / corner.name / subject.spec.name / f"{pin}_{loading}", kit, lumped)
+        say_done(runs, began)
         transitions = {key: future.result() for key, future in runs.items()}
     except BaseException:
         pool.shutdown(wait=True, cancel_futures=True)

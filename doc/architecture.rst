@@ -141,7 +141,7 @@ path under build/               contents                                        
 ``verilog/NAME.v``              the Verilog model                                         ``sulvo views``
 ==============================  ========================================================  ===================
 
-A cell that fails loses every output, so nothing stale can pass for it. ``build/cells/NAME`` then holds only ``FAILED`` (the cell, the step and the message), and ``build/lef/NAME.lef``, ``build/extracted/NAME.spice``, ``build/verilog/NAME.v``, the cell's characterisation folders, every Liberty file in ``build/lib`` that holds the cell and the last sign-off report in ``build/signoff`` are removed. A bad entry in the library file fails the cell in the same way, at the read step. A build stopped by SIGTERM or Ctrl-C fails the same way too, with the message ``interrupted``. Each worker runs in a process group of its own, and the build kills the groups (the workers' Magic runs included) before it writes the record, so a stopped build ends at once and leaves nothing running. A worker also dies with the build when the build itself is killed, and a temporary folder whose process is gone (after a SIGKILL, say) is removed at the next build. A name that is not in the library file is refused before anything is written, and the message lists the cells there are. ``sulvo misses NAME...`` prints the record of each cell without a layout and exits 1 if there is one. The committed views in ``lef/``, ``lib/`` and ``verilog/`` are copied from build/ by ``make update-views``.
+A cell that fails loses every output, so nothing stale can pass for it. ``build/cells/NAME`` then holds only ``FAILED`` (the cell, the step and the message), and ``build/lef/NAME.lef``, ``build/extracted/NAME.spice``, ``build/verilog/NAME.v``, the cell's characterisation folders, its own Liberty tables in ``build/tables`` and each sign-off report in ``build/signoff`` that names the cell are removed. Each library in ``build/lib`` that held the cell is assembled again from the tables of its other cells, so one broken cell leaves the rest of the library in place. A bad entry in the library file fails the cell in the same way, at the read step. A build stopped by SIGTERM or Ctrl-C fails the same way too, with the message ``interrupted``. Each worker runs in a process group of its own, and the build kills the groups (the workers' Magic runs included) before it writes the record, so a stopped build ends at once and leaves nothing running. A worker also dies with the build when the build itself is killed, and a temporary folder whose process is gone (after a SIGKILL, say) is removed at the next build. A name that is not in the library file is refused before anything is written, and the message lists the cells there are. ``sulvo misses NAME...`` prints the record of each cell without a layout and exits 1 if there is one. The committed views in ``lef/``, ``lib/`` and ``verilog/`` are copied from build/ by ``make update-views``.
 
 Pins that feed pass devices
 ---------------------------
@@ -179,7 +179,7 @@ Pass-dense cells. The compressors are made mostly of pass devices and transmissi
 
 The candidates of a large cell also differ more than before (section Group order, ``VARIETY``), and a worker stops an attempt that can no longer be chosen (section The build).
 
-The result is in Run-time budget (section Cell build), from ``make bench`` at bd4655a on a fresh clone. Every pass-dense case builds clean, and CI's ``signoff run signoff/scaling.toml`` passes drc, lvs, pex, lef and abutment on all nine scaling cases. Each case builds within its time, XX2_1 in 30 s at its limit and PASS58 in 115 s, and each that built before the search was compiled is as wide as then, which misses every width target but MAJ3_1's. The bench at f58f97d, with the Python search, took 1204 s for PASS58, 112 s for XX2_1 and 225 s for PASS20S, where the bench at bd4655a took 115 s, 30 s and 41 s. PASS20 routes in the every-gate rounds, at 20 sites against 16 for its placement before any spread and 14 allowed. PASS26 and PASS58 route on their second placement, tried after the first had routed wider (section The build), which brought PASS58 from 66 sites to 55. Every placement of PASS58 is 43 to 45 sites before any spread and 54 to 56 with every gate spread one step, and in single routings of its second placement with half or a third of its gates spread (48 to 50 sites) hundreds of conflicts were left. The code before the pass-dense changes had no clean attempt of PASS20 in 900 s (Design review, section Pass-dense review).
+The result is in Run-time budget (section Cell build), from ``make bench`` at bd4655a on a fresh clone. Every pass-dense case builds clean. ``signoff run signoff/scaling.toml --only drc,lvs,pex,lef,abutment``, which CI runs through ``make scaling``, passed on all nine scaling cases in the run at c4132bb, the commit that added PASS18. Each case builds within its time, XX2_1 in 30 s at its limit and PASS58 in 115 s, and each that built before the search was compiled is as wide as then, which misses every width target but MAJ3_1's. The bench at f58f97d, with the Python search, took 1204 s for PASS58, 112 s for XX2_1 and 225 s for PASS20S, where the bench at bd4655a took 115 s, 30 s and 41 s. PASS20 routes in the every-gate rounds, at 20 sites against 16 for its placement before any spread and 14 allowed. PASS26 and PASS58 route on their second placement, tried after the first had routed wider (section The build), which brought PASS58 from 66 sites to 55. Every placement of PASS58 is 43 to 45 sites before any spread and 54 to 56 with every gate spread one step, and in single routings of its second placement with half or a third of its gates spread (48 to 50 sites) hundreds of conflicts were left. The code before the pass-dense changes had no clean attempt of PASS20 in 900 s (Design review, section Pass-dense review).
 
 We kept the router and did not take the other ways that were open. Placing a large cell as its modules, each routed in a window of its own and joined on Metal2, would need a second router for the joins, and in these cells the nets that join the modules (inputs that reach every module, selects that reach several multiplexers) are most of the wiring, so the join would be most of the problem, as with clusters below. A Metal2 plan of horizontal tracks with pins reached through a local keep-out would change every pin and the pin-access test with it, at a time when the block that the pins must serve is not built yet. Pads shared between split columns on one select lose most of their point once a multiplexer's gates are whole columns.
 

@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-``sulvo characterise`` (``make lib``) simulates the netlist that ``signoff extract`` writes for each cell, ``build/extracted/NAME.spice``, and writes one Liberty file per corner into ``build/lib``. The corners are those of ``signoff/sulvo.limits.toml``, so the tables and the sign-off checks that simulate them again use the same models, supply and temperature. While it runs it prints a line on stderr when a cell's first run at a corner starts, and another with the count of runs and the wall time when its last run there has ended. ``make update-views`` copies the Liberty into ``lib/`` and then writes the Verilog models from the committed typical file.
+``sulvo characterise`` (``make lib``) simulates the netlist that ``signoff extract`` writes for each cell, ``build/extracted/NAME.spice``, and writes the cell's own tables at each corner, a Liberty file of that cell alone, into ``build/tables/CORNER/NAME.lib``. ``sulvo liberty`` (the last step of ``make lib``) then assembles one library per corner into ``build/lib`` from the tables of the cells named, in that order. A cell without tables is left out of the libraries and named in the error, so a failed cell never takes the others' tables with it. The corners are those of ``signoff/sulvo.limits.toml``, so the tables and the sign-off checks that simulate them again use the same models, supply and temperature. While it runs it prints a line on stderr when a cell's first run at a corner starts, and a line with the count of runs and the wall time as its leakage runs, the runs at the corners of its grid, and all its runs there have ended. ``make update-views`` copies the Liberty into ``lib/`` and then writes the Verilog models from the committed typical file.
 
 =================  =======  ======  ===========
 corner             process  supply  temperature
@@ -19,12 +19,12 @@ Each input is simulated once at each point of the grid. The input is an ideal st
 
 Each edge has a window that ends once the outputs have settled. The window is the ramp plus a settling time; an edge that switches no output gets a quarter of it. The settling times come from the four corner points of the grid, which are run first for every input with a generous guess: the longest time an output took after the end of a ramp to come within 2 % of its rail is interpolated over the load and given 30 % and 30 ps more. After a run every output must sit within 2 % of its expected rail at the end of every window. Where one does not, the run is repeated with twice the settling time, up to four times, and then the cell fails. An output that settles to the wrong rail (a netlist that does not do its function) fails the same way.
 
-The time step is limited to 100 ps, and ngspice runs with ``trtol=1`` and ``chgtol=1e-16``. Output crossings are found on a cubic through the two samples on either side, because ngspice's own points are too far apart on a fast edge for a straight line. ``make bench`` compares these runs with a 0.25 ps fixed step and ngspice's default tolerances at five grid points of the first input of the first library cell and gives the largest difference in the Run-time budget. In its run at f58f97d that cell was XX2_1, and the difference came to 1.8 ps at the typical corner and 1.9 ps at the slow one, within the 2 ps the step is set for. The runs at b7abf50 and c2ce1d7, on XX2_1 before its input inverters, gave 2.3 and 2.8 ps. ``tests/test_characterise.py`` repeats the comparison on an inverter at the fastest grid point and requires 2 ps.
+The time step is limited to 100 ps, and ngspice runs with ``trtol=1`` and ``chgtol=1e-16``. Output crossings are found on a cubic through the two samples on either side, because ngspice's own points are too far apart on a fast edge for a straight line. ``make bench`` compares these runs with a 0.25 ps fixed step and ngspice's default tolerances at five grid points of the first input of the first library cell and gives the largest difference in the Run-time budget. In its run at bd4655a that cell was XX2_1, and the difference came to 1.8 ps at the typical corner and 1.9 ps at the slow one, within the 2 ps the step is set for. The run at f58f97d gave the same. The runs at b7abf50 and c2ce1d7, on XX2_1 before its input inverters, each gave 2.3 ps at the typical corner and 2.8 ps at the slow one. ``tests/test_characterise.py`` repeats the comparison on an inverter at the fastest grid point and requires 2 ps.
 
 Tables
 ------
 
-The grids are subsets of the kit's 7x7 index (``TIMING_DELAY_7x7ds1`` in the kit's typical Liberty) with both ends kept. A cell of more than three inputs gets the coarse grid, because each of its runs walks all 8 states of the other three inputs, or more in a larger cell. With these grids the ``make bench`` run at b7abf50 (Run-time budget) projects the characterisation of the release at 12.5 minutes on two cores, against a budget of 25.
+The grids are subsets of the kit's 7x7 index (``TIMING_DELAY_7x7ds1`` in the kit's typical Liberty) with both ends kept. A cell of more than three inputs gets the coarse grid, because each of its runs walks all 8 states of the other three inputs, or more in a larger cell. With these grids the ``make bench`` run at bd4655a (Run-time budget, section Characterisation of the release) projects the characterisation of the release at 22.5 minutes on two cores, against a budget of 25. The run at f58f97d, with the same characteriser, had projected 12.0 minutes.
 
 ===================  ===========================================  ======================================
 cells                slews (ns)                                   loads (pF)
@@ -55,7 +55,7 @@ Gate loads are not the lumped capacitor that the tables describe, and they stret
 
 The limit is 10 % of the table value or 5 ps, whichever is larger, on the delay and on the slew of every arc, at both corners. The kit's sg13g2_xor2_1 and sg13g2_mux2_1 run through the same bench against the kit's own Liberty of the same process and supply, at that Liberty's temperature. They are simulated from the kit's transistor netlist, which has no wiring parasitics, while our cells are simulated from their extractions. They are the reference, so a kit cell past the limit fails the bench. A library cell past the limit fails it too, unless it has a row ``miss:driven_input:NAME`` in ``signoff/pending``. A row whose cell meets the limit at every corner run fails the bench as well. ``tests/test_driven.py`` checks the bench against a cell made of two delay lines (``tests/cases/driven``), whose output is its input 120 ps late on a rising edge and 80 ps late on a falling one, so its delays are known without simulation. The bench reads both within 1 ps, and a Liberty with the delays doubled or the edges swapped fails.
 
-The report goes to ``build/driven/report.md``. In the run of ``make driven`` on the views of the commit that added the bench, every library cell met the limit at both corners:
+The report goes to ``build/driven/report.md``. In the run of ``make driven`` on the views of commit cebf344, which added the input inverters, every library cell met the limit at both corners:
 
 ===============  ===============  ==========================  ===========  ==========  ==================
 cell             corner           worst arc                   delay ratio  slew ratio  share of the limit

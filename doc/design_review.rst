@@ -21,7 +21,7 @@ The architecture had one design review before any design work, looking for three
      - high
      - Ten cells at two corners on the kit's full 7x7 grid, with a search for the slowest side state, need more simulation than CI on two cores can run in its 60 minutes before sign-off starts. The review's estimate of that time names no run in this repository and is left out. The measured projection in the last column already uses one transient for all side states, and a grid of 25 points for small cells and 9 for the compressors where the full grid has 49.
      - One transient per input and grid point walks the input through all side states with the outputs loaded alike. Tables use a 5x5 subset of the kit's index, the time step is set for 2 ps, and the budget is set from times measured on two cores.
-     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. Cells of up to three inputs take a 5x5 grid and larger cells a 3x3 one, chosen from the measured budget. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``. Its run at commit c2ce1d7 on a fresh clone (Run-time budget, section Characterisation of the release) projects 11.1 minutes for ten cells at two corners against a budget of 25, so the budget holds. The run at b7abf50 had projected 12.5 minutes. The run at 4727dc8 with uncommitted changes had projected 10.8 minutes. An earlier run at ce9af8e had projected 28.9 minutes with the same characteriser, and in it the stand-in took 585 core-seconds at the typical corner. A later run of the stand-in alone on the layout of commit 7385312 took 230 core-seconds, which points to a cause outside the characteriser. That run was not recorded, and the cause was not found.
+     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. Cells of up to three inputs take a 5x5 grid and larger cells a 3x3 one, chosen from the measured budget. ``make bench`` measures the core-seconds of each part on two cores, including a 60-device stand-in for the compressors, and writes ``doc/bench.md``. Its run at commit bd4655a on a fresh clone (Run-time budget, section Characterisation of the release) projects 22.5 minutes for ten cells at two corners against a budget of 25, so the budget holds. The run at f58f97d, with the same characteriser, had projected 12.0 minutes, the run at c2ce1d7 11.1 minutes and the run at b7abf50 12.5 minutes. The run at 4727dc8 with uncommitted changes had projected 10.8 minutes. An earlier run at ce9af8e had projected 28.9 minutes with the same characteriser, and in it the stand-in took 585 core-seconds at the typical corner. A later run of the stand-in alone on the layout of commit 7385312 took 230 core-seconds, which points to a cause outside the characteriser. That run was not recorded, and the cause was not found.
    * - 2
      - high
      - In a pass-transistor cell such as XX2 the slowest side state of an arc (A to X rising, with B=0 or B=1) can change across the grid. A table taken from the state that is worst at the grid corners then comes out low in between, and can miss by more than the 5 % that the arcs check allows. The review's figures name no run in this repository and are left out. XX2_1 is built now, but no run compares its side states across the grid.
@@ -49,7 +49,7 @@ The architecture had one design review before any design work, looking for three
      - ``tests/test_pins.py`` on the committed LEFs, and ``tests/test_pin_access.py``, which places a row of every committed cell beside the kit's inv_1 in OpenROAD with the block's tracks and requires an access point on every pin. That run showed that a pin split over several LEF PORTs (as Magic writes one for each label) stops OpenROAD's pin access, so the build merges each pin into one PORT. A 0.16 um pin strip between two track columns still got access points off the columns there, so the test plants a Metal2 obstruction over a pin instead to show that it can fail.
    * - 7
      - medium
-     - The MUX2T_1 and CMPR42_1 faults patch a schematic. A fault build through the ordinary ``make`` chain would re-characterise CMPR42_1 in the copy. In the ``make bench`` run at c2ce1d7 (Run-time budget) the 60-device stand-in for a compressor took 244 core-seconds at the typical corner and 279 at the slow one, together more than twice the 241 of the whole sign-off run.
+     - The MUX2T_1 and CMPR42_1 faults patch a schematic. A fault build through the ordinary ``make`` chain would re-characterise CMPR42_1 in the copy. In the ``make bench`` run at bd4655a (Run-time budget) the 60-device stand-in for a compressor took 463 core-seconds at the typical corner and 517 at the slow one, together more than twice the 394 of the whole sign-off run.
      - A fault's build stops at layout and extraction (``make layout CELLS=NAME``).
      - The faults xx2_contact and mux2t_select in ``signoff/sulvo.toml`` are built with ``make layout CELLS=NAME``, and the Makefile runs the synthesiser from the tree it is in, so a patched copy builds with its own sources. The compressor's fault comes with CMPR42_1 and is listed in ``signoff/pending``.
    * - 8
@@ -110,7 +110,7 @@ A second review read the architecture and the specification again and raised fiv
 Scaling review
 --------------
 
-Before the changes for compressor-sized cells were built, the requirement (a build of up to 60 devices in 60 s on two cores, at most 1.3 times the width's lower bound) and the design as first written went through a review outside that work, which looked for the ways the design would fail. The review prototyped the design on static netlists of 14 to 60 devices kept outside this repository and timed the code of that day on other cores. Those prototype figures name no run here and are not repeated. The last column says what was built. Figures in it come from the ``make bench`` run at b7abf50, which Run-time budget held until the run at c2ce1d7, unless the row says otherwise. The pass-dense changes later made the two largest cases start with every gate spread, and in the run at c2ce1d7 they took 32 s and 52 s at the same widths as before (Pass-dense review).
+Before the changes for compressor-sized cells were built, the requirement (a build of up to 60 devices in 60 s on two cores, at most 1.3 times the width's lower bound) and the design as first written went through a review outside that work, which looked for the ways the design would fail. The review prototyped the design on static netlists of 14 to 60 devices kept outside this repository and timed the code of that day on other cores. Those prototype figures name no run here and are not repeated. The last column says what was built. Figures in it come from the ``make bench`` run at b7abf50, which Run-time budget held until the run at 42f45db, unless the row says otherwise. The pass-dense changes later made the two largest cases start with every gate spread, and in the run at c2ce1d7 they took 32 s and 52 s at the same widths as before (Pass-dense review).
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +127,7 @@ Before the changes for compressor-sized cells were built, the requirement (a bui
    * - 2
      - high
      - The time goes to negotiations that fail and lead to another spread round, and a batch waits for all three of its attempts. Rerouting only the nets in conflict saves little, because in a congested cell nearly every net is in conflict.
-     - A batch stops as soon as an attempt is clean at its placement's own width and every earlier variant has ended. The choice is the narrowest clean attempt and then the earliest variant, so the result does not depend on which worker finishes first. There are now four rounds of targeted spread instead of seven. In a cell of more than eight gates each round has two starts instead of four, and a last round spreads every gate with four starts. Rerouting only the conflicting nets was built and tried on MAJ3_1, where it gave 9 sites against the 8 of rerouting every net, so every net is rerouted in each round again. The run that gave the 9 sites was not recorded. The time targets of the larger cases are still missed and are listed in ``signoff/pending``.
+     - A batch stops as soon as an attempt is clean at its placement's own width and every earlier variant has ended. The choice is the narrowest clean attempt and then the earliest variant, so the result does not depend on which worker finishes first. There are now four rounds of targeted spread instead of seven. In a cell of more than eight gates each round has two starts instead of four. After them every gate is spread with four starts, in one round at b7abf50 and in up to five since the pass-dense changes (Architecture, section Routing). Rerouting only the conflicting nets was built and tried on MAJ3_1, where it gave 9 sites against the 8 of rerouting every net, so every net is rerouted in each round again. The run that gave the 9 sites was not recorded. In the run at b7abf50 SCALE42 and SCALE56 still missed their time targets, at 184 s and 339 s against 60. In the run at bd4655a (Run-time budget, section Cell build) every case builds within its time, and ``signoff/pending`` lists no time miss.
    * - 3
      - high
      - Nothing in the design aims at the width target. A diffusion break costs a whole contacted gate pitch, and a spread that adds a site can push a small case past 1.3 times its bound.
@@ -170,7 +170,7 @@ The scaling cases showed one more limit that the review did not name. Every pin 
 Pass-dense review
 -----------------
 
-The changes for pass-dense cells went through one review by a reader who had no part in them. It read the requirement (pass and transmission-gate netlists of compressor size build clean, 120 s and 1.3 times the lower bound for a case under 30 devices, 300 s for the 50- to 60-device case) and a draft of the design, tried to break the design with cases of its own, and ran some of them on a copy of the code of that time on two cores. The draft held the multiplexer pairs, the every-gate rounds, the early stop of a losing attempt and cheaper Metal2. Three changes came after the review and were not read by it: the room for a pad beside a split column, the start with every gate spread in a cell of more than 16 gates, and the varied candidates (Architecture, section Scaling). The last column says what was built. Figures in it come from the ``make bench`` run at c2ce1d7 on a fresh clone (Run-time budget, section Cell build), unless the row says otherwise.
+The changes for pass-dense cells went through one review by a reader who had no part in them. It read the requirement (pass and transmission-gate netlists of compressor size build clean, 120 s and 1.3 times the lower bound for a case under 30 devices, 300 s for the 50- to 60-device case) and a draft of the design, tried to break the design with cases of its own, and ran some of them on a copy of the code of that time on two cores. The draft held the multiplexer pairs, the every-gate rounds, the early stop of a losing attempt and cheaper Metal2. Three changes came after the review and were not read by it: the room for a pad beside a split column, the start with every gate spread in a cell of more than 16 gates, and the varied candidates (Architecture, section Scaling). The last column says what was built. Figures in it come from the ``make bench`` run at c2ce1d7 on a fresh clone, which Run-time budget held until the run at f58f97d, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +183,7 @@ The changes for pass-dense cells went through one review by a reader who had no 
    * - 1
      - high
      - One select that drives three 2:1 multiplexers whose six data nets are cell inputs (20 devices). It failed every attempt on Metal2 in the review's run, at 11.52 um. In the last round the only conflict left was one input's own Metal2 crossing inside that input's own pin access column, because the pairs move the crossing from the selects onto the data nets, and here those are pins.
-     - In the every-gate rounds with cheaper Metal2, a net's own Metal2 may cross its own pin's access column, and the net's Metal2 is moved from the LEF's OBS into the pin's port, so the block router meets the net there. Other nets' Metal2 still counts as a conflict in the column. The case is in the project as PASS20S and is built and signed off with the other scaling cases. It now builds clean in its first batch, in 148 s at 24 sites, both past their targets. ``tests/test_scaling.py`` checks the column's cost for the pin's net and for another net, ``tests/test_access.py`` the check after drawing, and ``tests/test_lef_ports.py`` the move into the port. Sign-off's lef check in the ``make scaling`` run of commit 1607c30 passed on all eight scaling cases, and the pin-access script of ``tests/test_pin_access.py``, run by hand on a row of their LEFs from that run, found an access point on every pin of every case. That run is not part of CI, which runs the script on the committed cells only.
+     - In the every-gate rounds with cheaper Metal2, a net's own Metal2 may cross its own pin's access column, and the net's Metal2 is moved from the LEF's OBS into the pin's port, so the block router meets the net there. Other nets' Metal2 still counts as a conflict in the column. The case is in the project as PASS20S and is built and signed off with the other scaling cases. In the run at c2ce1d7 it built clean in its first batch, in 148 s at 24 sites, both past their targets. In the run at bd4655a (Run-time budget, section Cell build) it built in 41 s, within the 60 s allowed there, and still at 24 sites against 14. ``tests/test_scaling.py`` checks the column's cost for the pin's net and for another net, ``tests/test_access.py`` the check after drawing, and ``tests/test_lef_ports.py`` the move into the port. Sign-off's lef check in the ``make scaling`` run of commit 1607c30 passed on all eight scaling cases, and the pin-access script of ``tests/test_pin_access.py``, run outside the tests on a row of their LEFs from that run, found an access point on every pin of every case. That run is not part of CI, which runs the script on the committed cells only.
    * - 2
      - high
      - Every pass-dense case misses its width target. The lower bounds are 11, 14 and 31 sites for PASS20, PASS26 and PASS58, so the targets are 14, 18 and 40 sites. The every-gate rounds spread all gates of the cell for a conflict in one place.

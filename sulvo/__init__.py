@@ -18,3 +18,16 @@ def kit_root(pdk_root=None, kit="ihp-sg13g2"):
     if not path.is_dir():
         raise SulvoError(f"kit {kit} not found under {base}")
     return path
+
+
+def write_if_changed(path, text):
+    """Write a file only when its text changes, so that make sees an unchanged file as up to date."""
+    path = Path(path)
+    try:
+        if path.read_text() == text:
+            return path
+    except (OSError, UnicodeDecodeError):
+        pass
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

@@ -599,9 +599,13 @@ class Progress:
             return result
         return run
 
+    def batch(self, key, what):
+        runs = self.runs.get(key, 0)
+        print(f"{key[0]} {key[1]}: {what} done, {runs} run{'' if runs == 1 else 's'} in "
+              f"{time.monotonic() - self.began[key]:.0f} s", file=self.log, flush=True)
+
     def done(self, key):
-        print(f"{key[0]} {key[1]}: done, {self.runs.get(key, 0)} runs in {time.monotonic() - self.began[key]:.0f} s",
-              file=self.log, flush=True)
+        self.batch(key, "all")
 
 
 def characterise(cells, corner_list, folder, netlists, areas, grid=None, jobs=None, kit=None, log=None):
@@ -614,7 +618,9 @@ def characterise(cells, corner_list, folder, netlists, areas, grid=None, jobs=No
     kit = Path(kit or kit_root())
     progress = Progress(log)
     folder = Path(folder)
-    shutil.rmtree(folder, ignore_errors=True)
+    for spec in cells:
+        for corner in corner_list:
+            shutil.rmtree(folder / corner.name / spec.name, ignore_errors=True)
     grids = {spec.name: grid or default_grid(kit, len(spec.inputs)) for spec in cells}
     for spec in cells:
         check_ports(spec, netlists[spec.name])
@@ -637,6 +643,8 @@ def characterise(cells, corner_list, folder, netlists, areas, grid=None, jobs=No
             spec, netlists[spec.name], corner, kit, folder / corner.name / spec.name / "leakage")
             for spec, corner in pairs}
         leaks = {key: future.result() for key, future in leak_runs.items()}
+        for key in leak_runs:
+            progress.batch(key, "leakage")
         watts = {}
         for spec, corner in pairs:
             watts[(spec.name, corner.name)] = {tuple(values[name] for name in spec.inputs): power * 1e-12
@@ -650,6 +658,8 @@ def characterise(cells, corner_list, folder, netlists, areas, grid=None, jobs=No
                     calibration[(spec.name, corner.name, pin, point)] = pool.submit(tracked, job(
                         spec, corner, pin, point, SETTLE_GUESS[point[1] > 0], watts[(spec.name, corner.name)]), kit)
         results = {key: future.result() for key, future in calibration.items()}
+        for spec, corner in pairs:
+            progress.batch((spec.name, corner.name), "grid corners")
 
         runs = {}
         for spec, corner in pairs:
@@ -696,8 +706,12 @@ def library_cells(names, library_path=None):
     return [every[name] for name in names]
 
 
-def run(names, corner_names, out, work, jobs=None, build=None):
-    """Characterise the named cells from build/extracted and build/lef; one Liberty file a corner."""
+def run(names, corner_names, tables, work, jobs=None, build=None):
+    """Characterise the named cells from build/extracted and build/lef into each cell's own tables.
+
+    A cell's tables at a corner are a Liberty file of that cell alone, TABLES/CORNER/NAME.lib;
+    `sulvo liberty` assembles the library of each corner from them.
+    """
     build = Path(build or ROOT / "build")
     cells = library_cells(names)
     chosen = corners(names=corner_names)
@@ -706,10 +720,44 @@ def run(names, corner_names, out, work, jobs=None, build=None):
     if missing:
         raise CharacteriseError(f"no extraction {', '.join(missing)}; run `make extract` first")
     areas = {name: lef_area(build / "lef" / f"{name}.lef") for name in names}
+
+    # stale tables must not outlive a failed run
+    for name in names:
+        for corner in chosen:
+            liberty.tables_path(tables, corner.name, name).unlink(missing_ok=True)
     models = characterise(cells, chosen, work, netlists, areas, jobs=jobs)
     written = []
     for corner in chosen:
-        command = f"sulvo characterise --corner {corner.name} {' '.join(names)}"
-        path = Path(out) / f"{liberty.library_name(corner)}.lib"
-        written.append(liberty.write([models[(name, corner.name)] for name in names], path, command))
+        for name in names:
+            command = f"sulvo characterise --corner {corner.name} {name}"
+            written.append(liberty.write([models[(name, corner.name)]], liberty.tables_path(tables, corner.name, name),
+                                         command))
+    return written
+
+
+def libraries(names, corner_names, tables, out):
+    """Each corner's library from the cells' own tables, in the order named.
+
+    A cell without tables is left out; the libraries hold the others, and the error names it.
+    """
+    chosen = corners(names=corner_names)
+    written, missing = [], {}
+    for corner in chosen:
+        parts = {}
+        for name in names:
+            path = liberty.tables_path(tables, corner.name, name)
+            if path.is_file():
+                parts[name] = liberty.read_part(path, name)
+            else:
+                missing.setdefault(name, []).append(str(path))
+        library_path = Path(out) / f"{liberty.library_name(corner)}.lib"
+        if parts:
+            command = f"sulvo liberty --corner {corner.name} {' '.join(parts)}"
+            written.append(liberty.assemble(list(parts.values()), library_path, command))
+        else:
+            library_path.unlink(missing_ok=True)
+    if missing:
+        cells = "; ".join(f"{name} (no {', '.join(paths)})" for name, paths in missing.items())
+        raise CharacteriseError(f"not in the library, for want of tables: {cells}"
+                                + ("" if written else "; no library was written"))
     return written

@@ -16,6 +16,11 @@ KEYS = {"description", "inputs", "outputs", "function", "library"}
 BINARY = {"|": 1, "&": 2, "^": 3}
 TOKEN = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)|([01])|([!&|^()])|(\S)")
 
+# a TOML key, bare, quoted or dotted
+KEY = r"""(?:[A-Za-z0-9_-]+|"(?:[^"\\]|\\.)*"|'[^']*')(?:\s*\.\s*(?:[A-Za-z0-9_-]+|"(?:[^"\\]|\\.)*"|'[^']*'))*"""
+HEADER = re.compile(rf"\s*\[\s*({KEY})\s*\]\s*(?:#.*)?")
+ASSIGNMENT = re.compile(rf"\s*({KEY})\s*=")
+
 
 class ExpressionError(SulvoError):
     pass
@@ -23,6 +28,13 @@ class ExpressionError(SulvoError):
 
 class UnknownCell(SulvoError):
     """A name that the library file does not hold."""
+
+
+class LibraryError(SulvoError):
+    def __init__(self, path, line, message):
+        self.path, self.line = path, line
+        where = f"{path}:{line}" if line else str(path)
+        super().__init__(f"{where}: {message}")
 
 
 @dataclass(frozen=True)
@@ -145,57 +157,114 @@ class CellSpec:
             yield dict(zip(self.inputs, bits))
 
 
-def _names(path, cell, key, value):
+def _key_path(text):
+    """The parts of a TOML key as written (INV.function -> ("INV", "function")), or None."""
+    try:
+        table = tomllib.loads(f"{text} = 0")
+    except tomllib.TOMLDecodeError:
+        return None
+    parts = []
+    while isinstance(table, dict):
+        key = next(iter(table))
+        parts.append(key)
+        table = table[key]
+    return tuple(parts)
+
+
+def _places(text):
+    """Line of each table header and key, by its full key path ([INV] function = ... -> ("INV", "function"))."""
+    places = {}
+    table = ()
+    quote = None
+    for number, line in enumerate(text.split("\n"), 1):
+        if quote:
+            if quote in line:
+                quote = None
+            continue
+        header = HEADER.fullmatch(line)
+        assignment = ASSIGNMENT.match(line)
+        if header:
+            table = _key_path(header.group(1))
+            if table:
+                places.setdefault(table, number)
+        elif assignment and table is not None:
+            key = _key_path(assignment.group(1))
+            if key:
+                places.setdefault(table + key, number)
+
+        # the line opens a multi-line string
+        for mark in ('"""', "'''"):
+            if line.count(mark) % 2:
+                quote = mark
+                break
+    return places
+
+
+def _line(places, keys):
+    """Line of keys, else of the nearest table or key holding them; 0 if none is found."""
+    while keys:
+        if keys in places:
+            return places[keys]
+        keys = keys[:-1]
+    return 0
+
+
+def _names(fault, key, value):
     if not isinstance(value, list) or not value or not all(isinstance(item, str) for item in value):
-        raise SulvoError(f"{path}: cell {cell}: {key} must be a non-empty list of port names")
+        raise fault(f"{key} must be a non-empty list of port names", key)
     for name in value:
         if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
-            raise SulvoError(f"{path}: cell {cell}: {key} has an unusable port name '{name}'")
+            raise fault(f"{key} has an unusable port name '{name}'", key)
         if name in RAILS:
-            raise SulvoError(f"{path}: cell {cell}: {name} is a rail, not a signal port")
+            raise fault(f"{name} is a rail, not a signal port", key)
     return list(value)
 
 
-def _cell(path, name, table):
+def _cell(path, name, table, places):
+    def fault(message, *keys):
+        return LibraryError(path, _line(places, (name, *keys)), f"cell {name}: {message}")
+
     if not isinstance(table, dict):
-        raise SulvoError(f"{path}: cell {name} is not a table")
+        raise LibraryError(path, _line(places, (name,)), f"cell {name} is not a table")
     unknown = sorted(set(table) - KEYS)
     if unknown:
-        raise SulvoError(f"{path}: cell {name}: unknown key {', '.join(unknown)}")
+        raise fault(f"unknown key {', '.join(unknown)}", unknown[0])
     for key in ("description", "inputs", "outputs", "function"):
         if key not in table:
-            raise SulvoError(f"{path}: cell {name}: no {key}")
+            raise fault(f"no {key}")
     description = table["description"]
     if not isinstance(description, str) or not description.strip():
-        raise SulvoError(f"{path}: cell {name}: description must be a non-empty string")
+        raise fault("description must be a non-empty string", "description")
     library = table.get("library", True)
     if not isinstance(library, bool):
-        raise SulvoError(f"{path}: cell {name}: library must be true or false")
-    inputs = _names(path, name, "inputs", table["inputs"])
-    outputs = _names(path, name, "outputs", table["outputs"])
+        raise fault("library must be true or false", "library")
+    inputs = _names(fault, "inputs", table["inputs"])
+    outputs = _names(fault, "outputs", table["outputs"])
     ports = inputs + outputs
     repeated = sorted({port for port in ports if ports.count(port) > 1})
     if repeated:
-        raise SulvoError(f"{path}: cell {name}: port {', '.join(repeated)} listed twice")
+        # the line of the second listing
+        key = "outputs" if set(repeated) & set(outputs) else "inputs"
+        raise fault(f"port {', '.join(repeated)} listed twice", key)
 
     text = table["function"]
     if not isinstance(text, dict):
-        raise SulvoError(f"{path}: cell {name}: function must be a table of output = expression")
+        raise fault("function must be a table of output = expression", "function")
     missing = [output for output in outputs if output not in text]
     extra = sorted(set(text) - set(outputs))
     if missing:
-        raise SulvoError(f"{path}: cell {name}: no function for output {', '.join(missing)}")
+        raise fault(f"no function for output {', '.join(missing)}", "function")
     if extra:
-        raise SulvoError(f"{path}: cell {name}: function for {', '.join(extra)}, which is not an output")
+        raise fault(f"function for {', '.join(extra)}, which is not an output", "function", extra[0])
     functions = {}
     for output in outputs:
         try:
             tree = parse(text[output])
         except ExpressionError as error:
-            raise SulvoError(f"{path}: cell {name}: output {output}: {error}") from None
+            raise fault(f"output {output}: {error}", "function", output) from None
         unknown = sorted(tree.names() - set(inputs))
         if unknown:
-            raise SulvoError(f"{path}: cell {name}: output {output}: unknown name {', '.join(unknown)}")
+            raise fault(f"output {output}: unknown name {', '.join(unknown)}", "function", output)
         functions[output] = tree
     return CellSpec(name, description, inputs, outputs, functions, dict(text), library)
 
@@ -204,15 +273,22 @@ def load(path=None):
     """Every cell of the library file, in file order."""
     path = Path(path or LIBRARY)
     try:
-        with path.open("rb") as handle:
-            data = tomllib.load(handle)
+        raw = path.read_bytes()
     except OSError as error:
         raise SulvoError(f"cannot read cell library {path}: {error.strerror}") from None
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        line = raw[:error.start].count(b"\n") + 1
+        raise LibraryError(path, line, "unreadable text (not UTF-8)") from None
+    try:
+        data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise SulvoError(f"cell library {path} is not valid TOML: {error}") from None
     if not data:
         raise SulvoError(f"cell library {path} holds no cells")
-    return {name: _cell(path, name, table) for name, table in data.items()}
+    places = _places(text)
+    return {name: _cell(path, name, table, places) for name, table in data.items()}
 
 
 def cell(name, path=None):

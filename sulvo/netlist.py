@@ -11,6 +11,10 @@ from .rules import Rules
 MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 RAILS = {"n": "VSS", "p": "VDD"}
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12, "": 1.0}
+INCLUDES = (".include", ".inc", ".lib")
+
+# metres; a bare W or L above this has lost its unit
+BARE_LIMIT = 1e-3
 
 
 class NetlistError(SulvoError):
@@ -118,6 +122,11 @@ def _read_subckts(path, text):
                 raise NetlistError(path, number, ".ends without .subckt")
             subckts[current.name] = current
             current = None
+        elif keyword in INCLUDES:
+            named = _included(line)
+            what = f"of {named}" if named else "with no file"
+            raise NetlistError(path, number, f"{words[0]} {what} is refused: "
+                               "a cell netlist must hold the whole cell, so includes are not read")
         elif keyword.startswith("."):
             if keyword in (".end", ".global", ".param"):
                 continue
@@ -131,6 +140,17 @@ def _read_subckts(path, text):
     return subckts
 
 
+def _included(line):
+    """The file an .include or .lib line names, quoted or not; empty if none."""
+    rest = line.split(None, 1)[1:]
+    if not rest:
+        return ""
+    rest = rest[0]
+    if rest[0] in "\"'":
+        return rest[1:].split(rest[0])[0]
+    return rest.split()[0]
+
+
 def _device(path, number, words, nets, prefix, rules):
     name = words[0]
     terminals = [word for word in words[1:] if "=" not in word][:-1]
@@ -139,7 +159,7 @@ def _device(path, number, words, nets, prefix, rules):
     if any("=" in word for word in words[1:6]):
         raise NetlistError(path, number, f"device {name} has a parameter among its nets")
     model = words[5]
-    params = {}
+    params, written = {}, {}
     for word in words[6:]:
         if "=" not in word:
             raise NetlistError(path, number, f"cannot read '{word}' on {name}")
@@ -148,9 +168,14 @@ def _device(path, number, words, nets, prefix, rules):
             params[key.lower()] = parse_value(value)
         except ValueError:
             raise NetlistError(path, number, f"cannot read {key}={value} on {name}") from None
+        written[key.lower()] = key, value
     for key in ("w", "l"):
         if key not in params:
             raise NetlistError(path, number, f"device {name} has no {key}")
+        as_written, value = written[key]
+        if re.fullmatch(r"[-+]?(?:\d+\.?\d*|\.\d+)", value) and abs(params[key]) > BARE_LIMIT:
+            raise NetlistError(path, number, f"device {name}: {as_written}={value} has no unit, so SPICE reads it as {value} m; "
+                               f"write {value}n for nanometres or {value}u for micrometres")
     ng = params.get("ng", 1)
     m = params.get("m", 1)
     if ng != int(ng) or ng < 1 or m != int(m) or m < 1:

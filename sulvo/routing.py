@@ -634,8 +634,12 @@ class Router:
 
     # negotiation
 
-    def run(self, restarts=RESTARTS):
-        """Negotiate until no two nets conflict; restart from a shuffled net order when it stalls."""
+    def run(self, restarts=RESTARTS, progress=None):
+        """Negotiate until no two nets conflict; restart from a shuffled net order when it stalls.
+
+        progress, if given, is called as each start ends with the start's number, the number of
+        starts, the negotiation rounds it ran and the fewest conflicts it reached (0 when routed).
+        """
         shuffle = random.Random(SEED)
         first_order = list(self.order)
         for restart in range(restarts + 1):
@@ -643,7 +647,10 @@ class Router:
                 self._reset()
                 self.order = list(first_order)
                 shuffle.shuffle(self.order)
-            if self._negotiate():
+            routed = self._negotiate()
+            if progress is not None:
+                progress(restart + 1, restarts + 1, self.iterations, 0 if routed else self.fewest)
+            if routed:
                 self._polish()
                 return self.routes
         clashes, _ = self.clashes()
@@ -678,7 +685,9 @@ class Router:
 
     def _negotiate(self):
         best, since = float("inf"), 0
+        self.fewest = self.iterations = 0
         for iteration in range(ITERATIONS):
+            self.iterations = iteration + 1
             factor = GROWTH_START * (GROWTH ** iteration)
             for net in self.order:
                 self._reroute(net, factor)
@@ -694,6 +703,7 @@ class Router:
             # stop when the conflicts stop shrinking
             if len(clashes) < best:
                 best, since = len(clashes), iteration
+                self.fewest = best
             elif iteration - since >= STALL:
                 return False
         return False

@@ -388,3 +388,21 @@ def test_interpolate_extends_below_the_first_point_and_stops_past_the_last():
         liberty.interpolate(TIMING, "cell_rise", 0.31, 0.01)
     with pytest.raises(liberty.LibertyError, match="outside"):
         liberty.interpolate(TIMING, "cell_rise", 0.2, 0.051)
+
+
+# a line as each subject's runs at a corner end, once a subject
+
+def test_a_line_as_each_subject_ends():
+    import concurrent.futures
+    import io
+    import threading
+
+    gate = threading.Event()
+    keys = [("B_1", "slow", "A", "gates"), ("A_1", "typ", "A", "gates"), ("A_1", "typ", "B", "lumped")]
+    log = io.StringIO()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        runs = {keys[0]: pool.submit(gate.wait), keys[1]: pool.submit(lambda: None), keys[2]: pool.submit(lambda: None)}
+        threading.Timer(0.2, gate.set).start()
+        driven.say_done(runs, 0.0, log)
+    lines = log.getvalue().splitlines()
+    assert [line.split(" runs done")[0] for line in lines] == ["driven: A_1 typ: 2", "driven: B_1 slow: 1"]

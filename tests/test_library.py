@@ -3,7 +3,7 @@ import itertools
 import pytest
 
 from sulvo import SulvoError
-from sulvo.library import LIBRARY, ExpressionError, load, parse, ports
+from sulvo.library import LIBRARY, ExpressionError, LibraryError, load, parse, ports
 from sulvo.netlist import read
 
 CELLS = ["XX2_1", "MUX2T_1", "MAJ3_1", "CMPR42_1", "XOR2O_1", "XOR2O_2", "MUXI2T_1", "MAJI3_1", "FA_1", "CMPR42_2", "XX2NF_1"]
@@ -131,27 +131,103 @@ def test_small_library_loads(tmp_path):
     assert spec.library is True
 
 
-@pytest.mark.parametrize("change, message", [
-    (('"!A"', '"!A&"'), "ends where an operand"),
-    (('"!A"', '"!B"'), "unknown name B"),
-    (('"!A"', '"!Y"'), "unknown name Y"),
-    (('{ Y = "!A" }', '{ Z = "!A" }'), "no function for output Y"),
-    (('{ Y = "!A" }', '{ Y = "!A", Z = "A" }'), "Z, which is not an output"),
-    (('["A"]', '["A", "A"]'), "listed twice"),
-    (('["A"]', '["VDD"]'), "rail"),
-    (('["A"]', '[]'), "non-empty list"),
-    (('description = "inverter"\n', ''), "no description"),
-    (('description', 'descripton'), "unknown key descripton"),
-    (('inputs =', 'library = 1\ninputs ='), "true or false"),
-    (('[INV]', '[INV'), "not valid TOML"),
+@pytest.mark.parametrize("change, line, message", [
+    (('"!A"', '"!A&"'), 5, "output Y: '!A&' ends where an operand is expected"),
+    (('"!A"', '"!B"'), 5, "output Y: unknown name B"),
+    (('"!A"', '"!Y"'), 5, "output Y: unknown name Y"),
+    (('{ Y = "!A" }', '{ Z = "!A" }'), 5, "no function for output Y"),
+    (('{ Y = "!A" }', '{ Y = "!A", Z = "A" }'), 5, "function for Z, which is not an output"),
+    (('function = { Y = "!A" }\n', ''), 1, "no function"),
+    (('function = { Y = "!A" }', 'function = "!A"'), 5, "function must be a table of output = expression"),
+    (('["A"]', '["A", "A"]'), 3, "port A listed twice"),
+    (('["Y"]', '["A"]'), 4, "port A listed twice"),
+    (('["A"]', '["VDD"]'), 3, "VDD is a rail, not a signal port"),
+    (('["A"]', '[]'), 3, "inputs must be a non-empty list of port names"),
+    (('["Y"]', '["Y", "2Y"]'), 4, "outputs has an unusable port name '2Y'"),
+    (('description = "inverter"\n', ''), 1, "no description"),
+    (('"inverter"', '" "'), 2, "description must be a non-empty string"),
+    (('description', 'descripton'), 2, "unknown key descripton"),
+    (('inputs =', 'library = 1\ninputs ='), 3, "library must be true or false"),
 ])
-def test_bad_library_names_file_and_cell(tmp_path, change, message):
+def test_bad_library_names_file_line_and_cell(tmp_path, change, line, message):
     path = write(tmp_path, GOOD.replace(*change))
-    with pytest.raises(SulvoError, match=message) as caught:
+    with pytest.raises(LibraryError) as caught:
+        load(path)
+    assert str(caught.value) == f"{path}:{line}: cell INV: {message}"
+    assert (caught.value.path, caught.value.line) == (path, line)
+    assert isinstance(caught.value, SulvoError)
+
+
+def test_garbled_library(tmp_path):
+    path = write(tmp_path, GOOD.replace("[INV]", "[INV"))
+    with pytest.raises(SulvoError, match="not valid TOML") as caught:
         load(path)
     assert str(path) in str(caught.value)
-    if "TOML" not in message:
-        assert "cell INV" in str(caught.value)
+
+
+SECOND = '''
+# a buffer, its function table written out
+[BUF]  # two stages
+description = "buffer"
+inputs = ["A"]
+outputs = ["X"]
+
+[BUF.function]
+X = "A"
+'''
+
+
+def test_line_in_function_table(tmp_path):
+    path = write(tmp_path, GOOD + SECOND.replace('X = "A"', 'X = "A&B"'))
+    with pytest.raises(LibraryError) as caught:
+        load(path)
+    assert str(caught.value) == f"{path}:14: cell BUF: output X: unknown name B"
+
+
+def test_missing_output_function_in_table(tmp_path):
+    path = write(tmp_path, GOOD + SECOND.replace('X = "A"', 'Y = "A"'))
+    with pytest.raises(LibraryError) as caught:
+        load(path)
+    assert str(caught.value) == f"{path}:13: cell BUF: no function for output X"
+
+
+def test_missing_key_falls_back_to_header(tmp_path):
+    path = write(tmp_path, GOOD + SECOND.replace('inputs = ["A"]\n', ''))
+    with pytest.raises(LibraryError) as caught:
+        load(path)
+    assert str(caught.value) == f"{path}:8: cell BUF: no inputs"
+
+
+def test_cell_not_a_table(tmp_path):
+    path = write(tmp_path, 'INV = "inverter"\n')
+    with pytest.raises(LibraryError) as caught:
+        load(path)
+    assert str(caught.value) == f"{path}:1: cell INV is not a table"
+
+
+def test_cell_without_header(tmp_path):
+    text = 'INV.description = "inverter"\nINV.inputs = ["A"]\nINV.outputs = ["Y"]\nINV.function.Z = "!A"\n'
+    path = write(tmp_path, text)
+    with pytest.raises(LibraryError) as caught:
+        load(path)
+    assert str(caught.value) == f"{path}: cell INV: no function for output Y"
+    assert caught.value.line == 0
+
+
+def test_multi_line_string_is_not_scanned(tmp_path):
+    text = GOOD.replace('"inverter"', '"""\n[INV]\nfunction = 1\n"""').replace('"!A"', '"!B"')
+    path = write(tmp_path, text)
+    with pytest.raises(LibraryError) as caught:
+        load(path)
+    assert str(caught.value) == f"{path}:8: cell INV: output Y: unknown name B"
+
+
+def test_library_not_utf8(tmp_path):
+    path = tmp_path / "library.toml"
+    path.write_bytes(GOOD.encode().replace(b"inverter", b"inverter \xb5"))
+    with pytest.raises(LibraryError) as caught:
+        load(path)
+    assert str(caught.value) == f"{path}:2: unreadable text (not UTF-8)"
 
 
 def test_missing_library_file(tmp_path):

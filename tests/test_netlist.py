@@ -160,6 +160,58 @@ def test_unknown_suffix(tmp_path, rules):
     assert str(error) == f"{tmp_path / 'inv.spice'}:4: cannot read w=960.00x on XN0"
 
 
+# a bare W or L above 1 mm has lost its unit
+
+def test_unitless_width(tmp_path, rules):
+    error = failure(inverter(tmp_path, "w=960 l=130.00n"), rules=rules)
+    assert str(error) == (f"{tmp_path / 'inv.spice'}:4: device XN0: w=960 has no unit, so SPICE reads it as 960 m; "
+                          "write 960n for nanometres or 960u for micrometres")
+
+
+@pytest.mark.parametrize("size, written", [
+    ("w=740n l=130", "l=130"),
+    ("W=740n L=0.13", "L=0.13"),
+    ("w=0.0011 l=130n", "w=0.0011"),
+    ("w=-960 l=130n", "w=-960"),
+    ("w=740n l=130.", "l=130."),
+])
+def test_unitless_refused(tmp_path, rules, size, written):
+    error = failure(inverter(tmp_path, size), rules=rules)
+    assert f"inv.spice:4: device XN0: {written} has no unit, so SPICE reads it as {written.split('=')[1]} m" in str(error)
+
+
+@pytest.mark.parametrize("size, width, length", [
+    ("w=0.0009 l=130n", 900, 0.13),
+    ("w=0.001 l=0.0009", 1000, 900),
+    ("w=0.96e-6 l=130n", 0.96, 0.13),
+    ("w=9.6e-7 l=1.3e-7", 0.96, 0.13),
+    ("w=960n l=130n", 0.96, 0.13),
+    ("w=0.96u l=0.13u", 0.96, 0.13),
+    ("w=960.00N l=130.00N", 0.96, 0.13),
+])
+def test_units_accepted(tmp_path, rules, size, width, length):
+    nmos = read(inverter(tmp_path, size), rules=rules).devices[1]
+    assert (nmos.w, nmos.l) == (width, length)
+
+
+# a cell netlist holds the whole cell
+
+@pytest.mark.parametrize("control, named", [
+    (".include models.spice", ".include of models.spice"),
+    (".include missing/cornerMOSlv.lib", ".include of missing/cornerMOSlv.lib"),
+    ('.include "my models.spice"', ".include of my models.spice"),
+    (".INC 'models.spice'", ".INC of models.spice"),
+    (".lib cornerMOSlv.lib mos_tt", ".lib of cornerMOSlv.lib"),
+    (".include", ".include with no file"),
+])
+def test_include_refused(tmp_path, rules, control, named):
+    path = tmp_path / "inv.spice"
+    path.write_text(INVERTER.format(size="w=740n l=130n").replace("XP0 ", f"{control}\nXP0 "))
+    error = failure(path, rules=rules)
+    assert str(error) == f"{path}:3: {named} is refused: a cell netlist must hold the whole cell, so includes are not read"
+    assert error.line == 3
+
+
 # a device must fold into the band within the finger limit
 
 @pytest.fixture(scope="module")
@@ -171,13 +223,6 @@ def fold(tmp_path, rules, template, size):
     cell = read(inverter(tmp_path, size), rules=rules)
     check_fit(cell, template)
     return cell
-
-
-def test_unitless_width(tmp_path, rules, template):
-    with pytest.raises(NetlistError) as caught:
-        fold(tmp_path, rules, template, "w=960 l=130.00n")
-    assert str(caught.value).startswith(f"{tmp_path / 'inv.spice'}:4: device XN0 (w = 9.6e+08 um) needs ")
-    assert f"more than the template's {template.max_fingers}" in str(caught.value)
 
 
 def test_fold_limit(tmp_path, rules, template):

@@ -6,6 +6,22 @@ The design is described in doc/architecture.rst, and the other notes are in doc/
 
 ## Set-up
 
+Sulvo needs, before anything is built:
+
+| what | used for |
+|---|---|
+| `PDK_ROOT` exported, with the kit in `$PDK_ROOT/ihp-sg13g2` | every rule value, the device models and the kit's cells |
+| Python 3.11 with `venv` and its headers, and gcc | the synthesiser and characteriser; pip builds the router's compiled search, `sulvo/_maze.c`, and installs networkx, numpy and klayout from PyPI into `.venv` |
+| GNU make 4.3 or later | the build (the Makefile uses grouped targets) |
+| Magic 8.3 (`magic`) | painting, GDS, LEF and extraction |
+| `ngspice` | sizing benches and characterisation |
+| Netgen (`netgen`) | the netlist comparison in sign-off's lvs check |
+| OpenROAD (`openroad`) | the pin-access test, tests/test_pin_access.py |
+| KLayout (`klayout`) | sign-off's DRC |
+| `signoff` | the project's sign-off, which judges what was built and builds nothing |
+
+Every tool must be on PATH. `.ci/run` checks them and stops with the name of the first one missing.
+
 Build the library (the Python package goes into `.venv`, the cells into `build/`):
 
     make
@@ -16,19 +32,15 @@ Run the unit tests, build, and sign off:
 
 `make check` runs, in this order, the unit tests, the library build of `make` (layout, extraction, Liberty and Verilog), the driven-input bench of `make driven`, `signoff run signoff/sulvo.toml`, the layout test cases with the drawn checks of `signoff/cases.toml`, and the scaling cases with the drawn checks of `signoff/scaling.toml`. It then prints the open items in `signoff/pending`.
 
-## Tools
+On a fresh clone on two cores (`taskset -c 0,1`, at RUN_REVISION) `make` took MAKE_TIME, a second `make` SECOND_TIME, and `make check` after it CHECK_TIME.
 
-| tool | used for |
-|---|---|
-| Python 3.11 | the synthesiser and characteriser (networkx, numpy, klayout from PyPI, installed by `make`) |
-| gcc and Python's headers | the router's compiled search, `sulvo/_maze.c`, which pip builds when `make` installs the package |
-| Magic 8.3 | painting, GDS, LEF and extraction |
-| ngspice | sizing benches and characterisation |
-| OpenROAD (`openroad`) | the pin-access test, tests/test_pin_access.py |
-| Netgen (`netgen`) | the netlist comparison in sign-off's lvs check |
-| `signoff` | the project's sign-off; it judges what was built and builds nothing |
+Each step depends on what it reads, so a second `make` or `make check` builds again only what changed. A cell is built again when its netlist, its entry in cells/library.toml or a source of the synthesiser changes, and its extraction, Liberty tables and Verilog follow. The unit tests and the sign-off runs are run every time.
 
-The kit is read from `$PDK_ROOT/ihp-sg13g2`. Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The `sulvo` command is `.venv/bin/sulvo`. The Makefile runs it as `.venv/bin/python -m sulvo.cli`, from the sources of this tree.
+
+## Sign-off
+
+`signoff` is the project's sign-off. Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Cells
 
@@ -46,7 +58,7 @@ The other cells of the library, the fast corner's Liberty, the routed 6x6 multip
 |---|---|
 | `make layout CELLS="MAJ3_1"` | builds the layout and Magic's extraction of the listed cells (default: every built cell of the library) |
 | `make extract` | adds the sign-off extraction, build/extracted/NAME.spice |
-| `make lib` | characterises the extractions in ngspice at the corners of signoff/sulvo.limits.toml, into build/lib |
+| `make lib` | characterises each cell's extraction in ngspice at the corners of signoff/sulvo.limits.toml into tables of its own, build/tables/CORNER/NAME.lib, and assembles one library a corner in build/lib |
 | `make driven` | drives every input of each library cell with a kit sg13g2_buf_1 and loads each output with kit gates, and compares delay and output slew with the committed Liberty at both corners, beside the kit's xor2_1 and mux2_1 (report in build/driven/report.md) |
 | `make update-views` | copies the freshly built LEF and Liberty over the committed ones and writes the Verilog from the new typical Liberty |
 | `make bench` | times every part on two cores, the build of each library cell and scaling case included, and writes doc/bench.md |
@@ -55,4 +67,8 @@ The other cells of the library, the fast corner's Liberty, the routed 6x6 multip
 
 The characterisation is described in doc/characterisation.rst, and each cell's topology and sizing in cells/NAME.md.
 
-`sulvo build` prints a line for each placement attempt on stderr, and `sulvo characterise` a line when each cell starts and ends at each corner. A netlist outside cells/ is built with `sulvo build --cells FOLDER --library FILE NAME`, and `--out` sets the build folder. A cell that fails to build, or is stopped, leaves only `build/cells/NAME/FAILED`, with the step and the message, and its other outputs in build/ are removed. `sulvo misses NAME...` lists cells without a layout and exits 1 if there is one.
+`sulvo build` prints a line on stderr as each routing start and each spread round of a placement attempt ends, and one as each attempt ends. `sulvo characterise` prints a line when each cell starts at each corner and as its leakage runs, the runs at the corners of its grid and the rest end. The driven-input bench prints a line as the runs of each cell at each corner end.
+
+A cell netlist holds the whole cell. A `.include` or `.lib` line in it is refused, and so is a width or length given as a bare number too large to be in metres (`w=960` is read as 960 m, so write `960n`). A netlist outside cells/ is built with `sulvo build --cells FOLDER --library FILE NAME`, and `--out` sets the build folder.
+
+A cell that fails to build, or is stopped, leaves only `build/cells/NAME/FAILED`, with the step and the message, and its other outputs in build/ are removed, its Liberty tables among them. Each library in build/lib is then assembled again from the tables of its other cells, so they keep their Liberty. `sulvo liberty NAME...` assembles the libraries from the tables of the cells named, leaves out a cell that has none, and names it. `sulvo misses NAME...` lists cells without a layout and exits 1 if there is one.

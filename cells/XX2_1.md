@@ -99,7 +99,7 @@ A lost contest shows as X held at 0 V on the first step from 00 to 01, after whi
 
 ## Layout
 
-`sulvo build XX2_1` finds six groups: the two input inverters and the two output inverters as stacks, and the XOR half (XP0, XP1, XN0, XN1, XN4) and the XNOR half (XN2, XN3, XP2, XP3, XP4) as pass groups. The input inverters drive A_N and B_N, so those nets part the halves as the pins A and B did before (Architecture, section Channel-connected groups). The build tried nine variants of the first three placements. The first placement is 13 sites wide but routed only once its gates were spread to 20 sites, the second at 17, and the third routed at its own width of 14 sites, which the search then chose (Architecture, section The build). From left to right its columns are the XN inverter (gate XOR), a diffusion break, the A inverter, the XOR half's gates B_N and A_N, the feedback NMOS XN4 and the feedback PMOS XP4 each alone in its row, the XNOR half's gates B_N and A_N, a break, the B inverter and the X inverter. The A inverter shares its VSS diffusion with the series NMOS pair and its A_N diffusion with the PMOS pass pair. The cell is 6.72 um wide (14 sites) and 3.78 um high, 25.402 um2, with 13 Via1, from `make all` at the commit that added the input inverters.
+`sulvo build XX2_1` finds six groups: the two input inverters and the two output inverters as stacks, and the XOR half (XP0, XP1, XN0, XN1, XN4) and the XNOR half (XN2, XN3, XP2, XP3, XP4) as pass groups. The input inverters drive A_N and B_N, so those nets part the halves as the pins A and B did before (Architecture, section Channel-connected groups). In a build with `sulvo build --jobs 2 XX2_1` at commit 840e484 the search tried nine variants of the first three placements. The first placement is 13 sites wide but routed only once its gates were spread to 20 sites. The second is 13 sites wide as well. It was tried in a later batch, where an attempt stops before any round wider than its first, so it was stopped at 14 sites and never routed. The third routed at its own width of 14 sites, which the search then chose (Architecture, section The build). From left to right its columns are the XN inverter (gate XOR), a diffusion break, the A inverter, the XOR half's gates B_N and A_N, the feedback NMOS XN4 and the feedback PMOS XP4 each alone in its row, the XNOR half's gates B_N and A_N, a break, the B inverter and the X inverter. The A inverter shares its VSS diffusion with the series NMOS pair and its A_N diffusion with the PMOS pass pair. The cell is 6.72 um wide (14 sites) and 3.78 um high, 25.402 um2, with 13 Via1, from `make all` at the commit that added the input inverters. The build at 840e484 wrote the same LEF, with 13 Via1 as well.
 
 The kit has no XOR-XNOR cell. Its sg13g2_xor2_1 and sg13g2_xnor2_1 are 3.84 um wide each, so the pair takes 29.030 um2, and XX2_1 takes 0.875 of that. Before the input inverters XX2_1 was 5.76 um wide (twelve sites), 21.773 um2.
 
