@@ -55,6 +55,16 @@ def test_failed_cell_removes_old_outputs(tmp_path):
     assert "sg13_hv_nmos" in record
 
 
+# the command names the failed cell once, then the step and the cause
+
+def test_failure_names_the_cell_once(tmp_path, capsys):
+    code = cli.main(["build", "--out", str(tmp_path), "--cells", str(CASES), "--library", str(LIBRARY), "BADT_1"])
+    assert code == 1
+    printed = capsys.readouterr().err.strip()
+    assert printed.startswith(f"BADT_1: FAILED: read: {CASES / 'BADT_1.spice'}:3: ")
+    assert printed.replace("BADT_1.spice", "").count("BADT_1") == 1
+
+
 # the other cells still build
 
 def test_other_cells_build(tmp_path, monkeypatch, capsys):

@@ -32,7 +32,7 @@ Run the unit tests, build, and sign off:
 
 `make check` runs, in this order, the unit tests, the library build of `make` (layout, extraction, Liberty and Verilog), the driven-input bench of `make driven`, `signoff run signoff/sulvo.toml`, the layout test cases with the drawn checks of `signoff/cases.toml`, and the scaling cases with the drawn checks of `signoff/scaling.toml`. It then prints the open items in `signoff/pending`.
 
-On a fresh clone on two cores (`taskset -c 0,1`, at RUN_REVISION) `make` took MAKE_TIME, a second `make` SECOND_TIME, and `make check` after it CHECK_TIME.
+On a fresh clone of 9db21fa on two cores (`taskset -c 0,1`), with an empty HOME and other work on other cores, `make` took 222 s, a second `make` under a second and built nothing, and `make check` after them 880 s. `.ci/run` on another fresh clone, on two other cores at the same time, took 1059 s.
 
 Each step depends on what it reads, so a second `make` or `make check` builds again only what changed. A cell is built again when its netlist, its entry in cells/library.toml or a source of the synthesiser changes, and its extraction, Liberty tables and Verilog follow. The unit tests and the sign-off runs are run every time.
 
