@@ -18,7 +18,7 @@ LIBRARIES := build/lib/sulvo_typ_1p20V_27C.lib build/lib/sulvo_slow_1p08V_125C.l
 SOURCES := $(VENV)/installed $(wildcard sulvo/*.py) tech/template.toml \
 	$(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json)
 
-.PHONY: all install layout extract lib views check test driven signoff cases scaling bench update-views clean FORCE
+.PHONY: all install layout extract lib views check test driven signoff cases scaling block bench update-views clean FORCE
 
 all: install layout extract lib views
 
@@ -112,7 +112,54 @@ build/cases/lef/%.lef: tests/cases/scaling/%.spice build/cases/entries/%.json $(
 	$(SULVO) build --jobs $(JOBS) --out build/cases --cells tests/cases/scaling \
 		--library tests/cases/scaling/library.toml $*
 
-check: test all driven signoff cases scaling
+# the routed 6x6 multiplier of our cells, and the same tree of kit cells as its reference, through ORFS;
+# each design's flow starts again from synthesis when anything it reads changes
+BLOCK := build/block
+BLOCK_DESIGNS := mult6x6 mult6x6_kit
+ORFS = $(MAKE) -C $(FLOW_HOME) WORK_HOME=$(abspath $(BLOCK)) NUM_CORES=$(JOBS)
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+# the kit's sequential models use its UDPs
+KIT_MODELS := $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
+BLOCK_SOURCES := block/mult6x6/constraint.sdc block/make_tracks.tcl
+
+block: $(BLOCK_DESIGNS:%=$(BLOCK)/%.rtl.pass) $(BLOCK_DESIGNS:%=$(BLOCK)/%.routed.pass) $(BLOCK)/report.md
+
+$(BLOCK)/results/ihp-sg13g2/mult6x6/base/6_final.odb: block/mult6x6/mult6x6.v block/mult6x6/mult6x6.mk \
+		$(BLOCK_SOURCES) $(CELLS:%=build/lef/%.lef) $(CELLS:%=lef/%.lef) $(wildcard lib/*.lib)
+	rm -rf $(foreach kind,results logs reports objects,$(BLOCK)/$(kind)/ihp-sg13g2/mult6x6)
+	$(ORFS) DESIGN_CONFIG=$(abspath block/mult6x6/mult6x6.mk) SULVO_CELLS="$(CELLS)"
+
+$(BLOCK)/results/ihp-sg13g2/mult6x6_kit/base/6_final.odb: block/mult6x6/mult6x6_kit.v block/mult6x6/mult6x6_kit.mk \
+		$(BLOCK_SOURCES)
+	rm -rf $(foreach kind,results logs reports objects,$(BLOCK)/$(kind)/ihp-sg13g2/mult6x6_kit)
+	$(ORFS) DESIGN_CONFIG=$(abspath block/mult6x6/mult6x6_kit.mk)
+
+# every input pair against a * b, on the RTL and on the routed netlist; the log names the first wrong pair
+$(BLOCK)/mult6x6.rtl.pass: block/mult6x6/tb_mult6x6.v block/mult6x6/mult6x6.v $(CELLS:%=verilog/%.v)
+$(BLOCK)/mult6x6_kit.rtl.pass: block/mult6x6/tb_mult6x6.v block/mult6x6/mult6x6_kit.v
+$(BLOCK)/%.rtl.pass:
+	@mkdir -p $(@D)
+	iverilog -g2005 -DDUT=$* -o $(BLOCK)/$*.rtl.vvp $^ $(KIT_MODELS)
+	vvp -n $(BLOCK)/$*.rtl.vvp > $(BLOCK)/$*.rtl.txt
+	@cat $(BLOCK)/$*.rtl.txt
+	grep -q "^PASS: 4096 of 4096 pairs" $(BLOCK)/$*.rtl.txt
+	touch $@
+
+$(BLOCK)/mult6x6.routed.pass: $(BLOCK)/results/ihp-sg13g2/mult6x6/base/6_final.odb $(CELLS:%=verilog/%.v)
+$(BLOCK)/mult6x6_kit.routed.pass: $(BLOCK)/results/ihp-sg13g2/mult6x6_kit/base/6_final.odb
+$(BLOCK)/%.routed.pass: block/mult6x6/tb_mult6x6.v
+	iverilog -g2005 -DDUT=$* -o $(BLOCK)/$*.routed.vvp $< $(BLOCK)/results/ihp-sg13g2/$*/base/6_final.v \
+		$(filter %.v,$(^:$<=)) $(KIT_MODELS)
+	vvp -n $(BLOCK)/$*.routed.vvp > $(BLOCK)/$*.routed.txt
+	@cat $(BLOCK)/$*.routed.txt
+	grep -q "^PASS: 4096 of 4096 pairs" $(BLOCK)/$*.routed.txt
+	touch $@
+
+# area, instances, wire and worst path of both; `make update-views` copies it to doc/block.md
+$(BLOCK)/report.md: $(BLOCK_DESIGNS:%=$(BLOCK)/results/ihp-sg13g2/%/base/6_final.odb) block/report.py block/sta.tcl
+	$(VENV)/bin/python block/report.py --out $@
+
+check: test all block driven signoff cases scaling
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
@@ -126,6 +173,7 @@ update-views: all
 	cp build/lib/*.lib lib/
 	$(SULVO) views --out build/verilog $(CELLS)
 	cp build/verilog/*.v verilog/
+	if [ -f $(BLOCK)/report.md ]; then cp $(BLOCK)/report.md doc/block.md; fi
 
 clean:
 	rm -rf build

@@ -443,6 +443,8 @@ def main():
     for name, command in [
             ("driven-input bench", [PYTHON, str(BENCHES / "driven.py"), "--jobs", str(cores), "--work",
                                     str(WORK / "driven")] + args.cells),
+            # both flows from synthesis, the Icarus runs and the report; the cells are built already
+            ("block flow", ["bash", "-c", f"rm -rf build/block && make block JOBS={cores}"]),
             ("signoff run", ["signoff", "run", "signoff/sulvo.toml"])]:
         part, _ = timed(name, command, env)
         parts.append(part)

@@ -19,6 +19,8 @@ Sulvo needs, before anything is built:
 | OpenROAD (`openroad`) | the pin-access test, tests/test_pin_access.py |
 | KLayout (`klayout`) | sign-off's DRC |
 | `signoff` | the project's sign-off, which judges what was built and builds nothing |
+| OpenROAD-flow-scripts at `$FLOW_HOME`, with Yosys (`yosys`) and OpenSTA (`sta`) | the routed block of `make block` |
+| Icarus Verilog (`iverilog`, `vvp`) | the block's testbench |
 
 Every tool must be on PATH. `.ci/run` checks them and stops with the name of the first one missing.
 
@@ -30,7 +32,7 @@ Run the unit tests, build, and sign off:
 
     make check
 
-`make check` runs, in this order, the unit tests, the library build of `make` (layout, extraction, Liberty and Verilog), the driven-input bench of `make driven`, `signoff run signoff/sulvo.toml`, the layout test cases with the drawn checks of `signoff/cases.toml`, and the scaling cases with the drawn checks of `signoff/scaling.toml`. It then prints the open items in `signoff/pending`.
+`make check` runs, in this order, the unit tests, the library build of `make` (layout, extraction, Liberty and Verilog), the routed block of `make block`, the driven-input bench of `make driven`, `signoff run signoff/sulvo.toml`, the layout test cases with the drawn checks of `signoff/cases.toml`, and the scaling cases with the drawn checks of `signoff/scaling.toml`. It then prints the open items in `signoff/pending`.
 
 On a fresh clone of 9db21fa on two cores (`taskset -c 0,1`), with an empty HOME and other work on other cores, `make` took 222 s, a second `make` under a second and built nothing, and `make check` after them 880 s. `.ci/run` on another fresh clone, on two other cores at the same time, took 1059 s.
 
@@ -50,7 +52,7 @@ The `sulvo` command is `.venv/bin/sulvo`. The Makefile runs it as `.venv/bin/pyt
 | MUX2T_1 | X = S ? A1 : A0 | the same |
 | MAJ3_1 | X = AB + BC + CA | the same |
 
-The other cells of the library, the fast corner's Liberty, the routed 6x6 multiplier and the studies are listed in `signoff/pending` until they are built.
+The other cells of the library, the fast corner's Liberty and the studies are listed in `signoff/pending` until they are built. The routed 6x6 multiplier that uses the three cells is described in doc/block.md; its 4-2 compressors are pairs of full adders until CMPR42_1 is built.
 
 ## Layout
 
@@ -60,7 +62,8 @@ The other cells of the library, the fast corner's Liberty, the routed 6x6 multip
 | `make extract` | adds the sign-off extraction, build/extracted/NAME.spice |
 | `make lib` | characterises each cell's extraction in ngspice at the corners of signoff/sulvo.limits.toml into tables of its own, build/tables/CORNER/NAME.lib, and assembles one library a corner in build/lib |
 | `make driven` | drives every input of each library cell with a kit sg13g2_buf_1 and loads each output with kit gates, and compares delay and output slew with the committed Liberty at both corners, beside the kit's xor2_1 and mux2_1 (report in build/driven/report.md) |
-| `make update-views` | copies the freshly built LEF and Liberty over the committed ones and writes the Verilog from the new typical Liberty |
+| `make update-views` | copies the freshly built LEF and Liberty over the committed ones, writes the Verilog from the new typical Liberty, and copies the block's report to doc/block.md |
+| `make block` | runs the 6x6 multiplier of our cells (block/mult6x6) and its kit-only reference through ORFS into build/block, checks every input pair in Icarus on the RTL and the routed netlists, and writes the comparison in build/block/report.md (doc/block.md) |
 | `make bench` | times every part on two cores, the build of each library cell and scaling case included, and writes doc/bench.md |
 | `make cases` | builds the layout test case EDGE_1 into build/cases and runs the drawn checks of signoff/cases.toml on it |
 | `make scaling` | builds the nine scaling cases of tests/cases/scaling into build/cases (four static cells of 14 to 56 devices and five pass-dense cells of 18 to 58) and runs the drawn checks of signoff/scaling.toml on them |
