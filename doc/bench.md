@@ -1,22 +1,23 @@
 # Run-time budget
 
-Made by `benches/budget.py` on CPUs 0,1 (`make bench` runs it on CPUs 0,1) on 2026-12-21, at commit bd4655a, with 2 cores given. Core-seconds are the CPU time of each command and of every process it waited for.
+Made by `benches/budget.py` on CPUs 0,1 (`make bench` runs it on CPUs 0,1) on 2026-12-21, at commit 8c61d43, with 2 cores given. Core-seconds are the CPU time of each command and of every process it waited for.
 
 | part | wall (s) | core-seconds |
 |---|---|---|
-| unit tests | 72 | 77 |
-| cell build | 38 | 65 |
-| sign-off extraction | 3 | 3 |
-| XX2_1 typ_1p20V_27C | 17 | 32 |
-| XX2_1 slow_1p08V_125C | 20 | 36 |
-| MUX2T_1 typ_1p20V_27C | 24 | 46 |
-| MUX2T_1 slow_1p08V_125C | 23 | 43 |
-| MAJ3_1 typ_1p20V_27C | 17 | 32 |
-| MAJ3_1 slow_1p08V_125C | 25 | 47 |
-| STANDIN typ_1p20V_27C | 241 | 463 |
-| STANDIN slow_1p08V_125C | 262 | 517 |
-| driven-input bench | 112 | 221 |
-| signoff run | 205 | 394 |
+| unit tests | 86 | 89 |
+| cell build | 37 | 57 |
+| sign-off extraction | 2 | 2 |
+| XX2_1 typ_1p20V_27C | 16 | 30 |
+| XX2_1 slow_1p08V_125C | 15 | 27 |
+| MUX2T_1 typ_1p20V_27C | 21 | 40 |
+| MUX2T_1 slow_1p08V_125C | 25 | 47 |
+| MAJ3_1 typ_1p20V_27C | 20 | 38 |
+| MAJ3_1 slow_1p08V_125C | 21 | 40 |
+| STANDIN typ_1p20V_27C | 237 | 455 |
+| STANDIN slow_1p08V_125C | 265 | 518 |
+| driven-input bench | 102 | 200 |
+| block flow | 158 | 188 |
+| signoff run | 255 | 486 |
 
 STANDIN is five extracted MAJ3_1 in three levels (60 devices, five inputs, three outputs), a stand-in for CMPR42_1 and CMPR42_2. The grids are subsets of the kit's 7x7 index with both ends kept:
 
@@ -31,12 +32,12 @@ The release has 10 cells. The projection counts each of the 2 compressors as STA
 
 | corner | small cell (core-s) | compressor (core-s) |
 |---|---|---|
-| typ_1p20V_27C | 46 | 463 |
-| slow_1p08V_125C | 47 | 517 |
+| typ_1p20V_27C | 40 | 455 |
+| slow_1p08V_125C | 47 | 518 |
 
-Projected: 2705 core-seconds, 22.5 minutes on two cores, against a budget of 25 minutes. The budget holds.
+Projected: 2644 core-seconds, 22.0 minutes on two cores, against a budget of 25 minutes. The budget holds.
 
-The parts of today's `make check` above, without STANDIN, took 9.2 minutes of wall time together, against 50 for the whole release.
+The parts of today's `make check` above, without STANDIN, took 12.6 minutes of wall time together, against 50 for the whole release.
 
 ## Cell build
 
@@ -44,35 +45,35 @@ Each cell is built alone with `sulvo build --jobs 2`. The lower bound is the gat
 
 | cell | wall (s) | core-seconds | width (sites) | gate columns | lower bound (sites) | allowed (s, sites) |
 |---|---|---|---|---|---|---|
-| XX2_1 | 30 | 46 | 14 | 9 | 10 | 30, 13 |
-| MUX2T_1 | 13 | 21 | 11 | 6 | 7 | 60, 9 |
+| XX2_1 | 20 | 30 | 14 | 9 | 10 | 30, 13 |
+| MUX2T_1 | 12 | 20 | 11 | 6 | 7 | 60, 9 |
 | MAJ3_1 | 4 | 6 | 8 | 6 | 7 | 10, 8 |
-| SCALE14 | 9 | 15 | 11 | 7 | 8 | 60, 10 |
-| SCALE28 | 28 | 44 | 20 | 14 | 15 | 60, 19 |
+| SCALE14 | 9 | 13 | 11 | 7 | 8 | 60, 10 |
+| SCALE28 | 24 | 38 | 20 | 14 | 15 | 60, 19 |
 | SCALE42 | 9 | 13 | 34 | 21 | 23 | 60, 29 |
-| SCALE56 | 14 | 26 | 44 | 28 | 30 | 60, 39 |
-| PASS18 | 26 | 43 | 18 | 9 | 10 | 60, 13 |
-| PASS20 | 32 | 52 | 20 | 10 | 11 | 60, 14 |
-| PASS20S | 41 | 68 | 24 | 10 | 11 | 60, 14 |
+| SCALE56 | 11 | 20 | 44 | 28 | 30 | 60, 39 |
+| PASS18 | 24 | 39 | 18 | 9 | 10 | 60, 13 |
+| PASS20 | 31 | 49 | 20 | 10 | 11 | 60, 14 |
+| PASS20S | 47 | 73 | 24 | 10 | 11 | 60, 14 |
 | PASS26 | 20 | 34 | 21 | 13 | 14 | 60, 18 |
-| PASS58 | 115 | 180 | 55 | 29 | 31 | 240, 40 |
+| PASS58 | 114 | 181 | 55 | 29 | 31 | 240, 40 |
 
 Targets missed: XX2_1 is 14 sites wide, more than 13; MUX2T_1 is 11 sites wide, more than 9; SCALE14 is 11 sites wide, more than 10; SCALE28 is 20 sites wide, more than 19; SCALE42 is 34 sites wide, more than 29; SCALE56 is 44 sites wide, more than 39; PASS18 is 18 sites wide, more than 13; PASS20 is 20 sites wide, more than 14; PASS20S is 24 sites wide, more than 14; PASS26 is 21 sites wide, more than 18; PASS58 is 55 sites wide, more than 40.
 
 ## Profile
 
-One routing of PASS58's first placement with every gate spread one step, as an attempt runs it (`benches/budget.py --profile PASS58`, one core). PASS58 placement 0 level 1: 13.7 s without the profiler, 16.9 s with it; congestion left after 4 starts. The entries that took the most time of their own under cProfile:
+One routing of PASS58's first placement with every gate spread one step, as an attempt runs it (`benches/budget.py --profile PASS58`, one core). PASS58 placement 0 level 1: 10.0 s without the profiler, 13.9 s with it; congestion left after 4 starts. The entries that took the most time of their own under cProfile:
 
 | entry | calls | own (s) | share of the run | cumulative (s) |
 |---|---|---|---|---|
-| <method 'search' of 'sulvo._maze.Maze' objects> | 14378 | 5.1 | 30 % | 5.1 |
-| <method 'add' of 'sulvo._maze.Conflicts' objects> | 7560 | 2.1 | 13 % | 2.1 |
-| routing.py:525 <listcomp> | 7560 | 1.2 | 7 % | 1.2 |
-| <built-in method sulvo._maze.fill_costs> | 3792 | 0.9 | 5 % | 0.9 |
-| routing.py:584 _route_net | 3792 | 0.7 | 4 % | 8.8 |
-| routing.py:513 <listcomp> | 322 | 0.5 | 3 % | 1.0 |
+| <method 'search' of 'sulvo._maze.Maze' objects> | 14378 | 4.9 | 35 % | 4.9 |
+| <method 'add' of 'sulvo._maze.Conflicts' objects> | 7560 | 1.9 | 14 % | 1.9 |
+| <built-in method sulvo._maze.fill_costs> | 3792 | 0.8 | 5 % | 0.8 |
+| routing.py:590 _route_net | 3792 | 0.7 | 5 % | 8.2 |
 | <method 'extend' of 'list' objects> | 339599 | 0.5 | 3 % | 0.9 |
-| routing.py:209 _build | 1 | 0.5 | 3 % | 2.9 |
+| routing.py:514 <listcomp> | 322 | 0.5 | 3 % | 0.9 |
+| routing.py:515 <genexpr> | 737861 | 0.3 | 2 % | 0.3 |
+| routing.py:180 _owner | 45198 | 0.3 | 2 % | 0.4 |
 
 ## Time step
 
