@@ -40,12 +40,23 @@ ROLES = {
               "input_n": ["XN7", "XN8"], "input_p": ["XP7", "XP8"]},
     "MUX2T_1": {"select_n": ["XN0"], "select_p": ["XP0"], "input_n": ["XN1", "XN2"], "input_p": ["XP1", "XP2"],
                 "gate_n": ["XN3", "XN4"], "gate_p": ["XP3", "XP4"]},
+    "CMPR42_1": {"input_n": ["XNI1", "XNI2", "XNI3", "XNI4", "XNI5"], "input_p": ["XPI1", "XPI2", "XPI3", "XPI4", "XPI5"],
+                 "pass_p": ["XPA0", "XPA1", "XPB0", "XPB1", "XPC0", "XPC1"],
+                 "series_n": ["XNA0", "XNA1", "XNB0", "XNB1", "XNC0", "XNC1"],
+                 "pass_n": ["XNA2", "XNA3", "XNB2", "XNB3", "XNC2", "XNC3"],
+                 "series_p": ["XPA2", "XPA3", "XPB2", "XPB3", "XPC2", "XPC3"],
+                 "feedback_p": ["XPA4", "XPB4", "XPC4"], "feedback_n": ["XNA4", "XNB4", "XNC4"],
+                 "level_n": ["XNQ0", "XNQ1"], "level_p": ["XPQ0", "XPQ1"],
+                 "gate_n": ["XNM0", "XNM1", "XNK0", "XNK1", "XNS0", "XNS1"],
+                 "gate_p": ["XPM0", "XPM1", "XPK0", "XPK1", "XPS0", "XPS1"]},
 }
 
 # inner nodes judged like outputs, with their functions
 NODES = {
     "XX2_1": {"xor": "A^B", "xnor": "!(A^B)", "a_n": "!A", "b_n": "!B"},
     "MUX2T_1": {"s_n": "!S", "a0_n": "!A0", "a1_n": "!A1", "m_n": "!((S&A1)|(!S&A0))"},
+    "CMPR42_1": {"p12": "X1^X2", "p12_n": "!(X1^X2)", "p34": "X3^X4", "p34_n": "!(X3^X4)", "q12": "X1^X2",
+                 "q34": "X3^X4", "p": "X1^X2^X3^X4", "p_n": "!(X1^X2^X3^X4)", "cin_p": "CIN"},
 }
 
 # ngspice can stop on "Timestep too small" at a sharp corner of the walk; the run is then repeated once
@@ -254,6 +265,9 @@ class Bench:
             (folder / "run.spice").write_text(run_text + RETRY_OPTION + "\n")
             result = subprocess.run(command, cwd=folder, env=self.env, capture_output=True, text=True, timeout=900)
             log.write_text(result.stdout + result.stderr)
+            # a supply that ngspice cannot walk through twice is not shown to work, so it counts as failed
+            if result.returncode != 0 and STALL in result.stdout + result.stderr:
+                return False, f"ngspice stopped twice ({STALL}), see {log}"
         samples = read_samples(result.stdout)
         expected = len(self.walk) * len(probes(self.spec, self.nodes))
         if result.returncode != 0 or len(samples) != expected:

@@ -120,6 +120,7 @@ def _attempt(job):
         gates = [index for index, column in enumerate(columns) if column.kind == "gate"]
         step = _spread_step(template)
         level = round_number = own = 0
+        clear_rails = False
         if len(gates) > LARGE_GATES:
             level = 1
             spread = {index: EVERY_GATE[0][0] * step for index in gates}
@@ -143,10 +144,19 @@ def _attempt(job):
             try:
                 restarts = RESTARTS if every or len(gates) <= SMALL_GATES else SPREAD_RESTARTS
                 plan, grid, routes = _route(columns, template, signal_ports, offset, spread, outputs, restarts, opened,
-                                            started)
+                                            started, clear_rails)
                 attempt.floor = attempt.floor or plan.width
                 art = artwork_module.build(name, plan, grid, routes)
+                _check_rail_keep(art, grid)
                 break
+            except RailKeepError as error:
+                # the same round again on a grid without the rails' landings, and later rounds on it too
+                if clear_rails:
+                    raise
+                clear_rails = True
+                _say(f"{round_name} ended: {error}; the round again with Metal2 kept off the rails")
+                round_number += 1
+                continue
             except (RouteError, artwork_module.ArtworkError) as error:
                 plan = plan or getattr(error, "plan", None)
                 if plan is not None:
@@ -232,7 +242,8 @@ def _first_line(error):
     return str(error).split(" at ")[0].splitlines()[0]
 
 
-def _route(columns, template, ports, offset, spread, outputs=(), restarts=RESTARTS, opened=False, progress=None):
+def _route(columns, template, ports, offset, spread, outputs=(), restarts=RESTARTS, opened=False, progress=None,
+           clear_rails=False):
     if offset == "left":
         shift = 0
     elif offset == "align":
@@ -240,7 +251,8 @@ def _route(columns, template, ports, offset, spread, outputs=(), restarts=RESTAR
     else:
         shift = _centre(columns, template, ports, spread)
     plan = floorplan(columns, template, ports, shift, spread)
-    grid = Grid(plan, template, ports, metal2=OPEN_METAL2, via1=OPEN_VIA1) if opened else Grid(plan, template, ports)
+    costs = {"metal2": OPEN_METAL2, "via1": OPEN_VIA1} if opened else {}
+    grid = Grid(plan, template, ports, clear_rails=clear_rails, **costs)
     try:
         return plan, grid, Router(grid, own_columns=opened).run(restarts, progress)
     except RouteError as error:
@@ -294,6 +306,27 @@ def _centre(columns, template, ports, spread=None):
     right = max(rect.x2 for rect in plan.activ_rects())
     left = min(rect.x1 for rect in plan.activ_rects())
     return max(0, (plan.width - (right - left)) // 2 - left)
+
+
+def _check_rail_keep(art, grid):
+    """No Metal2 of the cell lies where a block's power grid lands its via stacks on the rails.
+
+    The grid leaves that band open at first, so that a cell whose Metal2 never needs it routes as it
+    always has; a finished cell that does use it is routed again on a grid without it.
+    """
+    keep = grid.rail_keep
+    hot = []
+    for (layer, owner), rects in art.wires.items():
+        if layer != M2:
+            continue
+        hot += [(rect.x1 + rect.x2) // 2 for rect in rects if rect.y1 < keep or rect.y2 > grid.height - keep]
+    if hot:
+        raise RailKeepError(f"Metal2 within {keep / 1000:g} um of a rail's centre at x = "
+                            + ", ".join(f"{x / 1000:g}" for x in sorted(set(hot))[:6]) + " um", hot)
+
+
+class RailKeepError(RouteError):
+    pass
 
 
 def _check_access(art, grid):

@@ -428,6 +428,7 @@ class PowerArc:
     output: str
     rise: Table = None
     fall: Table = None
+    when: list = field(default_factory=list)
 
 
 @dataclass
@@ -520,16 +521,29 @@ def assemble(spec, corner, grid, results, leaks, area):
                 setattr(entry, name, Table(worst(candidates)))
             timing.append(entry)
 
-        # internal energy: mean over the side states at each point, all present once the timing tables are
-        energy = PowerArc(pin, output)
-        for name, output_rising in (("rise", True), ("fall", False)):
-            table = [[0.0] * shape[1] for _ in range(shape[0])]
-            for point in points:
-                shares = [arc.energy for arc in results[(pin, point)].arcs
-                          if arc.output == output and arc.output_rising == output_rising]
-                table[point[0]][point[1]] = sum(shares) / len(shares)
-            setattr(energy, name, Table(table))
-        power.append(energy)
+        # internal energy: each switching output holds an equal share of a transition's energy, so the side
+        # states are split by when into groups in which as many outputs switch, and each table is the mean of
+        # its group at every point; all are present once the timing tables are
+        switching = {}
+        for arc in results[(pin, points[0])].arcs:
+            switching.setdefault(arc.side, set()).add(arc.output)
+        groups = {}
+        for state, outputs in switching.items():
+            if output in outputs:
+                groups.setdefault(len(outputs), set()).add(state)
+        for _, states in sorted(groups.items()):
+            energy = PowerArc(pin, output, when=when_terms(states) if len(groups) > 1 else [])
+            for name, output_rising in (("rise", True), ("fall", False)):
+                table = [[0.0] * shape[1] for _ in range(shape[0])]
+                for point in points:
+                    shares = [arc.energy for arc in results[(pin, point)].arcs
+                              if arc.output == output and arc.output_rising == output_rising and arc.side in states]
+                    if not shares:
+                        raise CharacteriseError(f"{spec.name} {corner.name}: no {name} energy of {pin} to {output} "
+                                                f"at some grid point")
+                    table[point[0]][point[1]] = sum(shares) / len(shares)
+                setattr(energy, name, Table(table))
+            power.append(energy)
 
     capacitance = {}
     for pin in spec.inputs:

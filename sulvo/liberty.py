@@ -89,6 +89,8 @@ def cell_lines(model):
             lines.append("      }")
         for arc in (arc for arc in model.power if arc.output == output):
             lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
+            if arc.when:
+                lines.append(f'        when : "{liberty_when(arc.when)}";')
             lines += table("rise_power", energy, grid, arc.rise.values, 8)
             lines += table("fall_power", energy, grid, arc.fall.values, 8)
             lines.append("      }")

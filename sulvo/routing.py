@@ -57,8 +57,10 @@ class Resource:
 
 
 class Grid:
-    def __init__(self, plan, template, ports, power=("VDD", "VSS"), metal2=WIRE_COST[M2], via1=VIA1_COST):
+    def __init__(self, plan, template, ports, power=("VDD", "VSS"), metal2=WIRE_COST[M2], via1=VIA1_COST,
+                 clear_rails=False):
         self.plan = plan
+        self.clear_rails = clear_rails
         self.wire_cost = {**WIRE_COST, M2: metal2}
         self.via1_cost = via1
         self.template = template
@@ -169,13 +171,25 @@ class Grid:
 
     def inside(self, layer, rect):
         """Whether a shape keeps its margin from the cell's sides, and for Metal2 and Via1 from the
-        top and bottom too, where a mirrored row draws the same layers. Metal1 meets the rails there."""
+        top and bottom too, where a mirrored row draws the same layers. Metal1 meets the rails there.
+        A grid that clears the rails keeps Metal2 out of the rails' landings too (rail_keep)."""
         margin = self.margin(layer)
         if rect.x1 < margin or rect.x2 > self.width - margin:
             return False
         if layer != M1 and (rect.y1 < margin or rect.y2 > self.height - margin):
             return False
+        if self.clear_rails and layer == M2 and (rect.y1 < self.rail_keep or rect.y2 > self.height - self.rail_keep):
+            return False
         return True
+
+    @property
+    def rail_keep(self):
+        """Lowest Metal2 edge above the VSS rail's centre (and below VDD's) that clears a rail-tall landing.
+
+        A block's power grid drops via stacks onto the rails wherever a stripe crosses a row, and
+        their Metal2 lies there, as tall as the rail; a finished cell keeps its own Metal2 M2.b away.
+        """
+        return nm(self.template.rail_width) // 2 + self.rules["M2.b"]
 
     def _owner(self, shapes, net=None):
         """The one net allowed to use these shapes, None for any, False for none."""

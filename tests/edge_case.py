@@ -3,8 +3,9 @@
 The case is a NAND2 (devices XNA, XPA) beside a NOR2 (devices XNO, XPO) on the same two inputs. The
 build here is the product's own, except that the routing grid loses every poly and Metal1 edge
 across the gap between the two gates and keeps Metal2 across it only on its topmost and bottommost
-rows, and that every pin keeps its Metal2 access column free over the whole cell height. Both
-inputs must then cross on Metal2, one next to each edge, as close as the grid allows.
+rows clear of the rails' landings, and that every pin keeps its Metal2 access column free over the
+whole cell height. Both inputs must then cross on Metal2, one next to each edge, as close as the
+grid allows.
 """
 
 import argparse
@@ -13,7 +14,7 @@ import sys
 from pathlib import Path
 
 from sulvo import build, routing
-from sulvo.geometry import nm
+from sulvo.geometry import RulesNm, nm
 from sulvo.routing import M1, M2, POLY
 from sulvo.rules import Rules
 from sulvo.template import Template
@@ -30,7 +31,10 @@ class EdgeGrid(routing.Grid):
     def _build(self):
         super()._build()
         cut = self.cut()
-        rows = sorted(j for (layer, i, j) in self.nodes if layer == M2 and i == cut and (M2, cut + 1, j) in self.nodes)
+        # the lowest and highest Metal2 rows that a finished cell may use, clear of the rails' landings
+        half = self.wire(M2) // 2
+        rows = sorted(j for (layer, i, j) in self.nodes if layer == M2 and i == cut and (M2, cut + 1, j) in self.nodes
+                      and self.rail_keep <= self.ys[j] - half and self.ys[j] + half <= self.height - self.rail_keep)
         keep = {rows[0], rows[-1]}
         self.edge_rows = sorted(keep)
         for node, links in self.adjacency.items():
@@ -81,11 +85,17 @@ def metal2_span(tcl):
     return min(nm(float(box[1])) for box in boxes), max(nm(float(box[3])) for box in boxes)
 
 
-def over_both_rails(tcl, template):
-    """Whether the Metal2 reaches over the VSS and the VDD rail."""
+def at_both_keeps(tcl, template):
+    """Whether the Metal2 comes within one grid row of the keep-out on each rail, on both sides.
+
+    Metal2 keeps M2.b from a rail-tall landing on each rail (routing.Grid.inside), so that is as
+    close to the cell's top and bottom as it may come.
+    """
     low, high = metal2_span(tcl)
-    half = nm(template.rail_width) // 2
-    return low < nm(template.vss_y) + half and high > nm(template.vdd_y) - half
+    rules = RulesNm(template.rules)
+    keep = nm(template.rail_width) // 2 + rules["M2.b"]
+    step = nm(template.rules.pitch("Metal1")) // routing.ROW_DIVISION
+    return low < nm(template.vss_y) + keep + step and high > nm(template.vdd_y) - keep - step
 
 
 def main(argv=None):
@@ -97,8 +107,9 @@ def main(argv=None):
     low, high = metal2_span(tcl)
     print(f"{NAME}: built, {chosen.width / 1000:g} um wide, placement {chosen.index} ({chosen.offset}); "
           f"Metal2 from y = {low / 1000:g} to {high / 1000:g} um")
-    if not over_both_rails(tcl, Template(Rules())):
-        print(f"{NAME}: its Metal2 does not reach over both rails, so the case does not test the edges", file=sys.stderr)
+    if not at_both_keeps(tcl, Template(Rules())):
+        print(f"{NAME}: its Metal2 does not come to the keep-out of both rails, so the case does not test the edges",
+              file=sys.stderr)
         return 1
     return 0
 

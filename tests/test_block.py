@@ -112,7 +112,7 @@ def report_module():
 @pytest.fixture(scope="module")
 def corners():
     from sulvo import liberty
-    return {name: liberty.read(ROOT / "lib" / f"sulvo_{name}.lib") for name in ("typ_1p20V_27C", "slow_1p08V_125C")}
+    return {name: liberty.read(FIXTURES / f"sulvo_{name}.lib") for name in ("typ_1p20V_27C", "slow_1p08V_125C")}
 
 
 def test_arcs_of_the_path_agree_with_their_corner(corners):

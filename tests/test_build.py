@@ -382,7 +382,8 @@ def congested_routes(rounds):
     from sulvo.floorplan import build as floorplan
     from sulvo.routing import RouteError
 
-    def congested(columns, template, ports, offset, spread, outputs=(), restarts=0, opened=False, progress=None):
+    def congested(columns, template, ports, offset, spread, outputs=(), restarts=0, opened=False, progress=None,
+                  clear_rails=False):
         plan = floorplan(columns, template, ports, 0, spread)
         rounds.append((dict(spread), opened, plan.width))
         error = RouteError("congestion left after 1 start", hot=[plan.xs[1]])
@@ -447,7 +448,8 @@ def test_large_cell_starts_with_every_gate_spread(tmp_path, monkeypatch):
     assert len(gates) == build.LARGE_GATES + 5
     rounds = []
 
-    def congested(columns, template, ports, offset, spread, outputs=(), restarts=0, opened=False, progress=None):
+    def congested(columns, template, ports, offset, spread, outputs=(), restarts=0, opened=False, progress=None,
+                  clear_rails=False):
         rounds.append((dict(spread), opened))
         error = RouteError("congestion left after 1 start", hot=[1000])
         error.plan = floorplan(columns, template, ports, 0, spread)
@@ -695,3 +697,62 @@ def test_shorted_device(tmp_path):
 
     message = refused(root, "MAJ3_1", cells=cells)
     assert message == f"read: {netlist}:{line}: drain and source of XN4 are both PD_C"
+
+
+# a finished cell keeps its Metal2 off the band where a block's power grid lands via stacks on the rails
+
+@pytest.mark.parametrize("y1, y2, clear", [
+    (430, 630, True),           # at the keep above VSS
+    (425, 625, False),          # one grid step into it
+    (3150, 3350, True),         # at the keep below VDD
+    (3155, 3355, False),
+])
+def test_rail_keep(y1, y2, clear):
+    from types import SimpleNamespace
+
+    from sulvo.geometry import Rect
+    from sulvo.routing import M1, M2, RouteError
+
+    grid = SimpleNamespace(rail_keep=430, height=3780)
+    art = SimpleNamespace(wires={(M2, "A"): [Rect(1000, 1000, 1200, 2000), Rect(2000, y1, 2200, y2)],
+                                 (M1, "VSS"): [Rect(0, -220, 5000, 220)]})
+    if clear:
+        build._check_rail_keep(art, grid)
+        return
+    with pytest.raises(RouteError, match=r"Metal2 within 0.43 um of a rail's centre at x = 2.1 um") as caught:
+        build._check_rail_keep(art, grid)
+    assert caught.value.hot == [2100]
+
+
+def test_a_round_with_metal2_on_a_rail_runs_again_on_a_clear_grid(tmp_path, monkeypatch):
+    from types import SimpleNamespace
+
+    from sulvo.floorplan import build as floorplan
+    from sulvo.geometry import Rect
+    from sulvo.routing import M2, RouteError
+
+    columns, spec, template = maj3_columns()
+    calls = []
+
+    def route(columns, template, ports, offset, spread, outputs=(), restarts=0, opened=False, progress=None,
+              clear_rails=False):
+        plan = floorplan(columns, template, ports, 0, spread)
+        calls.append(clear_rails)
+        if clear_rails:
+            error = RouteError("congestion left after 1 start", hot=[plan.xs[1]])
+            error.plan = plan
+            raise error
+        return plan, SimpleNamespace(rail_keep=430, height=3780, clear_rails=clear_rails), {}
+
+    # the first round's artwork has Metal2 0.29 um above VSS, as CMPR42_1's first build had
+    monkeypatch.setattr(build, "_route", route)
+    monkeypatch.setattr(build.artwork_module, "build",
+                        lambda name, plan, grid, routes: SimpleNamespace(wires={(M2, "A"): [Rect(4405, 290, 10780, 490)]}))
+    log = io.StringIO()
+    monkeypatch.setattr(build, "_log", log)
+    tried = build._attempt(("MAJ3_1", 0, "left", columns, str(tmp_path), build.port_table(spec), spec.outputs, 0))
+    assert calls[:2] == [False, True] and all(calls[1:])
+    assert tried.error.startswith("congestion left")
+    first = log.getvalue().splitlines()[0]
+    assert first.endswith("round 1 ended: Metal2 within 0.43 um of a rail's centre at x = 7.592 um; "
+                          "the round again with Metal2 kept off the rails")

@@ -194,6 +194,43 @@ def test_table_is_the_slowest_state_at_every_point(order):
     assert arc.when == [] and arc.sense == "positive_unate"
 
 
+# energy: split by when where a pin's side states switch different numbers of outputs
+
+def two_output_results(grid, shares):
+    """A of X = A and Y = A & B: with B low only X switches, with B high both do; shares by state."""
+    results = {}
+    for point in grid.points():
+        found = ch.Measured(charge=[(True, 0.002), (False, 0.002)])
+        for state, outputs in (((("B", False),), ["X"]), ((("B", True),), ["X", "Y"])):
+            for output in outputs:
+                for rising in (True, False):
+                    found.arcs.append(ch.Arc("A", output, rising, rising, state, 0.1, 0.05, shares[state[0][1]]))
+        results[("A", point)] = found
+        results[("B", point)] = ch.Measured(charge=[(True, 0.002), (False, 0.002)])
+    return results
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_energy_is_split_by_the_outputs_that_switch(order):
+    spec = library.CellSpec("TWO_1", "two outputs", ["A", "B"], ["X", "Y"],
+                            {"X": library.parse("A"), "Y": library.parse("A&B")}, {"X": "A", "Y": "A&B"})
+    shares = {False: 0.004, True: 0.003} if order == 0 else {False: 0.003, True: 0.004}
+    leaks = [(values, spec.outputs_for(values), 1.0) for values in spec.vectors()]
+    model = ch.assemble(spec, TYPICAL, CROSSING_GRID, two_output_results(CROSSING_GRID, shares), leaks, 10.0)
+    found = {(arc.output, liberty.liberty_when(arc.when) if arc.when else ""): arc for arc in model.power}
+    assert sorted(found) == [("X", "!B"), ("X", "B"), ("Y", "")]
+    for key, share in ((("X", "!B"), shares[False]), (("X", "B"), shares[True]), (("Y", ""), shares[True])):
+        assert found[key].rise.values == [[share] * 3] * 3
+        assert found[key].fall.values == [[share] * 3] * 3
+
+
+def test_energy_of_one_output_count_has_no_when(xor_model):
+    # XORT_1's one output switches on every edge of either input, so its energy needs no when,
+    # though its timing arcs are split
+    assert all(arc.when == [] for arc in xor_model.power)
+    assert any(arc.when for arc in xor_model.timing)
+
+
 def test_worst_of_no_table_fails():
     with pytest.raises(ch.CharacteriseError):
         ch.worst({})

@@ -72,6 +72,12 @@ def test_edge_margin(grid, layer, edge):
     assert not grid.inside(layer, square(margin - step))
 
 
+def test_metal2_clears_a_landing_on_each_rail(grid):
+    # a landing as tall as the rail (0.44 um) on its centre, and M2.b (0.21 um) beside it
+    assert grid.rail_keep == grid.rules["M2.b"] + 220 == 430
+    assert grid.rail_keep > grid.margin(M2)
+
+
 def test_metal1_meets_the_rails(grid):
     """Metal1 keeps its margin from the sides only; the rails run along the top and bottom."""
     margin = grid.margin(M1)
@@ -101,7 +107,7 @@ def test_grid_resources_keep_the_margins(grid):
     assert grid.height - grid.margin(M2) - 200 < highest <= grid.height - grid.margin(M2)
 
 
-# the mirrored-row case's own check that its Metal2 reached both edges
+# the mirrored-row case's own check that its Metal2 came to the rails' keep-out on both sides
 
 def script(tmp_path, *boxes):
     lines = []
@@ -118,15 +124,19 @@ def template():
     return Template(Rules())
 
 
+# the keep is 0.43 um from each rail's centre and a grid row a quarter of the Metal1 pitch, 0.085 um:
+# Metal2 must start below 0.515 um and end above 3.265 um
 @pytest.mark.parametrize("boxes, reaches", [
-    (((0.215, 0.415), (3.365, 3.565)), True),
-    (((0.22, 0.42), (3.365, 3.565)), False),
-    (((0.215, 0.415), (3.36, 3.56)), False),
-    (((3.365, 3.565), (0.215, 0.415)), True),
+    (((0.43, 0.63), (3.15, 3.35)), True),
+    (((0.51, 0.71), (3.15, 3.35)), True),
+    (((0.515, 0.715), (3.15, 3.35)), False),
+    (((0.43, 0.63), (3.07, 3.27)), True),
+    (((0.43, 0.63), (3.065, 3.265)), False),
+    (((3.15, 3.35), (0.43, 0.63)), True),
     (((1.0, 2.0),), False),
 ])
-def test_over_both_rails(tmp_path, template, boxes, reaches):
-    assert edge_case.over_both_rails(script(tmp_path, *boxes), template) is reaches
+def test_at_both_keeps(tmp_path, template, boxes, reaches):
+    assert edge_case.at_both_keeps(script(tmp_path, *boxes), template) is reaches
 
 
 def test_no_metal2(tmp_path):

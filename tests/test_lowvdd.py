@@ -237,3 +237,16 @@ def test_negative_nan_sample_fails_with_the_run_named(bench, tmp_path):
     with pytest.raises(SulvoError, match=re.escape(f"{log}: sample s_x_000 is not a number")):
         bench(text).run("ss", -40, 490)
     assert log.read_text() == text
+
+
+def test_a_run_that_stalls_twice_is_a_failed_supply(bench, tmp_path):
+    # both the run and its retry stop on the step size: the supply is not shown to work
+    stalled = "doAnalyses: TRAN:  Timestep too small; time = 5.1e-06, timestep = 1e-22: trouble with node\n"
+    assert bench(stalled, code=1).run("tt", -40, 520) == (
+        False, f"ngspice stopped twice (Timestep too small), see {tmp_path / 'runs' / 'tt_-40C' / '520mV' / 'ngspice.log'}")
+    assert (tmp_path / "runs" / "tt_-40C" / "520mV" / "ngspice_stalled.log").is_file()
+
+
+def test_a_run_that_fails_otherwise_still_stops_the_bench(bench):
+    with pytest.raises(SulvoError, match="ngspice exit 1"):
+        bench("Error: unknown model sg13_lv_nmos\n", code=1).run("tt", -40, 520)

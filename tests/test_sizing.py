@@ -311,13 +311,15 @@ def test_a_stalled_run_is_repeated_once_with_a_tighter_tolerance(ngspice, tmp_pa
     assert "Timestep too small" in (folder / "ngspice_stalled.log").read_text()
 
 
-def test_a_run_that_stalls_twice_fails(ngspice, tmp_path):
+def test_a_run_that_stalls_twice_fails_its_supply(ngspice, tmp_path):
+    # the supply is not shown to work, so the search counts it as failed and says why
     ngspice(ideal())
     fake = Path(os.environ["PATH"].split(os.pathsep)[0]) / "ngspice"
     fake.write_text(STALLING.replace("grep -q reltol run.spice", "false"))
     bench = lowvdd.Bench(XX2, tmp_path / "deck.spice", XX2_NETLIST, tmp_path / "runs", tmp_path / "kit", NODES)
-    with pytest.raises(SulvoError, match="ngspice exit 1, 0 of 78 samples"):
-        bench.run("ss", -40, 500)
+    passed, failure = bench.run("ss", -40, 500)
+    assert not passed
+    assert failure.startswith("ngspice stopped twice (Timestep too small), see ")
 
 
 def test_supplies_pass(ngspice, tmp_path, monkeypatch, capsys):

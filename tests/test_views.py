@@ -104,7 +104,7 @@ def test_limits_are_the_characterised_range(corner):
 
 
 def test_views_refuse_a_cell_without_liberty(tmp_path, typical):
-    # CMPR42_1 is in the library but not characterised yet
-    assert not [cell for cell in typical.children("cell") if cell.name == "CMPR42_1"]
+    # CMPR42_2 is in the library but not characterised yet
+    assert not [cell for cell in typical.children("cell") if cell.name == "CMPR42_2"]
     with pytest.raises(Exception, match="characterise it first"):
-        views.verilog(library.cell("CMPR42_1"), typical, "lib/sulvo_typ_1p20V_27C.lib")
+        views.verilog(library.cell("CMPR42_2"), typical, "lib/sulvo_typ_1p20V_27C.lib")

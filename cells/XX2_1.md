@@ -44,7 +44,7 @@ Every device is sg13_lv_nmos or sg13_lv_pmos with L = 0.13 um and one finger, an
 
 The output inverters are fixed. The pass and series pairs keep the widths of the module's own sizing before the input inverters were added (its table is in the history of this file, at commit 9381ca6), and the input inverters and the feedback pair were sized again. The bench (benches/lowvdd_XX2_1.spice, run by benches/lowvdd.py) drives A and B with ideal 0.1 ns ramps and loads X and XN with 5 fF each. It applies 13 vectors, 100 ns each, in an order that contains every one of the 12 ordered pairs of distinct input vectors. X, XN and the inner nodes XOR, XNOR, A_N and B_N are sampled 0.5 ns before each next vector, and each must lie within 10 % of its expected rail. Judging the inner nodes matters here, because a weak level that the feedback pair failed to restore can still switch the output inverter. Models come from the kit's cornerMOSlv.lib (sections mos_tt, mos_ss, mos_ff, mos_sf, mos_fs) at -40 C and 125 C.
 
-For each corner and temperature the supply steps down from 1.32 V by 50 mV to the first failure, then by 10 mV from the last pass, and the minimum is the lowest supply at which that step and every step above it passed. With `--supplies` the bench runs the listed supplies at every corner and temperature instead, and exits with 1 if any run fails. Each run is one ngspice process with one thread, at most three at once, in its own folder under build/benches/lowvdd/XX2_1/. A run that ngspice stops with "Timestep too small" is repeated once with `.option reltol=1e-4`. The commands were run from the repository root with `taskset -c 0-3 .venv/bin/python` in front, and a role that a command does not name keeps its committed width. The roles are input_n (XN7, XN8), input_p (XP7, XP8), pass_p (XP0, XP1), pass_n (XN2, XN3), series_n (XN0, XN1), series_p (XP2, XP3), feedback_p (XP4) and feedback_n (XN4).
+For each corner and temperature the supply steps down from 1.32 V by 50 mV to the first failure, then by 10 mV from the last pass, and the minimum is the lowest supply at which that step and every step above it passed. With `--supplies` the bench runs the listed supplies at every corner and temperature instead, and exits with 1 if any run fails. Each run is one ngspice process with one thread, at most three at once, in its own folder under build/benches/lowvdd/XX2_1/. A run that ngspice stops with "Timestep too small" is repeated once with `.option reltol=1e-4`, and a run that stops again counts as a failed supply, because the bench cannot show that the cell works there (the rows below never met one; CMPR42_1.md names where its search did). The commands were run from the repository root with `taskset -c 0-3 .venv/bin/python` in front, and a role that a command does not name keeps its committed width. The roles are input_n (XN7, XN8), input_p (XP7, XP8), pass_p (XP0, XP1), pass_n (XN2, XN3), series_n (XN0, XN1), series_p (XP2, XP3), feedback_p (XP4) and feedback_n (XN4).
 
 The speed of each sizing was taken from the same sized netlists with `benches/driven.py --times --extracted build/benches/lowvdd/XX2_1/FOLDER XX2_1`, which drives the schematic with kit buffers and loads it with kit gates as the driven-input bench does, and prints the slowest delay of each output edge. The last column gives the slowest of the four edges at typ_1p20V_27C and slow_1p08V_125C.
 
