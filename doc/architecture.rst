@@ -115,7 +115,7 @@ Pins
 
 A signal pin is a Metal1 rectangle that holds the tech LEF's Via1 landing (0.29 um by 0.21 um) on two track points, x = 0.48 k and y = 0.42 j with j from 2 to 7, with Metal1 spacing clear around it. Each candidate carries its Metal2 access columns. These are the track's Metal2 wire from the pin to one edge of the cell and the Via1's Metal2 over the pin, on every track column whose landing fits inside the pin. Every pin rectangle is offered twice, once kept free up to the top edge and once down to the bottom edge, and the router picks one, so in-cell Metal2 can cross a pin's column on its other side. While a pin candidate is in use, Metal2 of any other net near its columns counts as a conflict, and after drawing the build refuses a layout whose other nets' Metal2 comes within M2.b of them. This keeps a way in for the block router, which drops a Via1 onto the pin from its own Metal2 track. The net's own Metal2 counts as a conflict there too, except in the every-gate rounds with cheaper Metal2, where a multiplexer's crossing data nets may need their own columns. The pin's LEF port holds all Metal1 of its net, with the landing rectangle first, and all Metal2 of its net, which the build moves from Magic's OBS into the port after Magic has written the LEF. None of the net's own metal is then left as obstruction, and the block router may meet the net on its Metal2 in the column. Magic writes one LEF PORT for each label and OpenROAD takes each PORT as a pin of its own, so the build merges them into one PORT a pin. ``tests/test_pin_access.py`` places a row of every committed cell in OpenROAD and requires an access point on every pin.
 
-In-cell Metal2 and Via1 keep half their spacing rule (M2.b, V1.b), rounded up to the manufacturing grid, from every cell edge, top and bottom included. Rows are placed mirrored against each other and cells are placed side by side, so this keeps both kinds of neighbour clean. Metal1 keeps half of M1.b from the sides only, because along the top and bottom it meets the rails, which the neighbour shares. A finished cell's Metal2 also stays M2.b away from a landing as tall as the rail on each rail's centre line, so no lower than 0.43 um above the VSS rail's centre and no higher than 0.43 um below the VDD rail's. A block's power grid drops a via stack onto the rails wherever a stripe crosses a row (on ihp-sg13g2, ORFS's TopMetal1 stripes every 75.6 um), and the stack's Metal2 lies there over the cell. The first routed multiplier with CMPR42_1 failed M2.b twice at such stacks, on a Metal2 wire of CMPR42_1 0.29 um above its VSS rail. The rule is a check on the finished artwork, not a limit of the routing grid: an attempt whose Metal2 enters the band is routed again with more room near that Metal2, like one with conflicts left. Taken out of the grid instead, the band changed how the negotiation went for every cell, and XX2_1 came out at 20 sites where it is 14, though its Metal2 never enters the band. The test case EDGE_1 (``tests/cases/edge``) is built by ``tests/edge_case.py`` with the poly and Metal1 of its routing grid cut between its two gates, Metal2 across the cut kept only on the topmost and bottommost rows, and every pin's access column kept free over the whole cell height, so that its inputs cross on Metal2 as close to both rails as the keep allows. ``make cases`` builds it and runs the drawn checks of ``signoff/cases.toml`` on it, abutment included.
+In-cell Metal2 and Via1 keep half their spacing rule (M2.b, V1.b), rounded up to the manufacturing grid, from every cell edge, top and bottom included. Rows are placed mirrored against each other and cells are placed side by side, so this keeps both kinds of neighbour clean. Metal1 keeps half of M1.b from the sides only, because along the top and bottom it meets the rails, which the neighbour shares. A finished cell's Metal2 also stays M2.b away from a landing as tall as the rail on each rail's centre line, so no lower than 0.43 um above the VSS rail's centre and no higher than 0.43 um below the VDD rail's. A block's power grid drops a via stack onto the rails wherever a stripe crosses a row (on ihp-sg13g2, ORFS's TopMetal1 stripes every 75.6 um), and the stack's Metal2 lies there over the cell. A trial of the routed multiplier with CMPR42_1 (not in the library yet) failed M2.b twice at such stacks, on a Metal2 wire of CMPR42_1 0.29 um above its VSS rail. The rule is a check on the finished artwork, not a limit of the routing grid: an attempt whose Metal2 enters the band is routed again with more room near that Metal2, like one with conflicts left. Taken out of the grid instead, the band changed how the negotiation went for every cell, and XX2_1 came out at 20 sites where it is 14, though its Metal2 never enters the band. The test case EDGE_1 (``tests/cases/edge``) is built by ``tests/edge_case.py`` with the poly and Metal1 of its routing grid cut between its two gates, Metal2 across the cut kept only on the topmost and bottommost rows, and every pin's access column kept free over the whole cell height, so that its inputs cross on Metal2 as close to both rails as the keep allows. ``make cases`` builds it and runs the drawn checks of ``signoff/cases.toml`` on it, abutment included.
 
 Artwork and the Magic script
 ----------------------------
