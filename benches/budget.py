@@ -17,7 +17,7 @@ BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))
 
-from sulvo import characterise  # noqa: E402
+from sulvo import characterise, revision  # noqa: E402
 
 STANDIN = BENCHES / "standin"
 SCALING = ROOT / "tests" / "cases" / "scaling"
@@ -290,14 +290,6 @@ def build_report(builds):
 def cpus():
     """The CPUs this process may run on, as taskset writes them."""
     return ",".join(str(cpu) for cpu in sorted(os.sched_getaffinity(0)))
-
-
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
-    text = head.stdout.strip() or "unknown"
-    return text + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def profile_report(printed):

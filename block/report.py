@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from sulvo import liberty  # noqa: E402
+from sulvo import liberty, revision  # noqa: E402
 WORK = ROOT / "build" / "block"
 DESIGNS = ("mult6x6", "mult6x6_kit")
 OURS = ("XX2_1", "MUX2T_1", "MAJ3_1")
@@ -167,13 +167,6 @@ def block(name):
     return Block(name, int(metric(logs / "6_report.json", "finish__design__instance__count")), area,
                  metric(logs / "5_2_route.json", "detailedroute__route__wirelength"),
                  {cell: used.get(cell, 0) for cell in OURS}, {corner: timing(name, corner) for corner in CORNERS})
-
-
-def revision():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
-    return (head.stdout.strip() or "unknown") + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def report(ours, kit):

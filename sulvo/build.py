@@ -387,16 +387,13 @@ def drop_from_libraries(name, build_root=None):
         corner = re.search(r"^library \(sulvo_(\w+)\) \{$", text, re.M)
         if name not in held:
             continue
-        parts = []
-        for other in held:
-            tables = liberty.tables_path(build_root / "tables", corner.group(1), other) if corner else None
-            if other != name and tables and tables.is_file():
-                with contextlib.suppress(SulvoError):
-                    parts.append((other, liberty.read_part(tables, other)))
-        if parts:
-            command = f"sulvo liberty --corner {corner.group(1)} {' '.join(other for other, _ in parts)}"
-            liberty.assemble([part for _, part in parts], path, command)
-        else:
+        # a library that cannot be assembled again goes, rather than keep the failed cell
+        try:
+            if not corner:
+                raise SulvoError(f"{path}: no corner in its name")
+            liberty.assemble_library([other for other in held if other != name], corner.group(1),
+                                     build_root / "tables", path)
+        except SulvoError:
             path.unlink(missing_ok=True)
 
 

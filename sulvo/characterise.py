@@ -757,19 +757,12 @@ def libraries(names, corner_names, tables, out):
     chosen = corners(names=corner_names)
     written, missing = [], {}
     for corner in chosen:
-        parts = {}
-        for name in names:
-            path = liberty.tables_path(tables, corner.name, name)
-            if path.is_file():
-                parts[name] = liberty.read_part(path, name)
-            else:
-                missing.setdefault(name, []).append(str(path))
         library_path = Path(out) / f"{liberty.library_name(corner)}.lib"
-        if parts:
-            command = f"sulvo liberty --corner {corner.name} {' '.join(parts)}"
-            written.append(liberty.assemble(list(parts.values()), library_path, command))
-        else:
-            library_path.unlink(missing_ok=True)
+        left_out = liberty.assemble_library(names, corner.name, tables, library_path)
+        for name in left_out:
+            missing.setdefault(name, []).append(str(liberty.tables_path(tables, corner.name, name)))
+        if len(left_out) < len(names):
+            written.append(library_path)
     if missing:
         cells = "; ".join(f"{name} (no {', '.join(paths)})" for name, paths in missing.items())
         raise CharacteriseError(f"not in the library, for want of tables: {cells}"

@@ -262,6 +262,25 @@ def assemble(parts, path, command):
     return write_if_changed(path, "\n".join(lines) + "\n")
 
 
+def assemble_library(names, corner_name, tables, path):
+    """One corner's library from the named cells' own tables, in that order; the names left out for want of tables.
+
+    With no tables at all the library is removed, since an empty one would pass for a built library.
+    """
+    parts, missing = {}, []
+    for name in names:
+        found = tables_path(tables, corner_name, name)
+        if found.is_file():
+            parts[name] = read_part(found, name)
+        else:
+            missing.append(name)
+    if parts:
+        assemble(list(parts.values()), path, f"sulvo liberty --corner {corner_name} {' '.join(parts)}")
+    else:
+        Path(path).unlink(missing_ok=True)
+    return missing
+
+
 # reading
 
 @dataclass

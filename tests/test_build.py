@@ -756,3 +756,19 @@ def test_a_round_with_metal2_on_a_rail_runs_again_on_a_clear_grid(tmp_path, monk
     first = log.getvalue().splitlines()[0]
     assert first.endswith("round 1 ended: Metal2 within 0.43 um of a rail's centre at x = 7.592 um; "
                           "the round again with Metal2 kept off the rails")
+
+
+def test_a_library_that_cannot_be_assembled_again_goes(tmp_path):
+    # the other cell's tables are garbled, so the library cannot be rebuilt without the failed cell
+    tables = tmp_path / "tables" / "typ_1p20V_27C"
+    tables.mkdir(parents=True)
+    for name in ("BADT_1", "INVT_1"):
+        (tables / f"{name}.lib").write_text(one_cell_tables(name))
+    library = tmp_path / "lib" / "sulvo_typ_1p20V_27C.lib"
+    liberty.assemble([liberty.read_part(tables / f"{name}.lib", name) for name in ("BADT_1", "INVT_1")], library,
+                     "test")
+    (tables / "INVT_1.lib").write_text("garbled\n")
+
+    with pytest.raises(SulvoError):
+        make("BADT_1", tmp_path)
+    assert not library.exists()
