@@ -312,7 +312,7 @@ def profile_report(printed):
     ]
 
 
-def report(parts, cells, corners, grids, cores, accuracy_lines=(), builds=(), profile_lines=()):
+def report(parts, cells, corners, grids, cores, accuracy_lines=(), builds=(), profile_lines=(), driven_lines=()):
     def row(part):
         return f"| {part.name} | {part.wall:.0f} | {part.core:.0f} |"
 
@@ -373,13 +373,19 @@ def report(parts, cells, corners, grids, cores, accuracy_lines=(), builds=(), pr
     if builds:
         lines += build_report(builds)[0]
     lines += list(profile_lines)
+    if accuracy_lines or driven_lines:
+        lines += ["## Time step", ""]
     if accuracy_lines:
-        lines += ["## Time step",
-                  "",
-                  f"Delays and slews of the first input of {cells[0]} against runs with a 0.25 ps fixed step and "
+        lines += [f"Delays and slews of the first input of {cells[0]} against runs with a 0.25 ps fixed step and "
                   "ngspice's default tolerances, at the four corners and the centre of the grid:",
                   ""]
         lines += [f"- {line}" for line in accuracy_lines]
+        lines.append("")
+    if driven_lines:
+        lines += ["The driven-input bench's delays, output slews and pin slews against the same runs at the ceiling it "
+                  "had before, every input under both loadings (`benches/driven.py --accuracy`):",
+                  ""]
+        lines += [f"- {line}" for line in driven_lines]
         lines.append("")
     return "\n".join(lines), holds
 
@@ -443,6 +449,11 @@ def main():
         print(f"{part.name}: {part.wall:.0f} s, {part.core:.0f} core-s", flush=True)
     _, printed = timed("accuracy", [PYTHON, str(Path(__file__).resolve()), "--accuracy", args.cells[0]], env)
     print(printed, end="", flush=True)
+    _, driven_printed = timed("driven accuracy", [PYTHON, str(BENCHES / "driven.py"), "--accuracy", "--jobs",
+                                                  str(cores), "--work", str(WORK / "driven"), "--out",
+                                                  str(WORK / "driven_accuracy.md")] + args.cells, env)
+    driven_lines = [line for line in driven_printed.splitlines() if line.startswith("accuracy ")]
+    print("\n".join(driven_lines), flush=True)
     builds = build_cells(cores, args.cells)
     _, profiled = timed("profile", [PYTHON, str(Path(__file__).resolve()), "--profile", "PASS58"], env)
     print(profiled, end="", flush=True)
@@ -451,7 +462,7 @@ def main():
     grids = [(f"up to {small} inputs", characterise.default_grid(inputs=small)),
              (f"more than {small} inputs", characterise.default_grid(inputs=small + 1))]
     text, holds = report(parts, args.cells, corners, grids, cores, printed.splitlines(), builds,
-                         profile_report(profiled))
+                         profile_report(profiled), driven_lines)
     args.out.write_text(text)
     print(f"wrote {args.out}; the characterisation budget {'holds' if holds else 'does not hold'}")
     return 0

@@ -32,7 +32,11 @@ FLOOR = 5e-3                 # ns
 
 RAMP = 20e-12                # ideal ramp into each driver, rail to rail
 SETTLE = 2e-9                # after a ramp, before the next edge
-STEP = 2e-12                 # time step ceiling
+# the runs take the characteriser's step control (chars.STEP and chars.OPTIONS); --accuracy holds them
+# to runs at the 2 ps ceiling that the bench had before, within 2 ps or 1 %
+REFERENCE_STEP = 2e-12
+ACCURACY_FLOOR = 2e-3        # ns
+ACCURACY_SHARE = 0.01
 PROCESS_NAMES = {"tt": "typ", "ss": "slow", "ff": "fast"}
 
 
@@ -178,7 +182,7 @@ def nominal(top, key):
 
 # one transient
 
-def deck(subject, corner, temperature, run_plan, kit, lumped=None):
+def deck(subject, corner, temperature, run_plan, kit, lumped=None, step=chars.STEP):
     """The cell with a kit buffer on each input and the kit load on each output, or lumped pF instead."""
     spec = subject.spec
     kit_netlist = Path(kit) / KIT_NETLIST
@@ -213,7 +217,7 @@ def deck(subject, corner, temperature, run_plan, kit, lumped=None):
     lines += [chars.OPTIONS,
               f".save {saved}",
               ".control",
-              f"tran {STEP:.4g} {run_plan.stop + 4 * STEP:.9g} 0 {STEP:.4g}",
+              f"tran {step:.4g} {run_plan.stop + 4 * step:.9g} 0 {step:.4g}",
               f"write run.raw {saved}",
               ".endc",
               ".end"]
@@ -262,10 +266,19 @@ def measure(spec, run_plan, data, vdd):
     return found
 
 
-def simulate(subject, corner, temperature, pin, folder, kit, lumped=None):
+def simulate(subject, corner, temperature, pin, folder, kit, lumped=None, step=chars.STEP):
     spec = subject.spec
     run_plan = chars.plan(spec, pin, RAMP, SETTLE, RAMP)
-    result = spice.run(deck(subject, corner, temperature, run_plan, kit, lumped), folder, kit, raw="run.raw")
+    for attempt in range(chars.RERUNS + 1):
+        try:
+            result = spice.run(deck(subject, corner, temperature, run_plan, kit, lumped, step), folder, kit,
+                               raw="run.raw")
+            break
+        except spice.SpiceError as error:
+            # the characteriser's remedy for a stall on a breakpoint a whole number of steps away
+            if "Timestep too small" not in str(error) or attempt == chars.RERUNS:
+                raise
+            step *= chars.STEP_NUDGE
     try:
         return measure(spec, run_plan, spice.read_raw(result.raw), corner.vdd)
     except SulvoError as error:
@@ -569,6 +582,151 @@ def times(names, corner_names, work, jobs=None, kit=None, extracted=None):
     return lines
 
 
+# the step control against the 2 ps ceiling
+
+# the figures of each loading that the bench judges or reports
+FIGURES = {"gates": ("delay", "slew", "pin_slew"), "lumped": ("slew", "pin_slew")}
+
+
+@dataclass
+class Difference:
+    """One figure of one transition at the bench's step against the same at REFERENCE_STEP."""
+    cell: str
+    corner: str
+    loading: str
+    figure: str           # delay, slew or pin_slew
+    transition: Transition        # of the reference run
+    reference: float      # ns
+    value: float          # ns
+
+    @property
+    def rising(self):
+        """The edge the figure is of: the pin's for the pin slew, the output's otherwise."""
+        return self.transition.pin_rising if self.figure == "pin_slew" else self.transition.output_rising
+
+    @property
+    def kind(self):
+        return (self.loading, self.figure, self.rising)
+
+    @property
+    def difference(self):
+        return self.value - self.reference
+
+    @property
+    def excess(self):
+        """The difference as a share of what the accuracy limit allows; a figure that is not a number is past it."""
+        value = abs(self.difference) / max(ACCURACY_SHARE * abs(self.reference), ACCURACY_FLOOR)
+        return value if math.isfinite(value) else math.inf
+
+
+def differences(cell, corner, loading, ours, reference):
+    """Every figure of a loading's transitions against the reference run's; both runs must make the same ones."""
+    mine = {key(transition): transition for transition in ours}
+    theirs = {key(transition): transition for transition in reference}
+    if not theirs or len(mine) != len(ours) or len(theirs) != len(reference) or set(mine) != set(theirs):
+        raise BenchError(f"{cell} {corner} {loading}: the two steps did not make the same transitions")
+    found = []
+    for name, transition in theirs.items():
+        other = mine[name]
+        for figure in FIGURES[loading]:
+            found.append(Difference(cell, corner, loading, figure, transition, getattr(transition, figure),
+                                    getattr(other, figure)))
+    return found
+
+
+def kinds():
+    return [(loading, figure, rising) for loading, figures in FIGURES.items() for figure in figures
+            for rising in (True, False)]
+
+
+def worst_of_kinds(found):
+    """{(cell, corner): [the difference of greatest excess of each kind]}; a cell without every kind fails."""
+    grouped = {}
+    for item in found:
+        grouped.setdefault((item.cell, item.corner), {}).setdefault(item.kind, []).append(item)
+    if not grouped:
+        raise BenchError("no figure to compare")
+    result = {}
+    for (cell, corner), by_kind in grouped.items():
+        missing = [kind for kind in kinds() if kind not in by_kind]
+        if missing:
+            loading, figure, rising = missing[0]
+            raise BenchError(f"{cell} {corner}: no {'rising' if rising else 'falling'} {figure.replace('_', ' ')} "
+                             f"under the {loading} to compare")
+        result[(cell, corner)] = [max(by_kind[kind], key=lambda item: item.excess) for kind in kinds()]
+    return result
+
+
+def accuracy(names, corner_names, work, jobs=None, kit=None, folder=None, extracted=None):
+    """Every figure of every subject at the bench's step and at REFERENCE_STEP, each input under both loadings."""
+    kit = Path(kit or kit_root())
+    folder = Path(folder or ROOT / "lib")
+    extracted = Path(extracted or ROOT / "build" / "extracted")
+    chosen = chars.corners(names=corner_names)
+    libraries = {corner.name: folder / f"{liberty.library_name(corner)}.lib" for corner in chosen}
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=chars.workers(jobs))
+    try:
+        runs = {}
+        began = time.monotonic()
+        for corner in chosen:
+            kit_top = liberty.read(kit_liberty(corner, kit))
+            load = load_capacitance(kit_top)
+            for subject in subjects(names, corner, kit, libraries, extracted):
+                temperature = nominal(kit_top, "nom_temperature") if subject.reference else corner.temp
+                for pin in subject.spec.inputs:
+                    for loading, lumped in (("gates", None), ("lumped", load)):
+                        for label, step in (("reference", REFERENCE_STEP), ("bench", chars.STEP)):
+                            runs[(subject.spec.name, corner.name, pin, loading, label)] = pool.submit(
+                                simulate, subject, corner, temperature, pin,
+                                Path(work) / "accuracy" / corner.name / subject.spec.name / f"{pin}_{loading}_{label}",
+                                kit, lumped, step)
+        say_done(runs, began)
+        transitions = {name: future.result() for name, future in runs.items()}
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    pool.shutdown()
+    found = []
+    for (cell, corner, pin, loading, label), reference in transitions.items():
+        if label == "reference":
+            found += differences(cell, corner, loading, transitions[(cell, corner, pin, loading, "bench")],
+                                 reference)
+    return found
+
+
+def accuracy_report(found):
+    """A table of the worst difference of each kind, a line of each cell and corner, and the failures."""
+    worst_kinds = worst_of_kinds(found)
+    lines = [f"Figures at the bench's step ({chars.STEP * 1e12:g} ps ceiling, `{chars.OPTIONS}`) against the same runs "
+             f"at a {REFERENCE_STEP * 1e12:g} ps ceiling. The limit is {ACCURACY_FLOOR * 1e3:g} ps or "
+             f"{ACCURACY_SHARE:.0%} of the figure, whichever is larger.",
+             "",
+             "| cell | corner | loading | figure | edge | worst transition | at the ceiling of "
+             f"{REFERENCE_STEP * 1e12:g} ps (ps) | at the bench's step (ps) | difference (ps) | share of the limit |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    summary, failures = [], []
+    for (cell, corner), items in worst_kinds.items():
+        for item in items:
+            transition = item.transition
+            where = " ".join([transition.pin, "rise" if transition.pin_rising else "fall", "to", transition.output]
+                             + [f"{name}={int(level)}" for name, level in sorted(transition.side.items())])
+            lines.append(f"| {cell} | {corner} | {item.loading} | {item.figure.replace('_', ' ')} | "
+                         f"{'rise' if item.rising else 'fall'} | {where} | {item.reference * 1e3:.2f} | "
+                         f"{item.value * 1e3:.2f} | {item.difference * 1e3:+.2f} | {item.excess:.2f} |")
+        count = sum(1 for item in found if (item.cell, item.corner) == (cell, corner))
+        largest = max(items, key=lambda item: abs(item.difference) if math.isfinite(item.difference) else math.inf)
+        summary.append(f"accuracy {cell} {corner}: {abs(largest.difference) * 1e3:.3f} ps at most over {count} "
+                       f"figures against a {REFERENCE_STEP * 1e12:g} ps ceiling, "
+                       f"{max(item.excess for item in items):.2f} of the limit at most")
+    for item in found:
+        if not item.excess <= 1:
+            transition = item.transition
+            failures.append(f"{item.cell} {item.corner}: {item.figure.replace('_', ' ')} under the {item.loading} of "
+                            f"{transition.pin} to {transition.output} with {transition.side} is "
+                            f"{item.value * 1e3:.2f} ps against {item.reference * 1e3:.2f} ps, past the limit")
+    return "\n".join(lines + [""] + summary) + "\n", failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cells", nargs="+")
@@ -580,7 +738,25 @@ def main(argv=None):
     parser.add_argument("--extracted", type=Path, help="the folder of our extractions (default: build/extracted)")
     parser.add_argument("--times", action="store_true",
                         help="print only the slowest delay of each output edge under the kit gates, no Liberty read")
+    parser.add_argument("--accuracy", action="store_true",
+                        help=f"compare every figure with runs at a {REFERENCE_STEP * 1e12:g} ps ceiling instead of "
+                        "the Liberty (report in build/driven/accuracy.md unless --out)")
     args = parser.parse_args(argv)
+    if args.accuracy:
+        try:
+            text, failures = accuracy_report(accuracy(args.cells, args.corner, args.work, args.jobs,
+                                                      folder=args.lib, extracted=args.extracted))
+        except SulvoError as error:
+            print(f"driven: {error}", file=sys.stderr)
+            return 1
+        print(text, end="")
+        out = args.out or ROOT / "build" / "driven" / "accuracy.md"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
+        for failure in failures:
+            print(f"driven: {failure}", file=sys.stderr)
+        print("driven: accuracy FAIL" if failures else "driven: accuracy PASS")
+        return 1 if failures else 0
     if args.times:
         try:
             print("\n".join(times(args.cells, args.corner, args.work, args.jobs, extracted=args.extracted)))

@@ -47,7 +47,7 @@ Pin capacitance is the charge that the input source delivers over an edge's wind
 Driven inputs
 -------------
 
-The tables describe a cell whose inputs are ideal ramps, and sign-off's arcs check simulates them again the same way. In a row, each input is driven by another cell, and where a pin feeds the source of a pass device that driver also carries the cell's internal current. ``benches/driven.py`` (``make driven``, run by ``make check``) checks that the tables still hold there. Every input of every library cell is driven by a kit sg13g2_buf_1 from an ideal 20 ps ramp on its input, and every output is loaded with the inputs of one sg13g2_buf_1 and four sg13g2_inv_1. The stimulus is the characteriser's walk of each input through every state of the others. The extraction is simulated at each corner of the sign-off limits, with the kit's transistor netlists for the drivers and loads and the time step held to 2 ps.
+The tables describe a cell whose inputs are ideal ramps, and sign-off's arcs check simulates them again the same way. In a row, each input is driven by another cell, and where a pin feeds the source of a pass device that driver also carries the cell's internal current. ``benches/driven.py`` (``make driven``, run by ``make check``) checks that the tables still hold there. Every input of every library cell is driven by a kit sg13g2_buf_1 from an ideal 20 ps ramp on its input, and every output is loaded with the inputs of one sg13g2_buf_1 and four sg13g2_inv_1. The stimulus is the characteriser's walk of each input through every state of the others. The extraction is simulated at each corner of the sign-off limits, with the kit's transistor netlists for the drivers and loads and the characteriser's time step control, a 100 ps ceiling with tight tolerances (``doc/bench.md``, section Time step). As in the characteriser, a run that stalls on a time step is run again with the ceiling 7 % shorter, up to four times.
 
 Each edge is timed from the cell's own pin: the delay from the pin at 50 % to the output at 50 %, and the output slew from 20 % to 80 %. The Liberty of the same corner is read at the pin's measured slew and at the load that the kit's Liberty gives the load cells' pins (0.0137 pF at typ_1p20V_27C, 0.0129 pF at slow_1p08V_125C), bilinear between grid points, and extended in a line below the first slew, as OpenSTA does, since a buffer on a small pin gives a slew just below the grid's 18.6 ps. Each timing group of the Liberty and each output edge is compared with the side states it covers, the delay in the state whose delay ratio (bench over Liberty) is greatest and the slew in the state whose slew ratio is greatest, because each of our tables is the slowest state at its grid point. The Liberty must be in ns and pF with delays at 50 % and slews from 20 % to 80 % stored as they are, and its tables indexed by input slew and then load, or the bench fails. A default arc without a ``when`` is left out where arcs with a ``when`` cover the same pin and output, and an arc that covers no edge of the bench, or an edge that no arc covers, fails the bench.
 
@@ -75,6 +75,8 @@ sg13g2_mux2_1    slow_1p08V_125C  S to X rise when !A0*A1     1.050        0.967
 The share of the limit is the larger of the delay's and the slew's error over what the limit allows, so 1 is the limit itself. Before the input inverters (commit 9381ca6) the same bench put XX2_1 at a delay ratio of 2.08 and MUX2T_1 at 1.18 (their notes, section Driven inputs).
 
 A static cell whose pins see only gates is still up to 8.5 % slow on the bench (MAJ3_1), against at most 5 % for the kit's two cells. The buffer's edge ends in a tail, where the ideal ramp of the same 20-80 % slew reaches the rail in a straight line, and an arc whose output moves late in the input edge waits for that tail. The kit does not say how its own tables were made. Ours keep the straight ramps, because sign-off's arcs check simulates with them.
+
+Until commit f0a9811 the bench held the step to 2 ps. ``benches/driven.py --accuracy CELLS`` runs every input of the named cells and of the kit's two at both steps and compares every figure that the bench judges or reports: the delay, output slew and pin slew under the gates, and the output slew and pin slew under the lumped load, each on rising and on falling edges. A figure may move by 2 ps or 1 %, whichever is larger, which a doubled figure or a swapped edge exceeds. A figure past that, a transition made at one step and not the other, or a kind of figure with nothing to compare fails the run. The worst figure of each kind goes to ``build/driven/accuracy.md`` (or ``--out``), and ``make bench`` adds a line of each cell and corner to ``doc/bench.md``. In the run of ``benches/driven.py --accuracy --jobs 2 XX2_1 MUX2T_1`` on CPUs 6,7, on the extractions and Liberty of f0a9811, the largest difference of our cells was 0.86 ps (XX2_1's falling output slew under the lumped load at slow_1p08V_125C) and that of the kit's cells 1.21 ps (sg13g2_xor2_1's rising output slew, same load and corner). On the same CPUs and views, ``benches/driven.py --jobs 2 XX2_1 MUX2T_1 MAJ3_1`` took 30 s of wall time, against 126 s with the 2 ps ceiling.
 
 Runs
 ----

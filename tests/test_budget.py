@@ -167,3 +167,13 @@ def test_profile_report():
 def test_profile_report_refuses_a_missing_part(printed):
     with pytest.raises(SystemExit, match="profile"):
         budget.profile_report(printed)
+
+
+def test_time_step_section_takes_the_driven_bench_lines():
+    line = "accuracy XX2_1 slow_1p08V_125C: 0.858 ps at most over 80 figures against a 2 ps ceiling"
+    text, _ = budget.report(parts(600), ["MAJ3_1"], CORNERS, GRIDS, 2, ["accuracy MAJ3_1 A typ: 1.0 ps"],
+                            driven_lines=[line])
+    section = text.split("## Time step\n", 1)[1]
+    assert section.count("## ") == 0 and f"- {line}" in section
+    alone, _ = budget.report(parts(600), ["MAJ3_1"], CORNERS, GRIDS, 2, driven_lines=[line])
+    assert alone.count("## Time step") == 1 and f"- {line}" in alone

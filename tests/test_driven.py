@@ -406,3 +406,130 @@ def test_a_line_as_each_subject_ends():
         driven.say_done(runs, 0.0, log)
     lines = log.getvalue().splitlines()
     assert [line.split(" runs done")[0] for line in lines] == ["driven: A_1 typ: 2", "driven: B_1 slow: 1"]
+
+
+# the step control against the 2 ps ceiling
+
+def difference(value, reference, figure="delay", loading="gates"):
+    return driven.Difference("C", "typ", loading, figure, transition(True, True, {"B": False}, reference),
+                             reference, value)
+
+
+def test_step_limit_of_two_picoseconds_below_two_hundred():
+    assert difference(0.10199, 0.1).excess < 1
+    assert difference(0.10201, 0.1).excess > 1
+    assert difference(0.09801, 0.1).excess < 1
+    assert difference(0.09799, 0.1).excess > 1
+
+
+def test_step_limit_of_one_percent_above_two_hundred():
+    assert difference(0.30299, 0.3).excess < 1
+    assert difference(0.30301, 0.3).excess > 1
+
+
+def test_a_step_figure_that_is_not_a_number_is_past_the_limit():
+    assert difference(math.nan, 0.1).excess == math.inf
+
+
+def edges(rise, fall, slew=0.05, pin_slew=0.03):
+    """Both edges of A in TWO with B low: X follows A."""
+    return [driven.Transition("A", "X", True, True, {"B": False}, pin_slew, rise, slew),
+            driven.Transition("A", "X", False, False, {"B": False}, pin_slew, fall, slew)]
+
+
+def step_failures(ours, reference):
+    found = []
+    for loading in driven.FIGURES:
+        found += driven.differences("C", "typ", loading, ours, reference)
+    return driven.accuracy_report(found)[1]
+
+
+def test_equal_steps_pass_and_every_kind_is_reported():
+    text, failures = driven.accuracy_report(
+        [item for loading in driven.FIGURES
+         for item in driven.differences("C", "typ", loading, edges(0.1201, 0.0799), edges(0.12, 0.08))])
+    assert not failures
+    assert len([line for line in text.splitlines() if line.startswith("| C | typ |")]) == len(driven.kinds()) == 10
+    assert "accuracy C typ: 0.100 ps at most over 10 figures" in text
+
+
+@pytest.mark.parametrize("ours", [edges(0.24, 0.16), edges(0.08, 0.12), edges(0.12, 0.08, slew=0.1),
+                                  edges(0.12, 0.08, pin_slew=0.06)],
+                         ids=["doubled delay", "swapped edges", "doubled slew", "doubled pin slew"])
+def test_a_doubled_or_swapped_figure_fails_the_step(ours):
+    assert step_failures(ours, edges(0.12, 0.08))
+
+
+def test_steps_that_make_other_transitions_fail():
+    with pytest.raises(driven.BenchError, match="did not make the same transitions"):
+        step_failures(edges(0.12, 0.08)[:1], edges(0.12, 0.08))
+    with pytest.raises(driven.BenchError, match="did not make the same transitions"):
+        step_failures([], [])
+
+
+def test_a_kind_never_compared_fails():
+    only_rising = edges(0.12, 0.08)[:1]
+    with pytest.raises(driven.BenchError, match="no falling delay under the gates"):
+        step_failures(only_rising, only_rising)
+    with pytest.raises(driven.BenchError, match="no figure"):
+        driven.worst_of_kinds([])
+
+
+def test_delay_line_holds_at_both_steps(delay_runs, tmp_path):
+    subject = driven.Subject(DELAY_SPEC, CASE / "DELAY.spice", CASE / "delay.lib", False)
+    corner = chars.corners()[0]
+    found = []
+    for (loading, lumped), ours in zip((("gates", None), ("lumped", LOAD)), delay_runs):
+        reference = driven.simulate(subject, corner, corner.temp, "A", tmp_path / loading, kit_root(), lumped,
+                                    driven.REFERENCE_STEP)
+        found += driven.differences("DELAY", corner.name, loading, ours, reference)
+    assert len(found) == 10
+    assert max(item.excess for item in found) <= 1
+
+
+def test_runs_take_the_characterisers_step_and_a_stall_is_nudged(tmp_path, monkeypatch):
+    real = driven.spice.run
+    steps = []
+
+    def stalling(deck, folder, kit=None, raw=None):
+        steps.append(float(deck.split("\ntran ")[1].split()[0]))
+        assert chars.OPTIONS in deck.splitlines()
+        if len(steps) == 1:
+            raise driven.spice.SpiceError("ngspice exit 1: doAnalyses: TRAN:  Timestep too small; time = 1e-08")
+        return real(deck, folder, kit, raw=raw)
+
+    monkeypatch.setattr(driven.spice, "run", stalling)
+    subject = driven.Subject(DELAY_SPEC, CASE / "DELAY.spice", CASE / "delay.lib", False)
+    corner = chars.corners()[0]
+    assert len(driven.simulate(subject, corner, corner.temp, "A", tmp_path, kit_root())) == 2
+    assert steps[0] == pytest.approx(chars.STEP, rel=1e-3)
+    assert steps[1] == pytest.approx(chars.STEP * chars.STEP_NUDGE, rel=1e-3)
+
+
+def test_a_stall_after_every_nudge_fails(tmp_path, monkeypatch):
+    def stalling(deck, folder, kit=None, raw=None):
+        raise driven.spice.SpiceError("ngspice exit 1: doAnalyses: TRAN:  Timestep too small; time = 1e-08")
+
+    monkeypatch.setattr(driven.spice, "run", stalling)
+    subject = driven.Subject(DELAY_SPEC, CASE / "DELAY.spice", CASE / "delay.lib", False)
+    corner = chars.corners()[0]
+    with pytest.raises(SulvoError, match="Timestep too small"):
+        driven.simulate(subject, corner, corner.temp, "A", tmp_path, kit_root())
+
+
+def test_accuracy_without_an_extraction_fails(tmp_path, capsys):
+    code = driven.main(["MAJ3_1", "--accuracy", "--corner", "typ_1p20V_27C", "--extracted", str(tmp_path),
+                        "--work", str(tmp_path / "work"), "--out", str(tmp_path / "accuracy.md"), "--jobs", "1"])
+    assert code == 1
+    assert "no extraction" in capsys.readouterr().err
+    assert not (tmp_path / "accuracy.md").exists()
+
+
+def test_accuracy_with_a_garbled_run_fails(fake_ngspice, tmp_path, capsys):
+    fake_ngspice("done\n", raw="")
+    (tmp_path / "MAJ3_1.spice").write_text(".subckt MAJ3_1 A B C X VDD VSS\n.ends\n")
+    code = driven.main(["MAJ3_1", "--accuracy", "--corner", "typ_1p20V_27C", "--extracted", str(tmp_path),
+                        "--work", str(tmp_path / "work"), "--out", str(tmp_path / "accuracy.md"), "--jobs", "1"])
+    assert code == 1
+    assert "no Binary: or Values: section" in capsys.readouterr().err
+    assert not (tmp_path / "accuracy.md").exists()
