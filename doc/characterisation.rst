@@ -17,7 +17,7 @@ Transients
 
 Each input is simulated once at each point of the grid. The input is an ideal straight ramp from rail to rail lasting slew / 0.6. In one transient it rises and falls once in each state of the other inputs, and the other inputs step through all their states in Gray order (one input changing at a time, with a ramp of the smallest grid slew). Every output carries the same load. One run therefore holds every arc of that input at that grid point.
 
-Each edge has a window that ends once the outputs have settled. The window is the ramp plus a settling time; an edge that switches no output gets a quarter of it. The settling times come from the four corner points of the grid, which are run first for every input with a generous guess: the longest time an output took after the end of a ramp to come within 2 % of its rail is interpolated over the load and given 30 % and 30 ps more. After a run every output must sit within 2 % of its expected rail at the end of every window. Where one does not, the run is repeated with twice the settling time, up to four times, and then the cell fails. An output that settles to the wrong rail (a netlist that does not do its function) fails the same way.
+Each edge has a window that ends once the outputs have settled. The window is the ramp plus a settling time; an edge that switches no output gets a quarter of it. The settling times come from the four corner points of the grid, which are run first. The first input starts there from a fixed guess (0.3 ns at the smallest load and 3 ns at the largest), and each other input from the first input's settling time at that point with the margin below, where that is longer than the guess, because a slow cell such as CMPR42_1 outlasted the guesses and each of its corner runs was repeated once or twice. From those runs the longest time an output took after the end of a ramp to come within 2 % of its rail is interpolated over the load and given 30 % and 30 ps more. After a run every output must sit within 2 % of its expected rail at the end of every window. Where one does not, the run is repeated with twice the settling time, up to four times, and then the cell fails. An output that settles to the wrong rail (a netlist that does not do its function) fails the same way.
 
 The time step is limited to 100 ps, and ngspice runs with ``trtol=1`` and ``chgtol=1e-16``. Output crossings are found on a cubic through the two samples on either side, because ngspice's own points are too far apart on a fast edge for a straight line. ``make bench`` compares these runs with a 0.25 ps fixed step and ngspice's default tolerances at five grid points of the first input of the first library cell and gives the largest difference in the Run-time budget. In its run at bd4655a that cell was XX2_1, and the difference came to 1.8 ps at the typical corner and 1.9 ps at the slow one, within the 2 ps the step is set for. The run at f58f97d gave the same. The runs at b7abf50 and c2ce1d7, on XX2_1 before its input inverters, each gave 2.3 ps at the typical corner and 2.8 ps at the slow one. ``tests/test_characterise.py`` repeats the comparison on an inverter at the fastest grid point and requires 2 ps.
 
@@ -47,7 +47,7 @@ Pin capacitance is the charge that the input source delivers over an edge's wind
 Driven inputs
 -------------
 
-The tables describe a cell whose inputs are ideal ramps, and sign-off's arcs check simulates them again the same way. In a row, each input is driven by another cell, and where a pin feeds the source of a pass device that driver also carries the cell's internal current. ``benches/driven.py`` (``make driven``, run by ``make check``) checks that the tables still hold there. Every input of every library cell is driven by a kit sg13g2_buf_1 from an ideal 20 ps ramp on its input, and every output is loaded with the inputs of one sg13g2_buf_1 and four sg13g2_inv_1. The stimulus is the characteriser's walk of each input through every state of the others. The extraction is simulated at each corner of the sign-off limits, with the kit's transistor netlists for the drivers and loads and the characteriser's time step control, a 100 ps ceiling with tight tolerances (``doc/bench.md``, section Time step). As in the characteriser, a run that stalls on a time step is run again with the ceiling 7 % shorter, up to four times.
+The tables describe a cell whose inputs are ideal ramps, and sign-off's arcs check simulates them again the same way. In a row, each input is driven by another cell, and where a pin feeds the source of a pass device that driver also carries the cell's internal current. ``benches/driven.py`` (``make driven``, run by ``make check``) checks that the tables still hold there. Every input of every library cell is driven by a kit sg13g2_buf_1 from an ideal 20 ps ramp on its input, and every output is loaded with the inputs of one sg13g2_buf_1 and four sg13g2_inv_1. The stimulus is the characteriser's walk of each input through every state of the others. The extraction is simulated at each corner of the sign-off limits, with the kit's transistor netlists for the drivers and loads and the characteriser's time step control, a 100 ps ceiling with tight tolerances (Run-time budget, section Time step). As in the characteriser, a run that stalls on a time step is run again with the ceiling 7 % shorter, up to four times.
 
 Each edge is timed from the cell's own pin: the delay from the pin at 50 % to the output at 50 %, and the output slew from 20 % to 80 %. The Liberty of the same corner is read at the pin's measured slew and at the load that the kit's Liberty gives the load cells' pins (0.0137 pF at typ_1p20V_27C, 0.0129 pF at slow_1p08V_125C), bilinear between grid points, and extended in a line below the first slew, as OpenSTA does, since a buffer on a small pin gives a slew just below the grid's 18.6 ps. Each timing group of the Liberty and each output edge is compared with the side states it covers, the delay in the state whose delay ratio (bench over Liberty) is greatest and the slew in the state whose slew ratio is greatest, because each of our tables is the slowest state at its grid point. The Liberty must be in ns and pF with delays at 50 % and slews from 20 % to 80 % stored as they are, and its tables indexed by input slew and then load, or the bench fails. A default arc without a ``when`` is left out where arcs with a ``when`` cover the same pin and output, and an arc that covers no edge of the bench, or an edge that no arc covers, fails the bench.
 
@@ -81,7 +81,7 @@ Until commit f0a9811 the bench held the step to 2 ps. ``benches/driven.py --accu
 Runs
 ----
 
-Each ngspice run has its own folder under ``build/characterise/CORNER/CELL/`` with a ``.spiceinit`` that loads the kit's PSP models by absolute path and sets one thread, and runs with ``PDK=ihp-sg13g2``, whatever ``PDK`` says in the calling shell. The runs are spread over the cores that ``nproc`` reports. A run that fails, writes no raw file, writes one that cannot be read, or stalls on a time step fails the whole characterisation with the run folder in its message. The raw files are removed after reading and the logs are kept.
+Each ngspice run has its own folder under ``build/characterise/CORNER/CELL/`` with a ``.spiceinit`` that loads the kit's PSP models by absolute path and sets one thread, and runs with ``PDK=ihp-sg13g2``, whatever ``PDK`` says in the calling shell. The runs are spread over the cores that ``nproc`` reports. A run that stalls on a time step is run again with the ceiling 7 % shorter, up to four times. A run that fails, writes no raw file, writes one that cannot be read, or still stalls after that fails the whole characterisation with the run folder in its message. The raw files are removed after reading and the logs are kept.
 
 Verilog
 -------

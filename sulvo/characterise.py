@@ -584,6 +584,11 @@ def check_ports(spec, netlist):
         raise CharacteriseError(f"{netlist}: ports {' '.join(ports)}, expected {' '.join(spec.ports)}")
 
 
+def first_guess(large, settle):
+    """Settling time to try first: the fixed guess, or the measured settle with its margin when longer."""
+    return max(SETTLE_GUESS[large], SETTLE_MARGIN * settle + SETTLE_FLOOR)
+
+
 def workers(jobs=None):
     return max(1, jobs or len(os.sched_getaffinity(0)))
 
@@ -665,12 +670,23 @@ def characterise(cells, corner_list, folder, netlists, areas, grid=None, jobs=No
                                                for values, _, power in leaks[(spec.name, corner.name)]}
 
         calibration = {}
-        for spec, corner in pairs:
+
+        def calibrate(spec, corner, pins, guesses):
             tracked = progress.tracked((spec.name, corner.name), simulate)
-            for pin in spec.inputs:
+            for pin in pins:
                 for point in ends(spec):
                     calibration[(spec.name, corner.name, pin, point)] = pool.submit(tracked, job(
-                        spec, corner, pin, point, SETTLE_GUESS[point[1] > 0], watts[(spec.name, corner.name)]), kit)
+                        spec, corner, pin, point, guesses[point], watts[(spec.name, corner.name)]), kit)
+
+        # A slow cell outlasts the fixed guesses, and each window it outlasts is run again at twice the
+        # length, so the first input's settling times become the other inputs' first guesses.
+        for spec, corner in pairs:
+            calibrate(spec, corner, spec.inputs[:1], {point: SETTLE_GUESS[point[1] > 0] for point in ends(spec)})
+        for spec, corner in pairs:
+            first = {point: calibration[(spec.name, corner.name, spec.inputs[0], point)].result().settle
+                     for point in ends(spec)}
+            calibrate(spec, corner, spec.inputs[1:], {point: first_guess(point[1] > 0, first[point])
+                                                      for point in ends(spec)})
         results = {key: future.result() for key, future in calibration.items()}
         for spec, corner in pairs:
             progress.batch((spec.name, corner.name), "grid corners")

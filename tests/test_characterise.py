@@ -275,6 +275,42 @@ def test_plan_walks_every_side_state():
     assert quiet and all(event.end - event.start == pytest.approx(0.1e-9 + 0.5e-9 / 4) for event in quiet)
 
 
+@pytest.mark.parametrize("large", [False, True])
+def test_first_guess_is_the_fixed_one_until_the_first_input_outlasts_it(large):
+    guess = ch.SETTLE_GUESS[large]
+    edge = (guess - ch.SETTLE_FLOOR) / ch.SETTLE_MARGIN
+    assert ch.first_guess(large, edge - 1e-12) == guess
+    longer = ch.first_guess(large, edge + 1e-12)
+    assert longer > guess
+    assert longer == pytest.approx(ch.SETTLE_MARGIN * (edge + 1e-12) + ch.SETTLE_FLOOR)
+
+
+@pytest.mark.parametrize("first_settle", [1e-9, 0.1e-9])
+def test_other_inputs_start_from_the_first_inputs_settling(monkeypatch, tmp_path, first_settle):
+    spec = cell("XORT_1")
+    tried = []
+
+    def fake_simulate(job, kit):
+        tried.append((job.pin, job.load, job.settle))
+        return ch.Measured(settle=first_settle if job.pin == spec.inputs[0] else 5e-9)
+
+    monkeypatch.setattr(ch, "simulate", fake_simulate)
+    monkeypatch.setattr(ch, "leakage", lambda spec, *args: [({name: False for name in spec.inputs}, 0, 0.0)])
+    monkeypatch.setattr(ch, "assemble", lambda *args: None)
+    ch.characterise([spec], [TYPICAL], tmp_path, {spec.name: CASES / "XORT_1.spice"}, {spec.name: 1.0},
+                    grid=SMALL, jobs=1, log=io.StringIO())
+    assert len(tried) == 2 * len(SMALL.points())
+    for pin, load, settle in tried:
+        large = load > SMALL.loads[0]
+        if pin == spec.inputs[0]:
+            assert settle == ch.SETTLE_GUESS[large]
+        else:
+            assert settle == pytest.approx(ch.first_guess(large, first_settle))
+    # 1 ns outlasts the small load's guess, 0.1 ns does not
+    small = [settle for _, load, settle in tried if load == SMALL.loads[0]]
+    assert (max(small) > ch.SETTLE_GUESS[False]) == (first_settle > ch.SETTLE_GUESS[False])
+
+
 # ngspice runs
 
 INVERTER_DECK = """* inverter
