@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 from sulvo import liberty, revision  # noqa: E402
 WORK = ROOT / "build" / "block"
 DESIGNS = ("mult6x6", "mult6x6_kit")
-OURS = ("XX2_1", "MUX2T_1", "MAJ3_1")
+OURS = ("XX2_1", "MUX2T_1", "MAJ3_1", "CMPR42_1")
 # each corner: the kit's Liberty and ours
 CORNERS = {
     "typical": ("sg13g2_stdcell_typ_1p20V_25C.lib", "sulvo_typ_1p20V_27C.lib"),
@@ -186,10 +186,10 @@ def report(ours, kit):
              "",
              "mult6x6 is a 6x6 unsigned multiplier whose partial products are reduced to two rows by 4-2 "
              "compressors, with full adders where a column has fewer bits, and added by a ripple-carry adder. "
-             "Each 4-2 compressor is two full adders until CMPR42_1 is built. A full adder is two XX2_1 and a "
-             "MUX2T_1 carry in the tree and two XX2_1 and a MAJ3_1 carry in the final adder. The partial products "
-             "and the half adders' carries are left to synthesis, which maps them to kit gates. "
-             "block/mult6x6/generate.py writes the netlist, and mult6x6_kit, the same tree with sg13g2_xor2_1 and "
+             "Each 4-2 compressor is a CMPR42_1. A full adder is two XX2_1 and a MUX2T_1 carry in the tree and two "
+             "XX2_1 and a MAJ3_1 carry in the final adder. The partial products and the half adders' carries are "
+             "left to synthesis, which maps them to kit gates. block/mult6x6/generate.py writes the netlist, and "
+             "mult6x6_kit, the same tree with each 4-2 compressor as two full adders and sg13g2_xor2_1 and "
              "sg13g2_mux2_1 in every full adder, as the reference.",
              "",
              "`make block` runs both through ORFS on the ihp-sg13g2 platform with sg13g2_stdcell, with the routing "

@@ -78,7 +78,7 @@ Routing
 
 ``sulvo/routing.py`` routes on a grid whose columns are the placement's columns and whose rows lie on a quarter of the Metal1 pitch from the middle of the gate band. Rows are added for the rails, the ends of each contact's cut range, and two poly channels just clear of the ties. Every node, edge, poly contact and Via1 is a resource with its real shapes, and a resource whose shapes would break a rule to Activ or to the cell's sides is dropped. Shapes within spacing of a rail or a gate stripe may only be used by that net. A split column's poly, contacts and their Metal1 landings are drawn with the floorplan, and the grid gets a column and a row through each landing, where the gate's net joins its wiring. Two resources conflict when their shapes on one layer come closer than that layer's spacing rule, and Metal1 keeps M1.e from the rails.
 
-Each net is grown as a tree by A* searches from the tree to the nearest remaining terminal: diffusion contacts, gate stripes, the rail, and a set of pin candidates. Metal1 is the cheapest layer, poly costs twice as much a nanometre and Metal2 twenty times, and a Via1 costs as much as 4 um of Metal1, so the router turns to Metal2 only where the lower layers are blocked or much longer. Conflicts are settled by negotiated congestion. The cost of a resource grows with the number of other nets near it and with a history term that rises every round in which it is still shared. When the conflicts stop shrinking the router starts again from a shuffled net order, three times at most, and a clean result is polished by rerouting each net alone where that is cheaper. If a conflict remains, the build gives up to two of the gates nearest to it extra room for a wire and routes the placement again. There are at most four of these targeted rounds. After them, or at once when a failure gives no place to spread near, every gate is spread, in up to five rounds (``EVERY_GATE``) that are each wider or cheaper in Metal2 than the one before.
+Each net is grown as a tree by A* searches from the tree to the nearest remaining terminal: diffusion contacts, gate stripes, the rail, and a set of pin candidates. Metal1 is the cheapest layer, poly costs twice as much a nanometre and Metal2 twenty times, and a Via1 costs as much as 4 um of Metal1, so the router turns to Metal2 only where the lower layers are blocked or much longer. Conflicts are settled by negotiated congestion. The cost of a resource grows with the number of other nets near it and with a history term that rises every round in which it is still shared. When the conflicts stop shrinking the router starts again from a shuffled net order, three times at most, and a clean result is polished by rerouting each net alone where that is cheaper. Nets with more terminal groups go first, and nets with as many in name order, so two netlists that differ only in their net names can route differently. CMPR42_1's planted fault, written first as X1 and CIN exchanged at the gates of their input inverters, was placed exactly as the cell but routed in none of its attempts where the cell routed in one. An order taken from the floorplan instead made the two route alike, but it left CMPR42_1 unrouted and made XX2_1 17 sites wide where it is 14, so the name order stays. This is the listed miss ``miss:route_names``, with a strict xfail test in ``tests/test_scaling.py``, and the fault is written as an exchange of the two inverters' outputs, which builds. If a conflict remains, the build gives up to two of the gates nearest to it extra room for a wire and routes the placement again. There are at most four of these targeted rounds. After them, or at once when a failure gives no place to spread near, every gate is spread, in up to five rounds (``EVERY_GATE``) that are each wider or cheaper in Metal2 than the one before.
 
 =====  ===================  =========================================
 round  spread of each gate  Metal2 and Via1 cost
@@ -115,7 +115,7 @@ Pins
 
 A signal pin is a Metal1 rectangle that holds the tech LEF's Via1 landing (0.29 um by 0.21 um) on two track points, x = 0.48 k and y = 0.42 j with j from 2 to 7, with Metal1 spacing clear around it. Each candidate carries its Metal2 access columns. These are the track's Metal2 wire from the pin to one edge of the cell and the Via1's Metal2 over the pin, on every track column whose landing fits inside the pin. Every pin rectangle is offered twice, once kept free up to the top edge and once down to the bottom edge, and the router picks one, so in-cell Metal2 can cross a pin's column on its other side. While a pin candidate is in use, Metal2 of any other net near its columns counts as a conflict, and after drawing the build refuses a layout whose other nets' Metal2 comes within M2.b of them. This keeps a way in for the block router, which drops a Via1 onto the pin from its own Metal2 track. The net's own Metal2 counts as a conflict there too, except in the every-gate rounds with cheaper Metal2, where a multiplexer's crossing data nets may need their own columns. The pin's LEF port holds all Metal1 of its net, with the landing rectangle first, and all Metal2 of its net, which the build moves from Magic's OBS into the port after Magic has written the LEF. None of the net's own metal is then left as obstruction, and the block router may meet the net on its Metal2 in the column. Magic writes one LEF PORT for each label and OpenROAD takes each PORT as a pin of its own, so the build merges them into one PORT a pin. ``tests/test_pin_access.py`` places a row of every committed cell in OpenROAD and requires an access point on every pin.
 
-In-cell Metal2 and Via1 keep half their spacing rule (M2.b, V1.b), rounded up to the manufacturing grid, from every cell edge, top and bottom included. Rows are placed mirrored against each other and cells are placed side by side, so this keeps both kinds of neighbour clean. Metal1 keeps half of M1.b from the sides only, because along the top and bottom it meets the rails, which the neighbour shares. A finished cell's Metal2 also stays M2.b away from a landing as tall as the rail on each rail's centre line, so no lower than 0.43 um above the VSS rail's centre and no higher than 0.43 um below the VDD rail's. A block's power grid drops a via stack onto the rails wherever a stripe crosses a row (on ihp-sg13g2, ORFS's TopMetal1 stripes every 75.6 um), and the stack's Metal2 lies there over the cell. A trial of the routed multiplier with CMPR42_1 (not in the library yet) failed M2.b twice at such stacks, on a Metal2 wire of CMPR42_1 0.29 um above its VSS rail. The rule is a check on the finished artwork, not a limit of the routing grid: an attempt whose Metal2 enters the band is routed again with more room near that Metal2, like one with conflicts left. Taken out of the grid instead, the band changed how the negotiation went for every cell, and XX2_1 came out at 20 sites where it is 14, though its Metal2 never enters the band. The test case EDGE_1 (``tests/cases/edge``) is built by ``tests/edge_case.py`` with the poly and Metal1 of its routing grid cut between its two gates, Metal2 across the cut kept only on the topmost and bottommost rows, and every pin's access column kept free over the whole cell height, so that its inputs cross on Metal2 as close to both rails as the keep allows. ``make cases`` builds it and runs the drawn checks of ``signoff/cases.toml`` on it, abutment included.
+In-cell Metal2 and Via1 keep half their spacing rule (M2.b, V1.b), rounded up to the manufacturing grid, from every cell edge, top and bottom included. Rows are placed mirrored against each other and cells are placed side by side, so this keeps both kinds of neighbour clean. Metal1 keeps half of M1.b from the sides only, because along the top and bottom it meets the rails, which the neighbour shares. A finished cell's Metal2 also stays M2.b away from a landing as tall as the rail on each rail's centre line, so no lower than 0.43 um above the VSS rail's centre and no higher than 0.43 um below the VDD rail's. A block's power grid drops a via stack onto the rails wherever a stripe crosses a row (on ihp-sg13g2, ORFS's TopMetal1 stripes every 75.6 um), and the stack's Metal2 lies there over the cell. The first routed multiplier with CMPR42_1 failed M2.b twice at such stacks, on a Metal2 wire of CMPR42_1 0.29 um above its VSS rail. The rule is a check on the finished artwork, not a limit of the routing grid: an attempt whose Metal2 enters the band is routed again with more room near that Metal2, like one with conflicts left. Taken out of the grid instead, the band changed how the negotiation went for every cell, and XX2_1 came out at 20 sites where it is 14, though its Metal2 never enters the band. The test case EDGE_1 (``tests/cases/edge``) is built by ``tests/edge_case.py`` with the poly and Metal1 of its routing grid cut between its two gates, Metal2 across the cut kept only on the topmost and bottommost rows, and every pin's access column kept free over the whole cell height, so that its inputs cross on Metal2 as close to both rails as the keep allows. ``make cases`` builds it and runs the drawn checks of ``signoff/cases.toml`` on it, abutment included.
 
 Artwork and the Magic script
 ----------------------------
@@ -146,7 +146,7 @@ A cell that fails loses every output, so nothing stale can pass for it. ``build/
 Pins that feed pass devices
 ---------------------------
 
-A cell's Liberty is made with ideal sources on its inputs, and it stays true in a row only if the cell asks nothing of its drivers but the charge of its pins. A pin that feeds the source or drain of a pass device or transmission gate breaks this. Its driver then carries the cell's internal current, and on XX2_1 as first built, a kit sg13g2_buf_1 on B made the arc from A twice as slow as its table, because the XNOR node had to fall through an NMOS pass device into B's driver while the feedback PMOS held it up. We therefore give every such pin an inverter of its own, so the pin sees only gates, and the inverter drives the pass devices as hard as the sizing needs. The logic is rewritten around the inversion. XOR and XNOR are unchanged when both inputs are inverted, so XX2_1's module runs on A_N and B_N, and MUX2T_1 passes A0_N or A1_N and ends in a single output inverter, where the paper's buffer had two. A pin that drives only gates (MAJ3_1, and S of MUX2T_1) needs nothing. The cells still to come follow the same rule: FA_1 and CMPR42_1 get an inverter on each pin that feeds a pass device of their XOR-XNOR modules or multiplexers. The driven-input bench of ``make check`` (Characterisation, section Driven inputs) checks every library cell against its tables with kit buffers on its pins and kit gates on its outputs.
+A cell's Liberty is made with ideal sources on its inputs, and it stays true in a row only if the cell asks nothing of its drivers but the charge of its pins. A pin that feeds the source or drain of a pass device or transmission gate breaks this. Its driver then carries the cell's internal current, and on XX2_1 as first built, a kit sg13g2_buf_1 on B made the arc from A twice as slow as its table, because the XNOR node had to fall through an NMOS pass device into B's driver while the feedback PMOS held it up. We therefore give every such pin an inverter of its own, so the pin sees only gates, and the inverter drives the pass devices as hard as the sizing needs. The logic is rewritten around the inversion. XOR and XNOR are unchanged when both inputs are inverted, so XX2_1's module runs on A_N and B_N, and MUX2T_1 passes A0_N or A1_N and ends in a single output inverter, where the paper's buffer had two. A pin that drives only gates (MAJ3_1, and S of MUX2T_1) needs nothing. CMPR42_1 has an inverter on each of its five inputs, and the cells still to come follow the same rule: FA_1 and CMPR42_2 get an inverter on each pin that feeds a pass device of their XOR-XNOR modules or multiplexers. The driven-input bench of ``make check`` (Characterisation, section Driven inputs) checks every library cell against its tables with kit buffers on its pins and kit gates on its outputs.
 
 Characterisation
 ----------------

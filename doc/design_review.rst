@@ -51,7 +51,7 @@ The architecture had one design review before any design work, looking for three
      - medium
      - The MUX2T_1 and CMPR42_1 faults patch a schematic. A fault build through the ordinary ``make`` chain would re-characterise CMPR42_1 in the copy. In the ``make bench`` run at bd4655a (Run-time budget) the 60-device stand-in for a compressor took 463 core-seconds at the typical corner and 517 at the slow one, together more than twice the 394 of the whole sign-off run.
      - A fault's build stops at layout and extraction (``make layout CELLS=NAME``).
-     - The faults xx2_contact and mux2t_select in ``signoff/sulvo.toml`` are built with ``make layout CELLS=NAME``, and the Makefile runs the synthesiser from the tree it is in, so a patched copy builds with its own sources. The compressor's fault comes with CMPR42_1 and is listed in ``signoff/pending``.
+     - The faults xx2_contact and mux2t_select in ``signoff/sulvo.toml`` are built with ``make layout CELLS=NAME``, and the Makefile runs the synthesiser from the tree it is in, so a patched copy builds with its own sources. CMPR42_1's fault cmpr42_x1_cin is built the same way.
    * - 8
      - high
      - A cell stops routing after a router change, but its old GDS and LEF are still in build/. Sign-off passes it and ``sulvo misses`` counts it as clean.
@@ -89,11 +89,11 @@ A second review read the architecture and the specification again and raised fiv
    * - 1
      - In MUX2T_1, XX2_1, FA_1 and the compressors a side input can drive a pin that reaches a channel, so the current of an arc is drawn through that input's driver. Tables that leave out the driver make static timing optimistic.
      - An arc whose current is drawn through a side input's driver is characterised with that input driven by the weakest kit gate the library allows, or the pin is isolated by an input inverter. The extra delay goes into the tables. MAJ3_1 is not affected, because its inputs drive only gates.
-     - Met for the built cells by the input inverter. XX2_1 and MUX2T_1 now have one on each pin that fed a pass device (Architecture, section Pins that feed pass devices), and the driven-input bench of ``make check`` (Characterisation, section Driven inputs) holds every library cell to its tables with kit buffers on its pins. FA_1 and the compressors follow the same rule once built, and their rows in ``signoff/pending`` say so.
+     - Met for the built cells by the input inverter. XX2_1 and MUX2T_1 now have one on each pin that fed a pass device (Architecture, section Pins that feed pass devices), and the driven-input bench of ``make check`` (Characterisation, section Driven inputs) holds every library cell to its tables with kit buffers on its pins. CMPR42_1 has an inverter on each of its five inputs and is judged by the same bench, where its X1 to COUT arcs are a listed miss (cells/CMPR42_1.md). FA_1 and CMPR42_2 follow the same rule once built, and their rows in ``signoff/pending`` say so.
    * - 2
      - When one input edge switches several outputs, the internal energy of the cell is counted once for each switching output.
      - Subtract CV\ :sup:`2` for each output that rises, then split the remaining energy among the outputs that switch, so it is counted once. The total is checked on XX2_1 and CMPR42_1.
-     - The characteriser does this (``doc/characterisation.rst``). XX2_1, whose A and B edges switch both outputs, is built now, but the check of the total on it is not written yet. That check and the one on CMPR42_1 are listed in ``signoff/pending``.
+     - The characteriser does this (``doc/characterisation.rst``). XX2_1, whose A and B edges switch both outputs, and CMPR42_1 are built now, but the check of the total on them is not written yet. It is listed in ``signoff/pending``.
    * - 3
      - The power comparison counts supply energy alone, so the energy that enters a cell through its input pins is left out.
      - The bench adds the net energy entering through each input pin (the integral of v times i) to the supply energy, for our cells and for the kit's alike. The Liberty includes the part that pin capacitance does not already count.

@@ -195,3 +195,36 @@ def test_own_pin_column(template, own_columns):
     # B always pays for A's column; A pays only when its own Metal2 may not cross it
     assert router._costs("B", 1.0)[inside] > base
     assert (router._costs("A", 1.0)[inside] > base) is not own_columns
+
+
+# the routing should follow the floorplan, not the nets' names
+
+@pytest.mark.xfail(strict=True, reason="listed miss miss:route_names: nets of as many terminal groups are "
+                                       "routed in name order, so a renamed netlist routes differently")
+def test_renamed_nets_route_alike(template):
+    from dataclasses import replace
+
+    from sulvo.floorplan import build as floorplan
+    spec = library.cell("MAJ3_1")
+    cell = read(ROOT / "cells" / "MAJ3_1.spice", "MAJ3_1", template.rules, spec.ports)
+    columns = candidates(groups(cell, spec.inputs), template.widest_finger("n"), template.widest_finger("p"),
+                         template.rules.grid)[0]
+    ports = list(spec.ports)
+    plan = floorplan(columns, template, ports, 0, {index: 240 for index in range(len(columns))})
+    # two inputs swapped at their gates, as in a planted fault, and the inner nets named so that
+    # their order by name turns round
+    names = {"A": "C", "C": "A", "MAJ_N": "AA_N", "PD_AB": "ZZ_AB", "PU_AB": "PD_AB", "PD_C": "Q_C", "PU_C": "B_C"}
+    renamed = replace(plan, terminals=[replace(terminal, net=names.get(terminal.net, terminal.net))
+                                       for terminal in plan.terminals],
+                      stripes=[replace(stripe, net=names.get(stripe.net, stripe.net)) for stripe in plan.stripes])
+
+    def routed(each, rename):
+        grid = routing.Grid(each, template, ports)
+        router = routing.Router(grid)
+        found = router.run(1)
+        label = lambda name: tuple(rename.get(part, part) if isinstance(part, str) else part for part in name)  # noqa: E731
+        return [rename.get(net, net) for net in router.order], \
+            {rename.get(net, net): sorted(label(grid.resources[resource].name) for resource in used)
+             for net, used in found.items()}
+
+    assert routed(plan, names) == routed(renamed, {})

@@ -1,6 +1,6 @@
 # ORFS design configuration: the 6x6 multiplier of our cells on ihp-sg13g2 (`make block` runs it)
 ROOT := $(abspath $(dir $(DESIGN_CONFIG))/../..)
-SULVO_CELLS ?= XX2_1 MUX2T_1 MAJ3_1
+SULVO_CELLS ?= XX2_1 MUX2T_1 MAJ3_1 CMPR42_1
 
 export DESIGN_NAME = mult6x6
 export DESIGN_NICKNAME = mult6x6

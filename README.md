@@ -51,8 +51,9 @@ The `sulvo` command is `.venv/bin/sulvo`. The Makefile runs it as `.venv/bin/pyt
 | XX2_1 | X = A ^ B, XN = !(A ^ B) | layout, LEF, Liberty at typ_1p20V_27C and slow_1p08V_125C, Verilog with path delays |
 | MUX2T_1 | X = S ? A1 : A0 | the same |
 | MAJ3_1 | X = AB + BC + CA | the same |
+| CMPR42_1 | 4-2 compressor: SUM = X1^X2^X3^X4^CIN, CARRY = (X1^X2^X3^X4) ? CIN : X4, COUT = (X1^X2) ? X3 : X1 | the same |
 
-The other cells of the library, the fast corner's Liberty and the studies are listed in `signoff/pending` until they are built. The routed 6x6 multiplier that uses the three cells is described in doc/block.md; its 4-2 compressors are pairs of full adders until CMPR42_1 is in the library. CMPR42_1's netlist and sizing are in cells/CMPR42_1.md.
+The other cells of the library, the fast corner's Liberty and the studies are listed in `signoff/pending` until they are built. The routed 6x6 multiplier that uses the four cells, with a CMPR42_1 for each 4-2 compressor, is described in doc/block.md.
 
 ## Layout
 

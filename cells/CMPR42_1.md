@@ -1,6 +1,6 @@
 # CMPR42_1
 
-CMPR42_1 is the 4-2 compressor that the library is for. It adds four bits of one weight and a carry in, X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT), and COUT never depends on CIN, so a row of compressors has no carry ripple. It is the XOR-MUX architecture of "Ultra Low-Voltage Low-Power CMOS 4-2 and 5-2 Compressors for Fast Arithmetic Circuits" (Section II-A, Fig. 4, design 6 of Table I): three XOR-XNOR modules of Section II-B, Fig. 5(e), with their feedback pairs, an output XOR made as an XNOR followed by an inverter (Fig. 7(b)), and two transmission-gate multiplexers with output buffers. The figures did not survive in our copy of the paper, so the circuit below is rebuilt from the text, with the module of XX2_1 and the multiplexer of MUX2T_1. The cell is not in the library yet: its netlist and sizing are done, and a trial build, characterisation and sign-off at commit 7645757 gave the figures below, but its planted fault could not be built and its runs would take CI past its time (section Not in the library yet).
+CMPR42_1 is the 4-2 compressor that the library is for. It adds four bits of one weight and a carry in, X1 + X2 + X3 + X4 + CIN = SUM + 2 (CARRY + COUT), and COUT never depends on CIN, so a row of compressors has no carry ripple. It is the XOR-MUX architecture of "Ultra Low-Voltage Low-Power CMOS 4-2 and 5-2 Compressors for Fast Arithmetic Circuits" (Section II-A, Fig. 4, design 6 of Table I): three XOR-XNOR modules of Section II-B, Fig. 5(e), with their feedback pairs, an output XOR made as an XNOR followed by an inverter (Fig. 7(b)), and two transmission-gate multiplexers with output buffers. The figures did not survive in our copy of the paper, so the circuit below is rebuilt from the text, with the module of XX2_1 and the multiplexer of MUX2T_1.
 
 | port | direction | function |
 |---|---|---|
@@ -73,21 +73,41 @@ The highest minimum is 0.56 V, at ss and -40 C, from 229 runs. At -40 C in tt, s
 
 ## Layout
 
-`sulvo build CMPR42_1` builds the cell from its netlist and the shared template alone, with no directive of its own (in the trial, `make layout` with CMPR42_1 in CELLS). It has 32 gate columns, more than the 16 above which an attempt starts with every gate spread one step. In the build at 7645757, the first placement with its left offset was 28.32 um wide with every gate spread one step and 34.08 um with two, and at 34.08 um, with Metal2 and Via1 made cheaper, it routed with a Metal2 wire 0.29 um above the VSS rail, inside the band that a block's power grid needs (Architecture, section Pins). That round ran again with Metal2 kept off the rails and left conflicts, so the cell was built with every gate spread three steps, 39.84 um (83 sites) wide, clean in Magic's DRC. No later placement routed narrower. The lower bound of the run-time budget (the gate columns at the contacted gate pitch) is 34 sites, so the cell is 2.4 times it. The build time on two cores is in the Run-time budget.
+`sulvo build CMPR42_1` (`make layout`) builds the cell from its netlist and the shared template alone, with no directive of its own. It has 32 gate columns, more than the 16 above which an attempt starts with every gate spread one step. The first placement with its left offset is 28.32 um wide with every gate spread one step and 34.08 um with two. At 34.08 um, with Metal2 and Via1 made cheaper, it routes with a Metal2 wire 0.29 um above the VSS rail, inside the band that a block's power grid needs (Architecture, section Pins). That round runs again with Metal2 kept off the rails and leaves conflicts, so the cell is built with every gate spread three steps, 39.84 um (83 sites) wide, clean in Magic's DRC. The other two offsets of that placement leave conflicts at every spread, and no later placement routed narrower. The lower bound of the run-time budget (the gate columns at the contacted gate pitch) is 34 sites, so the cell is 2.4 times it. The build time on two cores is in the Run-time budget. The build at 7645757 and the build of `make` at HASH gave the same LEF byte for byte.
+
+The cell routes in one start of one attempt, so it is at the edge of what the router finds. The densest stretch of its best placements has eight signal nets crossing one vertical cut, where XX2_1 has four, and in the attempts that fail the conflicts gather in Metal1 and Metal2 around X1's inverter and the COUT, X1, X3 and CIN pins. Sixteen starts instead of four, a spread of four steps, and Metal2 at one to two per nanometre with cheap Via1 all still left conflicts at the first placement.
 
 ## Characterisation
 
-The cell has more than three inputs, so it takes the coarse 3 x 3 grid (Characterisation, section Tables). Every arc from an input that the other inputs make non-unate is split by `when` into its states, and so is the internal energy wherever the side states of an input switch different numbers of outputs (Characterisation, section Energy, capacitance and leakage), which gives 27 `internal_power` groups. At the smallest grid point (0.0186 ns input slew, 0.001 pF load) the slowest arc of the typical Liberty is X1 to SUM rising, 609 ps, and at the middle point (0.6408 ns, 0.0648 pF) it is the same arc at 1033 ps (975 and 1539 ps at slow_1p08V_125C). The largest internal energy of one output's table at the typical corner is 89 fJ at the smallest point (SUM falling from X1, in the states where X1 switches SUM alone) and 120 fJ at the middle one (SUM falling from X4). The mean leakage is 1437 pW at typ_1p20V_27C and 8141 pW at slow_1p08V_125C. Pin capacitance at the typical corner is 3.7, 5.5, 6.2, 3.6 and 3.8 fF on X1, X2, X3, X4 and CIN. These figures were read from the Liberty that `make lib` wrote at 7645757 from the sign-off extraction of the build above. The characterisation took 639 s at typ_1p20V_27C and 758 s at slow_1p08V_125C, both corners in one pool of two ngspice processes on two CPUs that other runs shared. `signoff run signoff/sulvo.toml` on the four cells of that commit passed lock, original, rebuilt, lef, liberty, lvs, pex, abutment, drc, routed (the block with eight CMPR42_1), spec, logic and arcs; its faults check was stopped, for the reason below.
+The cell has more than three inputs, so it takes the coarse 3 x 3 grid (Characterisation, section Tables). Every arc from an input that the other inputs make non-unate is split by `when` into its states, and so is the internal energy wherever the side states of an input switch different numbers of outputs (Characterisation, section Energy, capacitance and leakage), which gives 27 `internal_power` groups. At the smallest grid point (0.0186 ns input slew, 0.001 pF load) the slowest arc of the typical Liberty is X1 to SUM rising, 609 ps, and at the middle point (0.6408 ns, 0.0648 pF) it is the same arc at 1033 ps (975 and 1539 ps at slow_1p08V_125C). The largest internal energy of one output's table at the typical corner is 89 fJ at the smallest point (SUM falling from X1, in the states where X1 switches SUM alone) and 120 fJ at the middle one (SUM falling from X4). The mean leakage is 1437 pW at typ_1p20V_27C and 8141 pW at slow_1p08V_125C. Pin capacitance at the typical corner is 3.7, 5.5, 6.2, 3.6 and 3.8 fF on X1, X2, X3, X4 and CIN. These figures were read from the committed Liberty, which `make` wrote at HASH from the sign-off extraction of the build above.
+
+In that run the characterisation took 439 s at typ_1p20V_27C and 555 s at slow_1p08V_125C, both corners in one pool of two ngspice processes on two CPUs while other runs used the machine's other CPUs. Most of it is the 46 transients of each corner (five inputs at nine grid points, each walking the 16 states of the other four inputs, and one run of leakage). The cell outlasted the fixed first guesses of the settling time at every grid corner, so each input after the first now starts from the first input's settling time (Characterisation, section Runs). Before that, the same extraction took 639 and 758 s at 7645757.
+
+## Driven inputs
+
+`make driven` runs the cell with a kit sg13g2_buf_1 on each input and kit gates on each output (Characterisation, section Driven inputs). In the run of HASH, the arcs that reach an output through the data side of a multiplexer are past the limit of 10 % or 5 ps at both corners, and every other arc meets it.
+
+| arc | corner | delay, bench / Liberty | output slew, bench / Liberty (ps) | share of the limit |
+|---|---|---|---|---|
+| X1 to COUT rise | typ_1p20V_27C | 1.033 | 111.1 / 88.4 | 2.57 |
+| X1 to COUT fall | typ_1p20V_27C | 1.040 | 105.7 / 88.3 | 1.97 |
+| X3 to COUT rise | typ_1p20V_27C | 1.114 | 80.4 / 77.1 | 1.14 |
+| X3 to COUT fall | typ_1p20V_27C | 1.090 | 85.3 / 73.8 | 1.55 |
+| X4 to CARRY fall | typ_1p20V_27C | 1.023 | 81.5 / 72.3 | 1.27 |
+| X1 to COUT rise | slow_1p08V_125C | 1.034 | 175.0 / 141.4 | 2.37 |
+| X3 to COUT rise | slow_1p08V_125C | 1.107 | 120.8 / 115.9 | 1.07 |
+| X3 to COUT fall | slow_1p08V_125C | 1.089 | 132.8 / 115.9 | 1.46 |
+| X4 to CARRY fall | slow_1p08V_125C | 1.022 | 126.9 / 114.0 | 1.14 |
+
+In these arcs the input's own inverted net (X1_N, X3_N or X4_N) passes a transmission gate into COUT_N or CARRY_N, and the single output inverter follows that node. The node then keeps the shape of the driven input's edge, with the tail of the buffer's output, where the ideal ramps of the tables have none. In X1 to COUT, P12 also switches the same multiplexer while the edge passes. MUX2T_1 has the same path and meets the limit, but its data inverters drive only the transmission gates, while X1_N, X3_N and X4_N here also drive four gates of an XOR-XNOR module each, so their edges are slower and their shape counts for more. A second inverter after each multiplexer would restore the edge but needs the data inverted once more, in a cell that routes only just, and it was not tried. The miss is the row miss:driven_input:CMPR42_1 of signoff/pending.
+
+## Sign-off
+
+`signoff run signoff/sulvo.toml` judges CMPR42_1 in every check, with the routed block of eight CMPR42_1 among them (The routed 6x6 multiplier). Its planted fault cmpr42_x1_cin (tests/faults/cmpr42_x1_cin.patch) exchanges the outputs of the X1 and CIN input inverters, so that X1 drives the nets that CIN should and the other way round. The cell then computes with the two inputs swapped and COUT depends on CIN, and the logic check must fail. `make layout CELLS=CMPR42_1` builds that netlist at 40.8 um, at the second placement, which the exchange makes different from the cell's own. The fault was first written as X1 and CIN exchanged at the gates of their inverters. That netlist is the cell with two pin names swapped and is placed exactly as the cell, but it routed in none of its attempts. The router takes nets of as many terminal groups in name order, so the two netlists negotiate differently (Architecture, section Routing, and the row miss:route_names).
 
 ## Area
 
 The cell is 39.84 um by 3.78 um, 150.6 um2. The kit composition of the same three functions is the reference compressor of the routed block (The routed 6x6 multiplier), two full adders of two sg13g2_xor2_1 and one sg13g2_mux2_1 each: 4 x 14.515 + 2 x 18.144 = 94.35 um2 from the kit's LEF. CMPR42_1 is 1.60 times that, against a target of at most 0.7 times, so the miss is a row of signoff/pending.
-
-## Not in the library yet
-
-The planted fault cmpr42_x1_cin exchanges X1 and CIN at the gates of their input inverters, so that the cell computes with the two inputs swapped and COUT depends on CIN, and `make layout CELLS=CMPR42_1` must build it for the logic check to catch it. In sign-off's copy, with one job, the first 16 attempts on that netlist (placements 0 to 5 with their offsets) left conflicts on poly and Metal1 at 39.84 um before the run was stopped, and so did the first five of a build with two jobs and one more round, every gate spread three steps with Metal2 and Via1 cheaper. The cell itself routed in one of the three attempts of its first placement, so it is at the edge of what the router finds. A fault whose build fails is no catch, so the fault stays a row of signoff/pending rather than a [[fault]] that cannot pass.
-
-The runs it adds to CI are the second reason. Its characterisation took about 14 minutes of wall time on two shared CPUs, its ten driven-input runs a corner about 1.5 to 3.5 minutes each, and sign-off's logic and arcs checks for it 4 and 6 minutes. With the earlier CI run at 1281 s, that puts `.ci/run` on two CPUs past 60 minutes by this estimate; no CI run with the cell was completed.
 
 ## Not run
 
