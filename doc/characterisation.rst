@@ -40,7 +40,7 @@ Output pins state ``max_capacitance`` as the largest load of the grid and input 
 Energy, capacitance and leakage
 -------------------------------
 
-The internal energy of an edge is the energy drawn from the supply over its window, less the leakage of the states before and after the input's 50 % point and less the charge that each rising output's load took (its capacitance times the supply times its swing in the window). What is left is split evenly between the outputs that switched, so an edge that switches two outputs is not counted twice. The ``rise_power`` and ``fall_power`` tables hold the mean over the side states in which that output rises or falls. Where the side states of an input switch different numbers of outputs, as on CMPR42_1, where X2 always switches SUM but CARRY and COUT only in some states, the states are split by ``when`` into groups that switch as many outputs, and each group gets its own ``internal_power``. A tool that adds the tables of the outputs that switch then gets the whole energy of the edge once. Before this split, the mean of the shares over states that switch one, two or three outputs matched no single edge, and in the first sign-off of CMPR42_1 the arcs check found SUM's energy from X2 at 87 fJ against 123 to 195 fJ in ngspice. With the split, the same check passed all 569 items of the four cells.
+The internal energy of an edge is the energy drawn from the supply over its window, less the leakage of the states before and after the input's 50 % point and less the charge that each rising output's load took (its capacitance times the supply times its swing in the window). What is left is split evenly between the outputs that switched, so an edge that switches two outputs is not counted twice. The ``rise_power`` and ``fall_power`` tables hold the mean over the side states in which that output rises or falls. Where the side states of an input switch different numbers of outputs, as on CMPR42_1, where X2 always switches SUM but CARRY and COUT only in some states, the states are split by ``when`` into groups that switch as many outputs, and each group gets its own ``internal_power``. A tool that adds the tables of the outputs that switch then gets the whole energy of the edge once. ``tests/test_characterise.py`` holds this to a second simulation: the shares of one edge of XX2_1 (two outputs) and of CMPR42_1 (three) must add up to within 3 % of a 1 ps run of that edge alone, less each rising load's charge. Before this split, the mean of the shares over states that switch one, two or three outputs matched no single edge, and in the first sign-off of CMPR42_1 the arcs check found SUM's energy from X2 at 87 fJ against 123 to 195 fJ in ngspice. With the split, the same check passed all 569 items of the four cells.
 
 Pin capacitance is the charge that the input source delivers over an edge's window divided by the supply, averaged over all edges of the grid. The ranges give the least and the greatest. Leakage is the supply current at a DC operating point for every input state, with the outputs checked against the function.
 

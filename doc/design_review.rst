@@ -93,7 +93,7 @@ A second review read the architecture and the specification again and raised fiv
    * - 2
      - When one input edge switches several outputs, the internal energy of the cell is counted once for each switching output.
      - Subtract CV\ :sup:`2` for each output that rises, then split the remaining energy among the outputs that switch, so it is counted once. The total is checked on XX2_1 and CMPR42_1.
-     - The characteriser does this (``doc/characterisation.rst``). XX2_1, whose A and B edges switch both outputs, and CMPR42_1 are built now, but the check of the total on them is not written yet. It is listed in ``signoff/pending``.
+     - The characteriser does this (``doc/characterisation.rst``). ``tests/test_characterise.py`` checks the total on XX2_1, whose A edge switches both outputs, and on CMPR42_1 with an X2 edge that switches all three. The shares that the characteriser gives one edge of each schematic, with 64.8 fF on every output, add up to within 3 % of a second ngspice run of that edge alone at a 1 ps step, integrated in the test, less C V\ :sup:`2` for each rising output (23.82 against 23.81 fJ and 54.7 against 55.5 fJ in its run at 49237a3). Counting the edge once for each output, or leaving a load's charge in, would put the sum two to four times too high.
    * - 3
      - The power comparison counts supply energy alone, so the energy that enters a cell through its input pins is left out.
      - The bench adds the net energy entering through each input pin (the integral of v times i) to the supply energy, for our cells and for the kit's alike. The Liberty includes the part that pin capacitance does not already count.

@@ -1,5 +1,6 @@
 import dataclasses
 import io
+import itertools
 import math
 import re
 from pathlib import Path
@@ -690,3 +691,57 @@ def test_characterising_without_extraction_fails(tmp_path):
 def test_unknown_cell_fails():
     with pytest.raises(ch.CharacteriseError, match="NOSUCH_1"):
         ch.library_cells(["NOSUCH_1"])
+
+
+# the energy of an edge that switches several outputs, counted once: the characteriser's shares of one
+# edge add up to the energy of a second simulation of that edge alone, integrated here
+
+ONE_EDGE_DECK = """* {name}: one rising edge of {pin}
+{model}
+.temp {temp:g}
+.include {netlist}
+vsupply VDD 0 {vdd:g}
+vground VSS 0 0
+{sources}
+xdut {ports} {name}
+{loads}
+.control
+tran 1p {stop:g}n 0 1p
+write run.raw v({first}) i(vsupply)
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("name, pin, side", [
+    ("XX2_1", "A", {"B": False}),
+    ("CMPR42_1", "X2", {"X1": False, "X3": True, "X4": False, "CIN": True}),
+])
+def test_energy_of_an_edge_is_counted_once(kit, tmp_path, name, pin, side):
+    spec = library.cell(name)
+    netlist = Path(__file__).parent.parent / "cells" / f"{name}.spice"
+    load, slew = 0.0648, 0.0186
+    ramp = slew / (ch.HIGH - ch.LOW)
+    leak = {values: 0.0 for values in itertools.product((False, True), repeat=len(spec.inputs))}
+    job = ch.Job(spec, netlist, TYPICAL, pin, slew, load, tmp_path / "characterise", 1.5e-9, ramp * 1e-9, leak)
+    state = tuple(sorted(side.items()))
+    arcs = [arc for arc in ch.simulate(job, kit).arcs
+            if arc.pin == pin and arc.pin_rising and tuple(sorted(arc.side)) == state]
+    before = dict(side, **{pin: False})
+    after = dict(side, **{pin: True})
+    old, new = spec.outputs_for(before), spec.outputs_for(after)
+    switching = [output for output in spec.outputs if old[output] != new[output]]
+    assert len(switching) >= 2 and sorted(arc.output for arc in arcs) == sorted(switching)
+
+    vdd = TYPICAL.vdd
+    sources = [f"vin_{other.lower()} {other} 0 {vdd if level else 0:g}" for other, level in side.items()]
+    sources.append(f"vin_{pin.lower()} {pin} 0 PWL(0 0 1n 0 {1 + ramp:.6g}n {vdd:g})")
+    deck = ONE_EDGE_DECK.format(name=name, pin=pin, model=spice.model_line(kit, TYPICAL.process), temp=TYPICAL.temp,
+                                netlist=netlist, vdd=vdd, sources="\n".join(sources), ports=" ".join(spec.ports),
+                                loads="\n".join(f"c_{output.lower()} {output} 0 {load}p" for output in spec.outputs),
+                                stop=4, first=switching[0])
+    data = spice.read_raw(spice.run(deck, tmp_path / "edge", kit, raw="run.raw").raw)
+    supplied = vdd * wave.integral(data["time"], -data["i(vsupply)"], 0.9e-9, 4e-9)
+    # each output that rises took C V^2 from the supply into its load, the rest is the cell's
+    internal = supplied - sum(load * 1e-12 * vdd * vdd for output in switching if new[output])
+    assert sum(arc.energy for arc in arcs) * 1e-12 == pytest.approx(internal, rel=0.03)
