@@ -32,8 +32,8 @@ EXTRA_BATCHES = 2
 SPREAD_ROUNDS = 4
 # the rounds with every gate spread: steps of spread, and whether Metal2 and Via1 are cheaper
 EVERY_GATE = ((1, False), (1, True), (2, False), (2, True), (3, False))
-# restarts of the negotiation in a round of targeted spread once a cell has more than SMALL_GATES gates;
-# smaller cells, whose rounds are cheap, and the rounds where every gate is spread get RESTARTS
+# restarts of the negotiation in a round of targeted spread once a cell has more than SMALL_GATES gates,
+# and in every round of a cell of more than LARGE_GATES; the other rounds, which are cheap, get RESTARTS
 SPREAD_RESTARTS = 1
 SMALL_GATES = 8
 # a cell of more gates than this starts with every gate spread: two gates a round could not reach its
@@ -142,7 +142,7 @@ def _attempt(job):
                 _say(f"{round_name}: start {number} of {starts} {ended} after {iterations} passes")
 
             try:
-                restarts = RESTARTS if every or len(gates) <= SMALL_GATES else SPREAD_RESTARTS
+                restarts = SPREAD_RESTARTS if len(gates) > LARGE_GATES or not every and len(gates) > SMALL_GATES else RESTARTS
                 plan, grid, routes = _route(columns, template, signal_ports, offset, spread, outputs, restarts, opened,
                                             started, clear_rails)
                 attempt.floor = attempt.floor or plan.width

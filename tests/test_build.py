@@ -451,15 +451,56 @@ def test_large_cell_starts_with_every_gate_spread(tmp_path, monkeypatch):
     def congested(columns, template, ports, offset, spread, outputs=(), restarts=0, opened=False, progress=None,
                   clear_rails=False):
         rounds.append((dict(spread), opened))
+        starts.append(restarts)
         error = RouteError("congestion left after 1 start", hot=[1000])
         error.plan = floorplan(columns, template, ports, 0, spread)
         raise error
 
+    starts = []
     monkeypatch.setattr(build, "_route", congested)
     tried = build._attempt(("SCALE42", 0, "left", columns, str(tmp_path), build.port_table(spec), spec.outputs, 0))
     assert tried.error.startswith("congestion left")
     step = build._spread_step(template)
     assert rounds == [({index: steps * step for index in gates}, opened) for steps, opened in build.EVERY_GATE]
+    # every round of a cell this large has the targeted rounds' two starts
+    assert starts == [build.SPREAD_RESTARTS] * len(build.EVERY_GATE)
+
+
+@pytest.mark.parametrize("name, targeted, every", [
+    ("PASS26", 1, 3),      # 13 gates: two starts in its targeted rounds, four once every gate is spread
+    ("SCALE28", 1, 3),     # 14 gates
+])
+def test_starts_of_a_middle_sized_cell(monkeypatch, tmp_path, name, targeted, every):
+    from sulvo.floorplan import build as floorplan
+    from sulvo.groups import groups
+    from sulvo.netlist import read
+    from sulvo.placement import candidates
+    from sulvo.routing import RouteError
+    from sulvo.rules import Rules
+    from sulvo.template import Template
+
+    rules = Rules()
+    template = Template(rules)
+    folder = ROOT / "tests" / "cases" / "scaling"
+    spec = build.library.cell(name, folder / "library.toml")
+    cell = read(folder / f"{name}.spice", name, rules, spec.ports)
+    columns = candidates(groups(cell, spec.inputs), template.widest_finger("n"), template.widest_finger("p"), rules.grid)[0]
+    gates = sum(column.kind == "gate" for column in columns)
+    assert build.SMALL_GATES < gates <= build.LARGE_GATES
+    starts = []
+
+    def congested(columns, template, ports, offset, spread, outputs=(), restarts=0, opened=False, progress=None,
+                  clear_rails=False):
+        starts.append((len(spread) == gates, restarts))
+        error = RouteError("congestion left after 1 start", hot=[1000])
+        error.plan = floorplan(columns, template, ports, 0, spread)
+        raise error
+
+    monkeypatch.setattr(build, "_route", congested)
+    build._attempt((name, 0, "left", columns, str(tmp_path), build.port_table(spec), spec.outputs, 0))
+    assert {restarts for spread_all, restarts in starts if not spread_all} == {targeted}
+    assert [restarts for spread_all, restarts in starts if spread_all][-len(build.EVERY_GATE):] == \
+        [every] * len(build.EVERY_GATE)
 
 
 # a build stopped from outside leaves no temporary folder, and a stale one is swept
