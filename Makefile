@@ -159,7 +159,14 @@ $(BLOCK)/%.routed.pass: block/mult6x6/tb_mult6x6.v
 $(BLOCK)/report.md: $(BLOCK_DESIGNS:%=$(BLOCK)/results/ihp-sg13g2/%/base/6_final.odb) block/report.py block/sta.tcl
 	$(VENV)/bin/python block/report.py --out $@
 
-check: test all block driven signoff cases scaling
+# The unit tests and the routed block keep about one core busy, so each runs beside a step that
+# does not read what it writes: the tests beside the layouts, the block beside the driven bench.
+check:
+	$(MAKE) -j2 test layout
+	$(MAKE) all
+	$(MAKE) -j2 block driven
+	$(MAKE) signoff
+	$(MAKE) cases scaling
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
