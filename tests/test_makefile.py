@@ -73,12 +73,17 @@ def tree(tmp_path):
     return tmp_path
 
 
+def plain_env():
+    """The environment without the flags of a make that runs the tests, which would make ours parallel."""
+    return {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+
+
 def make(tree):
     """Run make all; the calls of the stand-in that this run made."""
     before = (tree / "calls.txt").read_text().splitlines() if (tree / "calls.txt").exists() else []
     stand_in = f"{sys.executable} stand_in.py"
     done = subprocess.run(["make", "all", f"SULVO={stand_in}", f"SIGNOFF={stand_in}", "CELLS=A_1 B_1", "JOBS=1"],
-                          cwd=tree, capture_output=True, text=True, timeout=120)
+                          cwd=tree, capture_output=True, text=True, timeout=120, env=plain_env())
     assert done.returncode == 0, done.stdout + done.stderr
     return (tree / "calls.txt").read_text().splitlines()[len(before):]
 
@@ -132,7 +137,7 @@ def test_a_changed_cell_list_assembles_the_library_again(tree):
     make(tree)
     stand_in = f"{sys.executable} stand_in.py"
     done = subprocess.run(["make", "lib", f"SULVO={stand_in}", f"SIGNOFF={stand_in}", "CELLS=A_1", "JOBS=1"],
-                          cwd=tree, capture_output=True, text=True, timeout=120)
+                          cwd=tree, capture_output=True, text=True, timeout=120, env=plain_env())
     assert done.returncode == 0, done.stderr
     assert (tree / "calls.txt").read_text().splitlines()[-1] == "liberty A_1"
 
@@ -144,6 +149,6 @@ def test_a_failed_build_stops_make(tree):
     edit(tree / "cells" / "A_1.spice", "a, broken")
     stand_in = f"{sys.executable} stand_in.py"
     done = subprocess.run(["make", "all", f"SULVO={stand_in}", f"SIGNOFF={stand_in}", "CELLS=A_1 B_1", "JOBS=1"],
-                          cwd=tree, capture_output=True, text=True, timeout=120)
+                          cwd=tree, capture_output=True, text=True, timeout=120, env=plain_env())
     assert done.returncode != 0
     assert "build/lef/A_1.lef" in done.stderr
