@@ -116,7 +116,8 @@ build/cases/lef/%.lef: tests/cases/scaling/%.spice build/cases/entries/%.json $(
 # each design's flow starts again from synthesis when anything it reads changes
 BLOCK := build/block
 BLOCK_DESIGNS := mult6x6 mult6x6_kit
-ORFS = $(MAKE) -C $(FLOW_HOME) WORK_HOME=$(abspath $(BLOCK)) NUM_CORES=$(JOBS)
+# the flow's own steps stay one after the other when make check runs the block beside another step
+ORFS = $(MAKE) -j1 -C $(FLOW_HOME) WORK_HOME=$(abspath $(BLOCK)) NUM_CORES=$(JOBS)
 KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 # the kit's sequential models use its UDPs
 KIT_MODELS := $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
