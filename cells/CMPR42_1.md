@@ -73,7 +73,7 @@ The highest minimum is 0.56 V, at ss and -40 C, from 229 runs. At -40 C in tt, s
 
 ## Layout
 
-`sulvo build CMPR42_1` (`make layout`) builds the cell from its netlist and the shared template alone, with no directive of its own. It has 32 gate columns, more than the 16 above which an attempt starts with every gate spread one step. The first placement with its left offset is 28.32 um wide with every gate spread one step and 34.08 um with two. At 34.08 um, with Metal2 and Via1 made cheaper, it routes with a Metal2 wire 0.29 um above the VSS rail, inside the band that a block's power grid needs (Architecture, section Pins). That round runs again with Metal2 kept off the rails and leaves conflicts, so the cell is built with every gate spread three steps, 39.84 um (83 sites) wide, clean in Magic's DRC. The other two offsets of that placement leave conflicts at every spread, and no later placement routed narrower. The lower bound of the run-time budget (the gate columns at the contacted gate pitch) is 34 sites, so the cell is 2.4 times it. The build time on two cores is in the Run-time budget. The build at 7645757 and the build of `make` at 30bbd24 gave the same LEF byte for byte.
+`sulvo build CMPR42_1` (`make layout`) builds the cell from its netlist and the shared template alone, with no directive of its own. It has 32 gate columns, more than the 16 above which an attempt starts with every gate spread one step. The first placement with its left offset is 28.32 um wide with every gate spread one step and 34.08 um with two. At 34.08 um, with Metal2 and Via1 made cheaper, it routes with a Metal2 wire 0.29 um above the VSS rail, inside the band that a block's power grid needs (Architecture, section Pins). That round runs again with Metal2 kept off the rails and leaves conflicts, so the cell is built with every gate spread three steps, 39.84 um (83 sites) wide, clean in Magic's DRC. The other two offsets of that placement leave conflicts at every spread, and no later placement routed narrower. The lower bound of the run-time budget (the gate columns at the contacted gate pitch) is 34 sites, so the cell is 2.4 times it. In the run-time budget (benches/budget.py at 49237a3 on CPUs 2,3) the build took 239 s on two cores, against 60 s allowed, and 83 sites against 44 allowed. Since e9df8f4 every round of a cell of more than 16 gates has two negotiation starts, and a build of that commit's code took 186 s on two CPUs while other runs used the others, with the same LEF. The build at 7645757 and the build of `make` at 30bbd24 gave the same LEF byte for byte.
 
 The cell routes in one start of one attempt, so it is at the edge of what the router finds. The densest stretch of its best placements has eight signal nets crossing one vertical cut, where XX2_1 has four, and in the attempts that fail the conflicts gather in Metal1 and Metal2 around X1's inverter and the COUT, X1, X3 and CIN pins. Sixteen starts instead of four, a spread of four steps, and Metal2 at one to two per nanometre with cheap Via1 all still left conflicts at the first placement.
 
@@ -81,7 +81,7 @@ The cell routes in one start of one attempt, so it is at the edge of what the ro
 
 The cell has more than three inputs, so it takes the coarse 3 x 3 grid (Characterisation, section Tables). Every arc from an input that the other inputs make non-unate is split by `when` into its states, and so is the internal energy wherever the side states of an input switch different numbers of outputs (Characterisation, section Energy, capacitance and leakage), which gives 27 `internal_power` groups. At the smallest grid point (0.0186 ns input slew, 0.001 pF load) the slowest arc of the typical Liberty is X1 to SUM rising, 609 ps, and at the middle point (0.6408 ns, 0.0648 pF) it is the same arc at 1033 ps (975 and 1539 ps at slow_1p08V_125C). The largest internal energy of one output's table at the typical corner is 89 fJ at the smallest point (SUM falling from X1, in the states where X1 switches SUM alone) and 120 fJ at the middle one (SUM falling from X4). The mean leakage is 1437 pW at typ_1p20V_27C and 8141 pW at slow_1p08V_125C. Pin capacitance at the typical corner is 3.7, 5.5, 6.2, 3.6 and 3.8 fF on X1, X2, X3, X4 and CIN. These figures were read from the committed Liberty, which `make` wrote at 30bbd24 from the sign-off extraction of the build above.
 
-In that run the characterisation took 439 s at typ_1p20V_27C and 555 s at slow_1p08V_125C, both corners in one pool of two ngspice processes on two CPUs while other runs used the machine's other CPUs. Most of it is the 46 transients of each corner (five inputs at nine grid points, each walking the 16 states of the other four inputs, and one run of leakage). The cell outlasted the fixed first guesses of the settling time at every grid corner, so each input after the first now starts from the first input's settling time (Characterisation, section Runs). Before that, the same extraction took 639 and 758 s at 7645757.
+In that run the characterisation took 439 s at typ_1p20V_27C and 555 s at slow_1p08V_125C, both corners in one pool of two ngspice processes on two CPUs while other runs used the machine's other CPUs. Most of it is the 46 transients of each corner (five inputs at nine grid points, each walking the 16 states of the other four inputs, and one run of leakage). The cell outlasted the fixed first guesses of the settling time at every grid corner, so each input after the first now starts from the first input's settling time (Characterisation, section Runs). Before that, the same extraction took 639 and 758 s at 7645757. Characterised alone, one corner at a time, it took 360 s (705 core-seconds) at typ_1p20V_27C and 355 s (684 core-seconds) at slow_1p08V_125C in the run-time budget of 49237a3.
 
 ## Driven inputs
 
