@@ -166,7 +166,7 @@ A batch that can stop early. The three offsets of a placement are one batch, tri
 
 Group order. A cell whose group orders times trail choices are at most 5,000 is still enumerated. A larger one (the 42- and 56-device cases have 7 and 8 groups) is ordered by a local search. Each group's trails are cut down to one for each pair of end diffusions, and for a given group order a dynamic programme picks the trails with the fewest breaks. The search starts from greedy chains that append the group sharing most signal nets with the last one (rails do not count), keeps the four best, and moves single groups and reverses runs of groups while that lowers the score (breaks, then total net span), for 4,000 evaluations at most. No random numbers are drawn, and the result does not depend on Python's hash seed. The best orders are then offered again with one group's trail changed, so a cell still gets 24 distinct candidates. The best orders of a large cell often differ only in a group or two at their ends, and then meet the same congestion, so the candidates are taken in rank order but each must place at least three pairs of groups side by side that no better candidate does (``VARIETY``). The ones that do not are kept for later, in rank order, and the first candidate is always the best.
 
-More changes came from the scaling cases. A placement gets four rounds of targeted spread, and then the rounds in which every gate is spread (section Routing). In a cell of more than eight gates every targeted round has two starts of the negotiation instead of four, because its rounds are expensive, and so has every round of a cell of more than 16 gates, while a smaller cell and the every-gate rounds of a cell of up to 16 gates keep four. CMPR42_1 routes in the second start of its last round and its planted fault in the first, and with two starts instead of four in their every-gate rounds they built as before in 3.1 and 4.5 minutes instead of about 4.5 and 6.3 (``sulvo build --jobs 2`` on two CPUs at 0af8190 with the change, other runs on other CPUs), SCALE42 and SCALE56 came out as wide as before, and PASS58, whose width already varied from build to build, at 67 sites. A cell of more than 16 gates (``LARGE_GATES``) skips the targeted rounds and starts with every gate spread. Two gates a round cannot reach the congestion of such a cell in four rounds, and the 42- and 56-device cases never routed in them. The spread prefers gates whose extra room still fits in the cell's present width, so a site is added only when no such gate is near the conflicts. A Metal1 or Metal2 piece that the artwork cannot bring to its minimum area is treated like a routing conflict at that place, so the nearest gates get room and the cell is routed again, and the artwork may also grow such a piece a little across as well as along. A pin's access column is kept free on one side only (section Pins), and two Via1 of one net that the router drops too close together are joined (section Artwork and the Magic script).
+More changes came from the scaling cases. A placement gets four rounds of targeted spread, and then the rounds in which every gate is spread (section Routing). In a cell of more than eight gates every targeted round has two starts of the negotiation instead of four, because its rounds are expensive, and so has every round of a cell of more than 16 gates, while a smaller cell and the every-gate rounds of a cell of up to 16 gates keep four. CMPR42_1 routes in the second start of its last round and its planted fault in the first, and with two starts instead of four in their every-gate rounds they built as before in 3.1 and 4.5 minutes instead of about 4.5 and 6.3 (``sulvo build --jobs 2`` on two CPUs at 0af8190 with the change, other runs on other CPUs), SCALE42 and SCALE56 came out as wide as before, and PASS58 at 67 sites, where the run-time budget at 49237a3 built it at 78 and the one at f58f97d at 55. Why PASS58 has grown since f58f97d was not looked into. A cell of more than 16 gates (``LARGE_GATES``) skips the targeted rounds and starts with every gate spread. Two gates a round cannot reach the congestion of such a cell in four rounds, and the 42- and 56-device cases never routed in them. The spread prefers gates whose extra room still fits in the cell's present width, so a site is added only when no such gate is near the conflicts. A Metal1 or Metal2 piece that the artwork cannot bring to its minimum area is treated like a routing conflict at that place, so the nearest gates get room and the cell is routed again, and the artwork may also grow such a piece a little across as well as along. A pin's access column is kept free on one side only (section Pins), and two Via1 of one net that the router drops too close together are joined (section Artwork and the Magic script).
 
 Every scaling case builds clean. The build times and widths are in Run-time budget (section Cell build), and the targets they still miss are listed in ``signoff/pending``.
 
