@@ -466,11 +466,9 @@ def test_large_cell_starts_with_every_gate_spread(tmp_path, monkeypatch):
     assert starts == [build.SPREAD_RESTARTS] * len(build.EVERY_GATE)
 
 
-@pytest.mark.parametrize("name, targeted, every", [
-    ("PASS26", 1, 3),      # 13 gates: two starts in its targeted rounds, four once every gate is spread
-    ("SCALE28", 1, 3),     # 14 gates
-])
-def test_starts_of_a_middle_sized_cell(monkeypatch, tmp_path, name, targeted, every):
+# 13 and 14 gates: two starts in the targeted rounds, four once every gate is spread
+@pytest.mark.parametrize("name", ["PASS26", "SCALE28"])
+def test_starts_of_a_middle_sized_cell(monkeypatch, tmp_path, name):
     from sulvo.floorplan import build as floorplan
     from sulvo.groups import groups
     from sulvo.netlist import read
@@ -498,9 +496,9 @@ def test_starts_of_a_middle_sized_cell(monkeypatch, tmp_path, name, targeted, ev
 
     monkeypatch.setattr(build, "_route", congested)
     build._attempt((name, 0, "left", columns, str(tmp_path), build.port_table(spec), spec.outputs, 0))
-    assert {restarts for spread_all, restarts in starts if not spread_all} == {targeted}
+    assert {restarts for spread_all, restarts in starts if not spread_all} == {build.SPREAD_RESTARTS}
     assert [restarts for spread_all, restarts in starts if spread_all][-len(build.EVERY_GATE):] == \
-        [every] * len(build.EVERY_GATE)
+        [build.RESTARTS] * len(build.EVERY_GATE)
 
 
 # a build stopped from outside leaves no temporary folder, and a stale one is swept
