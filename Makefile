@@ -18,7 +18,7 @@ LIBRARIES := build/lib/sulvo_typ_1p20V_27C.lib build/lib/sulvo_slow_1p08V_125C.l
 SOURCES := $(VENV)/installed $(wildcard sulvo/*.py) tech/template.toml \
 	$(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json)
 
-.PHONY: all install layout extract lib views check test driven signoff cases scaling block bench update-views clean FORCE
+.PHONY: all install layout extract lib views check test driven between signoff cases scaling block bench update-views clean FORCE
 
 all: install layout extract lib views
 
@@ -94,6 +94,18 @@ build/driven/report.md: $(CELLS:%=build/extracted/%.spice) $(wildcard lib/*.lib)
 		build/driven/.cells
 	$(VENV)/bin/python benches/driven.py --jobs $(JOBS) --out $@ $(CELLS)
 
+# the tables read between their grid points against the characteriser's runs there, at both corners; the
+# Liberty of tests/cases/between, whose grids were too coarse, must first be found past the limit
+between: build/between/report.md
+
+PAST_CELLS := CMPR42_1 MUX2T_1 XX2_1
+
+build/between/report.md: $(patsubst %,build/extracted/%.spice,$(sort $(CELLS) $(PAST_CELLS))) $(wildcard lib/*.lib) \
+		benches/between.py $(wildcard tests/cases/between/*) $(SOURCES) build/between/.cells
+	$(VENV)/bin/python benches/between.py --jobs $(JOBS) --work build/between/past --lib tests/cases/between \
+		--past tests/cases/between/past.toml --probe first --pin CIN --pin X1 --pin S --pin A $(PAST_CELLS)
+	$(VENV)/bin/python benches/between.py --jobs $(JOBS) --out $@ $(CELLS)
+
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
@@ -161,11 +173,11 @@ $(BLOCK)/report.md: $(BLOCK_DESIGNS:%=$(BLOCK)/results/ihp-sg13g2/%/base/6_final
 	$(VENV)/bin/python block/report.py --out $@
 
 # The unit tests and the routed block keep about one core busy, so each runs beside a step that
-# does not read what it writes: the tests beside the layouts, the block beside the driven bench.
+# does not read what it writes: the tests beside the layouts, the block beside the two benches.
 check:
 	$(MAKE) -j2 test layout
 	$(MAKE) all
-	$(MAKE) -j2 block driven
+	$(MAKE) -j2 block driven between
 	$(MAKE) signoff
 	$(MAKE) cases scaling
 	@echo "== signoff/pending"

@@ -19,7 +19,6 @@ sys.path.insert(0, str(ROOT))
 
 from sulvo import characterise, revision  # noqa: E402
 
-STANDIN = BENCHES / "standin"
 SCALING = ROOT / "tests" / "cases" / "scaling"
 SCALING_CASES = ["SCALE14", "SCALE28", "SCALE42", "SCALE56", "PASS18", "PASS20", "PASS20S", "PASS26", "PASS58"]
 WORK = ROOT / "build" / "bench"
@@ -67,26 +66,6 @@ def timed(name, command, env=None, may_fail=False):
         raise SystemExit(f"budget: {name} failed ({' '.join(command)}):\n{(done.stdout + done.stderr)[-3000:]}")
     core = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return Part(name, " ".join(command), wall, core), done.stdout
-
-
-def standin(corner_name):
-    """Characterise the stand-in at one corner; called in a process of its own so that it can be timed."""
-    from sulvo import library
-
-    extracted = ROOT / "build" / "extracted" / "MAJ3_1.spice"
-    if not extracted.is_file():
-        raise SystemExit(f"budget: no {extracted}; run `make extract` first")
-    folder = WORK / "standin"
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "STANDIN.spice"
-    netlist.write_text(extracted.read_text() + "\n" + (STANDIN / "STANDIN.spice").read_text())
-    spec = library.cell("STANDIN", STANDIN / "library.toml")
-    corner = characterise.corners(names=[corner_name])
-    area = 5 * characterise.lef_area(ROOT / "build" / "lef" / "MAJ3_1.lef")
-    models = characterise.characterise([spec], corner, folder / corner_name, {"STANDIN": netlist},
-                                       {"STANDIN": area})
-    model = models[("STANDIN", corner_name)]
-    print(f"STANDIN {corner_name}: {len(model.timing)} arcs")
 
 
 def accuracy(cell, corner_name, reference_step=0.25e-12):
@@ -322,11 +301,19 @@ def report(parts, cells, corners, grids, cores, accuracy_lines=(), builds=(), pr
             raise SystemExit(f"budget: {len(found)} runs named {name}, one expected")
         return found[0]
 
-    small = {corner.name: max(core(f"{cell} {corner.name}") for cell in cells) for corner in corners}
-    big = {corner.name: core(f"STANDIN {corner.name}") for corner in corners}
+    # the compressors are the cells of more inputs, which take the larger grid
+    from sulvo import library
+
+    larger = [cell for cell in cells if len(library.cell(cell).inputs) > characterise.SMALL_INPUTS]
+    smaller = [cell for cell in cells if cell not in larger]
+    if not larger or not smaller:
+        raise SystemExit(f"budget: the projection needs a cell of up to {characterise.SMALL_INPUTS} inputs and "
+                         "one of more")
+    small = {corner.name: max(core(f"{cell} {corner.name}") for cell in smaller) for corner in corners}
+    big = {corner.name: max(core(f"{cell} {corner.name}") for cell in larger) for corner in corners}
     projected = sum((CELLS_IN_RELEASE - COMPRESSORS) * small[name] + COMPRESSORS * big[name] for name in small)
     minutes = projected / 2 / 60
-    today = sum(part.wall for part in parts if not part.name.startswith("STANDIN"))
+    today = sum(part.wall for part in parts)
     holds = minutes <= CHARACTERISATION_BUDGET
     lines = [
         "# Run-time budget",
@@ -341,8 +328,7 @@ def report(parts, cells, corners, grids, cores, accuracy_lines=(), builds=(), pr
     lines += [row(part) for part in parts]
     lines += [
         "",
-        "STANDIN is five extracted MAJ3_1 in three levels (60 devices, five inputs, three outputs), "
-        "a stand-in for CMPR42_1 and CMPR42_2. The grids are subsets of the kit's 7x7 index with both ends kept:",
+        "The grids span the kit's 7x7 index with both ends kept (Characterisation, section Tables):",
         "",
         "| cells | slews (ns) | loads (pF) |",
         "|---|---|---|",
@@ -353,9 +339,9 @@ def report(parts, cells, corners, grids, cores, accuracy_lines=(), builds=(), pr
         "",
         "## Characterisation of the release",
         "",
-        f"The release has {CELLS_IN_RELEASE} cells. The projection counts each of the "
-        f"{COMPRESSORS} compressors as STANDIN and each of the other {CELLS_IN_RELEASE - COMPRESSORS} as "
-        f"the slowest of {', '.join(cells)} at that corner.",
+        f"The release has {CELLS_IN_RELEASE} cells. The projection counts each of the {COMPRESSORS} compressors "
+        f"as the slowest of {', '.join(larger)} and each of the other {CELLS_IN_RELEASE - COMPRESSORS} as the "
+        f"slowest of {', '.join(smaller)} at that corner.",
         "",
         "| corner | small cell (core-s) | compressor (core-s) |",
         "|---|---|---|",
@@ -366,7 +352,7 @@ def report(parts, cells, corners, grids, cores, accuracy_lines=(), builds=(), pr
         f"Projected: {projected:.0f} core-seconds, {minutes:.1f} minutes on two cores, against a budget of "
         f"{CHARACTERISATION_BUDGET} minutes. The budget {'holds' if holds else 'does not hold'}.",
         "",
-        f"The parts of today's `make check` above, without STANDIN, took {today / 60:.1f} minutes of wall time "
+        f"The parts of today's `make check` above took {today / 60:.1f} minutes of wall time "
         f"together, against {CHECK_BUDGET} for the whole release.",
         "",
     ]
@@ -395,7 +381,6 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "bench.md")
     parser.add_argument("--cells", nargs="+", help="library cells to build and characterise "
                         "(default: every library cell with a netlist)")
-    parser.add_argument("--standin", help=argparse.SUPPRESS)
     parser.add_argument("--accuracy", help=argparse.SUPPRESS)
     parser.add_argument("--builds", action="store_true", help="only build and time the cells; print the table")
     parser.add_argument("--profile", help=argparse.SUPPRESS)
@@ -405,9 +390,6 @@ def main():
         lines, misses = build_report(build_cells(len(os.sched_getaffinity(0)), args.cells))
         print("\n".join(lines))
         return 1 if misses else 0
-    if args.standin:
-        standin(args.standin)
-        return 0
     if args.profile:
         profile(args.profile)
         return 0
@@ -433,14 +415,11 @@ def main():
                                                       str(WORK / "lib"), "--work", str(WORK / "work"), cell], env)
             parts.append(part)
             print(f"{part.name}: {part.wall:.0f} s, {part.core:.0f} core-s", flush=True)
-    for corner in corners:
-        part, _ = timed(f"STANDIN {corner.name}", [PYTHON, str(Path(__file__).resolve()), "--standin", corner.name],
-                        env)
-        parts.append(part)
-        print(f"{part.name}: {part.wall:.0f} s, {part.core:.0f} core-s", flush=True)
     for name, command in [
             ("driven-input bench", [PYTHON, str(BENCHES / "driven.py"), "--jobs", str(cores), "--work",
                                     str(WORK / "driven")] + args.cells),
+            # the Liberty of tests/cases/between first, then the committed one
+            ("between-points bench", ["bash", "-c", f"rm -rf build/between && make between JOBS={cores}"]),
             # both flows from synthesis, the Icarus runs and the report; the cells are built already
             ("block flow", ["bash", "-c", f"rm -rf build/block && make block JOBS={cores}"]),
             ("signoff run", ["signoff", "run", "signoff/sulvo.toml"])]:

@@ -452,7 +452,7 @@ def subjects(names, corner, kit, libraries, extracted):
     return found
 
 
-def say_done(runs, began, log=None):
+def say_done(runs, began, log=None, bench="driven"):
     """A line as the last run of each subject at a corner ends; runs maps (cell, corner, ...) to a future."""
     left = {}
     for key in runs:
@@ -463,7 +463,7 @@ def say_done(runs, began, log=None):
         group = owner[future][:2]
         left[group] -= 1
         if not left[group]:
-            print(f"driven: {group[0]} {group[1]}: {total[group]} runs done, {time.monotonic() - began:.0f} s "
+            print(f"{bench}: {group[0]} {group[1]}: {total[group]} runs done, {time.monotonic() - began:.0f} s "
                   "from the start", file=log or sys.stderr, flush=True)
 
 

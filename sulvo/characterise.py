@@ -22,10 +22,13 @@ LIMITS = ROOT / "signoff" / "sulvo.limits.toml"
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
 
-# positions in the kit's 7x7 index that make our grids, both ends kept; a cell of more than
-# SMALL_INPUTS inputs takes the coarse grid, because its runs walk 8 side states or more
-FINE_POINTS = ((0, 2, 4, 5, 6), (0, 1, 3, 5, 6))
-COARSE_POINTS = ((0, 4, 6), (0, 3, 6))
+# Our grids span the kit's 7x7 index, both ends kept. Their inner points were chosen from the four cells
+# characterised on a 9x10 grid, so that every table held within 5 % or 2 ps at every point of it. The
+# cells of up to SMALL_INPUTS inputs bend most along the slew and CMPR42_1 along the load.
+SMALL_GRID = ((0.0186, 0.0569, 0.174, 0.3294, 0.6408, 1.263, 2.5074),
+              (0.001, 0.005, 0.01, 0.0234, 0.039, 0.108, 0.3))
+LARGE_GRID = ((0.0186, 0.174, 0.3294, 0.6408, 1.263, 2.5074),
+              (0.001, 0.0025, 0.005, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.3))
 SMALL_INPUTS = 3
 
 LOW, MIDDLE, HIGH = 0.2, 0.5, 0.8
@@ -106,12 +109,14 @@ def kit_index(kit=None, template=KIT_TEMPLATE):
 
 
 def default_grid(kit=None, inputs=1):
-    """The grid of a cell with this many inputs."""
+    """The grid of a cell with this many inputs, which must end where the kit's index does."""
     slews, loads = kit_index(kit)
-    slew_points, load_points = FINE_POINTS if inputs <= SMALL_INPUTS else COARSE_POINTS
-    if max(slew_points) >= len(slews) or max(load_points) >= len(loads):
-        raise CharacteriseError(f"the kit's {KIT_TEMPLATE} has {len(slews)}x{len(loads)} points, 7x7 expected")
-    return Grid(tuple(slews[i] for i in slew_points), tuple(loads[i] for i in load_points))
+    grid = Grid(*(SMALL_GRID if inputs <= SMALL_INPUTS else LARGE_GRID))
+    for name, ours, kits in (("slew", grid.slews, slews), ("load", grid.loads, loads)):
+        if (ours[0], ours[-1]) != (kits[0], kits[-1]):
+            raise CharacteriseError(f"the {name} grid spans {ours[0]:g} to {ours[-1]:g}, the kit's {KIT_TEMPLATE} "
+                                    f"{kits[0]:g} to {kits[-1]:g}")
+    return grid
 
 
 # stimulus

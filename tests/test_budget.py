@@ -12,36 +12,36 @@ CORNERS = characterise.corners()
 GRIDS = [("every cell", characterise.Grid((0.0186, 2.5074), (0.001, 0.3)))]
 
 
-def parts(standin_slow):
-    # eight small cells at 50 core-s a corner and two compressors at 500 and standin_slow
+def parts(compressor_slow):
+    # eight small cells at 50 core-s a corner and two compressors at 500 and compressor_slow
     found = [budget.Part("unit tests", "pytest", 60, 100)]
     found += [budget.Part(f"MAJ3_1 {corner.name}", "sulvo", 30, 50) for corner in CORNERS]
-    found += [budget.Part("STANDIN typ_1p20V_27C", "python", 300, 500),
-              budget.Part("STANDIN slow_1p08V_125C", "python", 300, standin_slow)]
+    found += [budget.Part("CMPR42_1 typ_1p20V_27C", "sulvo", 300, 500),
+              budget.Part("CMPR42_1 slow_1p08V_125C", "sulvo", 300, compressor_slow)]
     return found
 
 
 def test_budget_just_held():
     # 8 x 100 + 2 x 1100 = 3000 core-seconds, 25 minutes on two cores
-    text, holds = budget.report(parts(600), ["MAJ3_1"], CORNERS, GRIDS, 2)
+    text, holds = budget.report(parts(600), ["MAJ3_1", "CMPR42_1"], CORNERS, GRIDS, 2)
     assert holds
     assert "Projected: 3000 core-seconds, 25.0 minutes" in text
 
 
 def test_report_names_the_cpus():
     # the run's own CPUs, which need not be the 0,1 of make bench
-    text, _ = budget.report(parts(600), ["MAJ3_1"], CORNERS, GRIDS, 2)
+    text, _ = budget.report(parts(600), ["MAJ3_1", "CMPR42_1"], CORNERS, GRIDS, 2)
     own = ",".join(str(cpu) for cpu in sorted(os.sched_getaffinity(0)))
     assert f"Made by `benches/budget.py` on CPUs {own} (" in text
 
 
 def test_budget_just_missed():
-    text, holds = budget.report(parts(601), ["MAJ3_1"], CORNERS, GRIDS, 2)
+    text, holds = budget.report(parts(601), ["MAJ3_1", "CMPR42_1"], CORNERS, GRIDS, 2)
     assert not holds
     assert "does not hold" in text
 
 
-@pytest.mark.parametrize("cells", [["XX2_1", "MAJ3_1"], ["MAJ3_1", "XX2_1"]])
+@pytest.mark.parametrize("cells", [["XX2_1", "MAJ3_1", "CMPR42_1"], ["CMPR42_1", "MAJ3_1", "XX2_1"]])
 def test_slowest_small_cell_projected(cells):
     # XX2_1 at 100 core-s a corner stands for the eight small cells, whichever comes first
     found = parts(600) + [budget.Part(f"XX2_1 {corner.name}", "sulvo", 60, 100) for corner in CORNERS]
@@ -51,8 +51,14 @@ def test_slowest_small_cell_projected(cells):
 
 
 def test_missing_run_fails():
-    with pytest.raises(SystemExit, match="STANDIN slow_1p08V_125C"):
-        budget.report(parts(600)[:-1], ["MAJ3_1"], CORNERS, GRIDS, 2)
+    with pytest.raises(SystemExit, match="CMPR42_1 slow_1p08V_125C"):
+        budget.report(parts(600)[:-1], ["MAJ3_1", "CMPR42_1"], CORNERS, GRIDS, 2)
+
+
+@pytest.mark.parametrize("cells", [["MAJ3_1"], ["CMPR42_1"]])
+def test_a_projection_without_a_small_cell_or_a_compressor_fails(cells):
+    with pytest.raises(SystemExit, match="needs a cell of up to 3 inputs and one of more"):
+        budget.report(parts(600), cells, CORNERS, GRIDS, 2)
 
 
 # cell build figures
@@ -171,9 +177,9 @@ def test_profile_report_refuses_a_missing_part(printed):
 
 def test_time_step_section_takes_the_driven_bench_lines():
     line = "accuracy XX2_1 slow_1p08V_125C: 0.858 ps at most over 80 figures against a 2 ps ceiling"
-    text, _ = budget.report(parts(600), ["MAJ3_1"], CORNERS, GRIDS, 2, ["accuracy MAJ3_1 A typ: 1.0 ps"],
+    text, _ = budget.report(parts(600), ["MAJ3_1", "CMPR42_1"], CORNERS, GRIDS, 2, ["accuracy MAJ3_1 A typ: 1.0 ps"],
                             driven_lines=[line])
     section = text.split("## Time step\n", 1)[1]
     assert section.count("## ") == 0 and f"- {line}" in section
-    alone, _ = budget.report(parts(600), ["MAJ3_1"], CORNERS, GRIDS, 2, driven_lines=[line])
+    alone, _ = budget.report(parts(600), ["MAJ3_1", "CMPR42_1"], CORNERS, GRIDS, 2, driven_lines=[line])
     assert alone.count("## Time step") == 1 and f"- {line}" in alone

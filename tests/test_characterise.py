@@ -602,7 +602,9 @@ def test_library_holds_every_cell_with_tables(xor_model, tmp_path):
     assert not (tmp_path / "lib" / "sulvo_typ_1p20V_27C.lib").exists()
 
 
-def test_verilog_paths_with_conditions(xor_model, tmp_path):
+def test_verilog_paths_with_conditions(xor_model, tmp_path, monkeypatch):
+    # the test grid is 2 x 2, so the paths are read at its far corner
+    monkeypatch.setattr(views, "SPECIFY_POINT", (2.5074, 0.3))
     path = liberty.write([xor_model], tmp_path / "x.lib", "test")
     spec = cell("XORT_1")
     slew, load, lines = views.paths(spec, liberty.read(path).child("cell", "XORT_1"))
@@ -663,12 +665,20 @@ def test_garbled_corner_file_fails(tmp_path):
         ch.corners(path)
 
 
-def test_grid_keeps_the_kit_ends(kit):
+@pytest.mark.parametrize("inputs", [ch.SMALL_INPUTS, ch.SMALL_INPUTS + 1])
+def test_grid_keeps_the_kit_ends_and_rises(kit, inputs):
     slews, loads = ch.kit_index(kit)
-    grid = ch.default_grid(kit)
+    grid = ch.default_grid(kit, inputs)
     assert (grid.slews[0], grid.slews[-1]) == (slews[0], slews[-1])
     assert (grid.loads[0], grid.loads[-1]) == (loads[0], loads[-1])
-    assert set(grid.slews) <= set(slews) and set(grid.loads) <= set(loads)
+    for index in (grid.slews, grid.loads):
+        assert all(later > earlier for earlier, later in zip(index, index[1:]))
+
+
+def test_a_grid_past_the_kit_ends_fails(kit, monkeypatch):
+    monkeypatch.setattr(ch, "LARGE_GRID", ((0.0186, 2.5074), (0.001, 0.5)))
+    with pytest.raises(ch.CharacteriseError, match="load grid spans 0.001 to 0.5"):
+        ch.default_grid(kit, ch.SMALL_INPUTS + 1)
 
 
 def test_unknown_process_fails(kit):

@@ -47,7 +47,7 @@ def test_specify_delays_are_table_entries(cell, typical):
         assert min(values) <= rise <= max(values)
 
 
-def test_specify_delay_is_the_entry_at_the_second_slew_and_load(typical):
+def test_specify_delay_is_the_table_entry_at_the_specify_point(typical):
     text = (ROOT / "verilog" / f"{CELLS[0]}.v").read_text()
     condition, pin, output, rise, fall = read_paths(text)[0]
     found = [timing for timing in typical.child("cell", CELLS[0]).child("pin", output).children("timing")
@@ -59,17 +59,31 @@ def test_specify_delay_is_the_entry_at_the_second_slew_and_load(typical):
     rise_table, fall_table = found[0].child("cell_rise"), found[0].child("cell_fall")
     slews, = rise_table.numbers("index_1")
     loads, = rise_table.numbers("index_2")
-    assert (slew, load) == (slews[1], loads[1]) == (0.174, 0.0234)
-    rise_entry = rise_table.numbers("values")[1][1]
-    fall_entry = fall_table.numbers("values")[1][1]
+    assert (slew, load) == (0.174, 0.0234)
+    row, column = slews.index(slew), loads.index(load)
+    assert row != column
+    rise_entry = rise_table.numbers("values")[row][column]
+    fall_entry = fall_table.numbers("values")[row][column]
 
     assert liberty.lookup(found[0], "cell_rise", slew, load) == rise_entry
     assert liberty.lookup(found[0], "cell_fall", slew, load) == fall_entry
     assert (rise, fall) == (rise_entry, fall_entry)
 
-    # a transposed lookup gives the same entry on the diagonal, so check one off it too
+    # and one entry at the table's far corner
     off_diagonal = rise_table.numbers("values")[0][-1]
     assert liberty.lookup(found[0], "cell_rise", slews[0], loads[-1]) == off_diagonal
+
+
+@pytest.mark.parametrize("loads", ["0.001, 0.0234", "0.001, 0.0235"], ids=["on", "off"])
+def test_a_grid_without_the_specify_point_fails(loads):
+    text = (f'library (l) {{ cell (C) {{ pin (X) {{ timing () {{ related_pin : "A"; cell_rise (t) {{ '
+            f'index_1 ("0.0186, 0.174"); index_2 ("{loads}"); values ("1, 2", "3, 4"); }} }} }} }} }}')
+    cell = liberty.parse(text).child("cell", "C")
+    if loads.endswith("0.0234"):
+        assert views.specify_point(cell) == (0.174, 0.0234)
+    else:
+        with pytest.raises(views.SulvoError, match="not a grid point"):
+            views.specify_point(cell)
 
 
 @pytest.mark.parametrize("corner", sorted(LIBS))

@@ -32,7 +32,7 @@ Run the unit tests, build, and sign off:
 
     make check
 
-`make check` runs the unit tests beside the cells' layouts, then the rest of the library build of `make` (extraction, Liberty and Verilog), the routed block of `make block` beside the driven-input bench of `make driven`, `signoff run signoff/sulvo.toml`, the layout test cases with the drawn checks of `signoff/cases.toml`, and the scaling cases with the drawn checks of `signoff/scaling.toml`. It then prints the open items in `signoff/pending`. The unit tests and the block flow keep about one core busy each, so they share the cores with a step that writes nothing they read.
+`make check` runs the unit tests beside the cells' layouts, then the rest of the library build of `make` (extraction, Liberty and Verilog), the routed block of `make block` beside the driven-input bench of `make driven` and the bench of `make between`, `signoff run signoff/sulvo.toml`, the layout test cases with the drawn checks of `signoff/cases.toml`, and the scaling cases with the drawn checks of `signoff/scaling.toml`. It then prints the open items in `signoff/pending`. The unit tests and the block flow keep about one core busy each, so they share the cores with a step that writes nothing they read.
 
 On a fresh clone of 9db21fa on two cores (`taskset -c 0,1`), with an empty HOME and other work on other cores, `make` took 222 s, a second `make` under a second and built nothing, and `make check` after them 880 s. `.ci/run` on another fresh clone, on two other cores at the same time, took 1059 s. With CMPR42_1 in the library, `.ci/run` on a fresh clone of 49237a3 took 3954 s on CPUs 0,1 while `make bench` ran on CPUs 2,3, and in that commit `make check` still ran every step one after the other. At 8b86b97, with the unit tests beside the layouts and the block beside the driven-input bench, it took 3112 s the same way.
 
@@ -63,6 +63,7 @@ The other cells of the library, the fast corner's Liberty and the studies are li
 | `make extract` | adds the sign-off extraction, build/extracted/NAME.spice |
 | `make lib` | characterises each cell's extraction in ngspice at the corners of signoff/sulvo.limits.toml into tables of its own, build/tables/CORNER/NAME.lib, and assembles one library a corner in build/lib |
 | `make driven` | drives every input of each library cell with a kit sg13g2_buf_1 and loads each output with kit gates, and compares delay and output slew with the committed Liberty at both corners, beside the kit's xor2_1 and mux2_1 (report in build/driven/report.md) |
+| `make between` | reads every table of the committed Liberty between its grid points, at the middle of its first cell and of a cell near its middle, and compares it with the characteriser's own runs there at both corners, within 5 % or 2 ps (report in build/between/report.md); it first requires the Liberty of tests/cases/between, whose grids were too coarse, to fail |
 | `make update-views` | copies the freshly built LEF and Liberty over the committed ones, writes the Verilog from the new typical Liberty, and copies the block's report to doc/block.md |
 | `make block` | runs the 6x6 multiplier of our cells (block/mult6x6) and its kit-only reference through ORFS into build/block, checks every input pair in Icarus on the RTL and the routed netlists, and writes the comparison in build/block/report.md (doc/block.md) |
 | `make bench` | times every part on two cores, the build of each library cell and scaling case included, and writes doc/bench.md |
