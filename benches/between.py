@@ -243,11 +243,7 @@ def run(names, corner_names, work, jobs=None, kit=None, folder=None, extracted=N
 
 def listed_misses(path=PENDING):
     """Cells whose miss between grid points is a row of signoff/pending."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    return {line.split()[0][len(MISS_KEY):] for line in text.splitlines() if line.startswith(MISS_KEY)}
+    return driven.listed_misses(path, MISS_KEY)
 
 
 def verdict(results, listed):

@@ -428,13 +428,13 @@ def worst(readings):
 
 # the whole bench
 
-def listed_misses(path=PENDING):
-    """Cells whose driven-input miss is a row of signoff/pending."""
+def listed_misses(path=PENDING, key=MISS_KEY):
+    """Cells whose miss of a bench is a row of signoff/pending, under key and the cell's name."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error.strerror}") from None
-    return {line.split()[0][len(MISS_KEY):] for line in text.splitlines() if line.startswith(MISS_KEY)}
+    return {line.split()[0][len(key):] for line in text.splitlines() if line.startswith(key)}
 
 
 def subjects(names, corner, kit, libraries, extracted):

@@ -215,7 +215,7 @@ def test_listed_misses_read_from_pending(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text("brief:cell:X  not built\nmiss:between:C  past it\n")
     assert between.listed_misses(pending) == {"C"}
-    with pytest.raises(between.BenchError):
+    with pytest.raises(SulvoError, match="cannot read"):
         between.listed_misses(tmp_path / "none")
 
 

@@ -79,27 +79,13 @@ The cell routes in one start of one attempt, so it is at the edge of what the ro
 
 ## Characterisation
 
-The cell has more than three inputs, so it takes the coarse 3 x 3 grid (Characterisation, section Tables). Every arc from an input that the other inputs make non-unate is split by `when` into its states, and so is the internal energy wherever the side states of an input switch different numbers of outputs (Characterisation, section Energy, capacitance and leakage), which gives 27 `internal_power` groups. At the smallest grid point (0.0186 ns input slew, 0.001 pF load) the slowest arc of the typical Liberty is X1 to SUM rising, 609 ps, and at the middle point (0.6408 ns, 0.0648 pF) it is the same arc at 1033 ps (975 and 1539 ps at slow_1p08V_125C). The largest internal energy of one output's table at the typical corner is 89 fJ at the smallest point (SUM falling from X1, in the states where X1 switches SUM alone) and 120 fJ at the middle one (SUM falling from X4). The mean leakage is 1437 pW at typ_1p20V_27C and 8141 pW at slow_1p08V_125C. Pin capacitance at the typical corner is 3.7, 5.5, 6.2, 3.6 and 3.8 fF on X1, X2, X3, X4 and CIN. These figures were read from the committed Liberty, which `make` wrote at 30bbd24 from the sign-off extraction of the build above.
+The cell has more than three inputs, so it takes the grid of 6 slews and 9 loads (Characterisation, section Tables). Every arc from an input that the other inputs make non-unate is split by `when` into its states, and so is the internal energy wherever the side states of an input switch different numbers of outputs (Characterisation, section Energy, capacitance and leakage), which gives 27 `internal_power` groups. At the smallest grid point (0.0186 ns input slew, 0.001 pF load) the slowest arc of the typical Liberty is X1 to SUM rising, 609 ps, and at 0.6408 ns and 0.0648 pF it is the same arc at 1033 ps (975 and 1539 ps at slow_1p08V_125C). The largest internal energy of one output's table at the typical corner is 89 fJ at the smallest point (SUM falling from X1, in the states where X1 switches SUM alone) and 120 fJ at 0.6408 ns and 0.0648 pF (SUM falling from X4). The mean leakage is 1437 pW at typ_1p20V_27C and 8141 pW at slow_1p08V_125C. Pin capacitance at the typical corner is 3.7, 5.5, 6.2, 3.6 and 3.8 fF on X1, X2, X3, X4 and CIN. These figures were read from the committed Liberty, which `make lib` wrote at a57863b from the sign-off extraction of the build above.
 
-In that run the characterisation took 439 s at typ_1p20V_27C and 555 s at slow_1p08V_125C, both corners in one pool of two ngspice processes on two CPUs while other runs used the machine's other CPUs. Most of it is the 46 transients of each corner (five inputs at nine grid points, each walking the 16 states of the other four inputs, and one run of leakage). The cell outlasted the fixed first guesses of the settling time at every grid corner, so each input after the first now starts from the first input's settling time (Characterisation, section Runs). Before that, the same extraction took 639 and 758 s at 7645757. Characterised alone, one corner at a time, it took 360 s (705 core-seconds) at typ_1p20V_27C and 355 s (684 core-seconds) at slow_1p08V_125C in the run-time budget of 49237a3.
+In the `.ci/run` of a57863b on CPUs 0,1, with both corners in one pool of two ngspice processes, the characterisation took 804 s at typ_1p20V_27C and 1477 s at slow_1p08V_125C. Most of it is the 271 transients of each corner (five inputs at the 54 points of the grid, each walking the 16 states of the other four inputs, and one run of leakage). Each input after the first starts its settling time from the first input's (Characterisation, section Transients). The Run-time budget gives the time of each corner alone.
 
 ## Driven inputs
 
-`make driven` runs the cell with a kit sg13g2_buf_1 on each input and kit gates on each output (Characterisation, section Driven inputs). In the run of 30bbd24, the arcs that reach an output through the data side of a multiplexer are past the limit of 10 % or 5 ps at both corners, and every other arc meets it.
-
-| arc | corner | delay, bench / Liberty | output slew, bench / Liberty (ps) | share of the limit |
-|---|---|---|---|---|
-| X1 to COUT rise | typ_1p20V_27C | 1.033 | 111.1 / 88.4 | 2.57 |
-| X1 to COUT fall | typ_1p20V_27C | 1.040 | 105.7 / 88.3 | 1.97 |
-| X3 to COUT rise | typ_1p20V_27C | 1.114 | 80.4 / 77.1 | 1.14 |
-| X3 to COUT fall | typ_1p20V_27C | 1.090 | 85.3 / 73.8 | 1.55 |
-| X4 to CARRY fall | typ_1p20V_27C | 1.023 | 81.5 / 72.3 | 1.27 |
-| X1 to COUT rise | slow_1p08V_125C | 1.034 | 175.0 / 141.4 | 2.37 |
-| X3 to COUT rise | slow_1p08V_125C | 1.107 | 120.8 / 115.9 | 1.07 |
-| X3 to COUT fall | slow_1p08V_125C | 1.089 | 132.8 / 115.9 | 1.46 |
-| X4 to CARRY fall | slow_1p08V_125C | 1.022 | 126.9 / 114.0 | 1.14 |
-
-In these arcs the input's own inverted net (X1_N, X3_N or X4_N) passes a transmission gate into COUT_N or CARRY_N, and the single output inverter follows that node. The node then keeps the shape of the driven input's edge, with the tail of the buffer's output, where the ideal ramps of the tables have none. In X1 to COUT, P12 also switches the same multiplexer while the edge passes. MUX2T_1 has the same path and meets the limit, but its data inverters drive only the transmission gates, while X1_N, X3_N and X4_N here also drive four gates of an XOR-XNOR module each, so their edges are slower and their shape counts for more. A second inverter after each multiplexer would restore the edge but needs the data inverted once more, in a cell that routes only just, and it was not tried. The miss is the row miss:driven_input:CMPR42_1 of signoff/pending.
+`benches/driven.py` runs the cell with a kit sg13g2_buf_1 on each input and kit gates on each output (Characterisation, section Driven inputs). On the extractions and Liberty of a57863b every arc met the limit of 10 % or 5 ps at both corners. The worst was X3 to COUT rising, at a delay ratio (bench over Liberty) of 1.048 and 0.48 of the limit at typ_1p20V_27C, and 1.047 and 0.47 at slow_1p08V_125C.
 
 ## Sign-off
 

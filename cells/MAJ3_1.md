@@ -92,14 +92,14 @@ The falling output costs more energy because MAJ_N then rises, and its charge (t
 
 ## Driven inputs
 
-Every pin of MAJ3_1 drives only gates, so the cell was not changed when the driven-input bench came in (Characterisation, section Driven inputs). On that bench, with a kit sg13g2_buf_1 on each pin and one sg13g2_buf_1 and four sg13g2_inv_1 on X, its slowest arc against its own tables is A to X rising. In `make driven` on the views of the commit that added the bench it gave:
+Every pin of MAJ3_1 drives only gates, so the cell was not changed when the driven-input bench came in (Characterisation, section Driven inputs). On that bench, with a kit sg13g2_buf_1 on each pin and one sg13g2_buf_1 and four sg13g2_inv_1 on X, its slowest arc against its own tables is A to X rising. In `benches/driven.py` on the extractions and Liberty of a57863b (Characterisation, section Driven inputs) it gave:
 
 | corner | area (um2) | worst arc | bench / Liberty delay | share of the limit | highest minimum supply |
 |---|---|---|---|---|---|
-| typ_1p20V_27C | 14.515 | A to X rise | 1.079 | 0.79 | 0.49 V, ss -40 C |
-| slow_1p08V_125C | 14.515 | A to X rise | 1.085 | 0.85 | 0.49 V, ss -40 C |
+| typ_1p20V_27C | 14.515 | A to X rise | 1.058 | 0.58 | 0.49 V, ss -40 C |
+| slow_1p08V_125C | 14.515 | A to X rise | 1.061 | 0.61 | 0.49 V, ss -40 C |
 
-The minimum supply is the sizing's table above, which covers all five process corners at -40 C and 125 C. The tables were made with ideal straight ramps, and a buffer's edge reaches the rail later than such a ramp of the same 20-80 % slew. That costs most where the output moves late in the input edge, and it is why a static cell with only gates on its pins still reads about 8 % slow.
+The minimum supply is the sizing's table above, which covers all five process corners at -40 C and 125 C. The tables were made with ideal straight ramps, and a buffer's edge reaches the rail later than such a ramp of the same 20-80 % slew. That costs most where the output moves late in the input edge, and it is why a static cell with only gates on its pins still reads about 6 % slow.
 
 ## Not run
 

@@ -91,10 +91,10 @@ On the driven-input bench (Characterisation, section Driven inputs) each pin is 
 |---|---|---|---|---|---|---|
 | before | typ_1p20V_27C | 16.330 | S to X rise when A0&!A1 | 1.178 | 1.78 | 0.49 V (ss) / 0.33 V (ss) |
 | before | slow_1p08V_125C | 16.330 | S to X rise when A0&!A1 | 1.183 | 1.83 | 0.49 V (ss) / 0.33 V (ss) |
-| now | typ_1p20V_27C | 19.958 | S to X rise when !A0&A1 | 1.087 | 0.87 | 0.49 V (ss) / 0.33 V (ss) |
-| now | slow_1p08V_125C | 19.958 | S to X rise when !A0&A1 | 1.086 | 0.86 | 0.49 V (ss) / 0.33 V (ss) |
+| now | typ_1p20V_27C | 19.958 | S to X rise when !A0&A1 | 1.061 | 0.61 | 0.49 V (ss) / 0.33 V (ss) |
+| now | slow_1p08V_125C | 19.958 | S to X rise when !A0&A1 | 1.065 | 0.65 | 0.49 V (ss) / 0.33 V (ss) |
 
-The figures before come from `benches/driven.py XX2_1 MUX2T_1 MAJ3_1 --lib L --extracted E`, where L and E held the Liberty and the extractions of commit 9381ca6, and the figures now from `make driven` at the commit that added the data inverters. The worst arc is within the limit at both corners but uses 87 % of it. When S rises with A0 low and A1 high, XN4 pulls M_N down as soon as S passes its threshold, while XP3 keeps passing A0_N high until S comes within |Vtp| of VDD. That last part of the S edge is where a buffer's edge is slower than the straight ramp of the tables, so this arc reads about as slow on the bench as the static MAJ3_1 does.
+The figures before come from `benches/driven.py XX2_1 MUX2T_1 MAJ3_1 --lib L --extracted E`, where L and E held the Liberty and the extractions of commit 9381ca6, and the figures now from `benches/driven.py` on the extractions and Liberty of a57863b (Characterisation, section Driven inputs). The worst arc is within the limit at both corners and uses up to 65 % of it. When S rises with A0 low and A1 high, XN4 pulls M_N down as soon as S passes its threshold, while XP3 keeps passing A0_N high until S comes within |Vtp| of VDD. That last part of the S edge is where a buffer's edge is slower than the straight ramp of the tables, so this arc reads about as slow on the bench as the static MAJ3_1 does.
 
 ## Planted fault
 

@@ -122,10 +122,10 @@ On the driven-input bench (Characterisation, section Driven inputs) each pin is 
 |---|---|---|---|---|---|---|
 | before | typ_1p20V_27C | 21.773 | A to XN fall when B | 2.076 | 10.76 | 0.50 V (ss) / 0.34 V (ss) |
 | before | slow_1p08V_125C | 21.773 | A to XN fall when B | 2.033 | 10.33 | 0.50 V (ss) / 0.34 V (ss) |
-| now | typ_1p20V_27C | 25.402 | A to XN rise when B | 1.043 | 0.54 | 0.51 V (ss) / 0.35 V (ss) |
-| now | slow_1p08V_125C | 25.402 | A to XN rise when B | 1.046 | 0.55 | 0.51 V (ss) / 0.35 V (ss) |
+| now | typ_1p20V_27C | 25.402 | B to X rise when !A | 1.033 | 0.33 | 0.51 V (ss) / 0.35 V (ss) |
+| now | slow_1p08V_125C | 25.402 | B to X rise when !A | 1.033 | 0.33 | 0.51 V (ss) / 0.35 V (ss) |
 
-Before, A to X rising with B low took 244.7 ps on the bench against 121.4 ps in the tables, because the XNOR node had to fall through XN2 into B's buffer while XP4 still held it up. The figures before come from `benches/driven.py XX2_1 MUX2T_1 MAJ3_1 --lib L --extracted E`, where L and E held the Liberty and the extractions of commit 9381ca6, and the figures now from `make driven` at the commit that added the input inverters. The arcs of the cell are within 5 % of their tables now, where the kit's sg13g2_xor2_1 is within 2 % on the same bench.
+Before, A to X rising with B low took 244.7 ps on the bench against 121.4 ps in the tables, because the XNOR node had to fall through XN2 into B's buffer while XP4 still held it up. The figures before come from `benches/driven.py XX2_1 MUX2T_1 MAJ3_1 --lib L --extracted E`, where L and E held the Liberty and the extractions of commit 9381ca6, and the figures now from `benches/driven.py` on the extractions and Liberty of a57863b (Characterisation, section Driven inputs). The arcs of the cell are within 4 % of their tables now, where the kit's sg13g2_xor2_1 is within 2 % on the same bench.
 
 ## Planted fault
 
