@@ -19,7 +19,7 @@ Each input is simulated once at each point of the grid. The input is an ideal st
 
 Each edge has a window that ends once the outputs have settled. The window is the ramp plus a settling time; an edge that switches no output gets a quarter of it. The settling times come from the four corner points of the grid, which are run first. The first input starts there from a fixed guess (0.3 ns at the smallest load and 3 ns at the largest), and each other input from the first input's settling time at that point with the margin below, where that is longer than the guess, because a slow cell such as CMPR42_1 outlasted the guesses and each of its corner runs was repeated once or twice. From those runs the longest time an output took after the end of a ramp to come within 2 % of its rail is interpolated over the load and given 30 % and 30 ps more. After a run every output must sit within 2 % of its expected rail at the end of every window. Where one does not, the run is repeated with twice the settling time, up to four times, and then the cell fails. An output that settles to the wrong rail (a netlist that does not do its function) fails the same way.
 
-The time step is limited to 100 ps, and ngspice runs with ``trtol=1`` and ``chgtol=1e-16``. Output crossings are found on a cubic through the two samples on either side, because ngspice's own points are too far apart on a fast edge for a straight line. ``make bench`` compares these runs with a 0.25 ps fixed step and ngspice's default tolerances at five grid points of the first input of the first library cell and gives the largest difference in the Run-time budget. In its run at bd4655a that cell was XX2_1, and the difference came to 1.8 ps at the typical corner and 1.9 ps at the slow one, within the 2 ps the step is set for. The run at f58f97d gave the same. The runs at b7abf50 and c2ce1d7, on XX2_1 before its input inverters, each gave 2.3 ps at the typical corner and 2.8 ps at the slow one. ``tests/test_characterise.py`` repeats the comparison on an inverter at the fastest grid point and requires 2 ps.
+The time step is limited to 100 ps, and ngspice runs with ``trtol=1`` and ``chgtol=1e-16``. Output crossings are found on a cubic through the two samples on either side, because ngspice's own points are too far apart on a fast edge for a straight line. ``make bench`` compares these runs with a 0.25 ps fixed step and ngspice's default tolerances at five grid points of the first input of the first library cell and gives the largest difference in the Run-time budget. In its run at a57863b that cell was XX2_1, and the difference came to 1.8 ps at both corners, within the 2 ps the step is set for. The runs at bd4655a and f58f97d, on the grids before, gave 1.8 ps at the typical corner and 1.9 ps at the slow one. The runs at b7abf50 and c2ce1d7, on XX2_1 before its input inverters, each gave 2.3 ps at the typical corner and 2.8 ps at the slow one. ``tests/test_characterise.py`` repeats the comparison on an inverter at the fastest grid point and requires 2 ps.
 
 Tables
 ------

@@ -21,7 +21,7 @@ The architecture had one design review before any design work, looking for three
      - high
      - Ten cells at two corners on the kit's full 7x7 grid, with a search for the slowest side state, need more simulation than CI on two cores can run in its 60 minutes before sign-off starts. The review's estimate of that time names no run in this repository and is left out. The measured projection in the last column already uses one transient for all side states, and a grid of 25 points for small cells and 9 for the compressors where the full grid has 49.
      - One transient per input and grid point walks the input through all side states with the outputs loaded alike. Tables use a 5x5 subset of the kit's index, the time step is set for 2 ps, and the budget is set from times measured on two cores.
-     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. The grids are those of the characterisation notes (section Tables). ``make bench`` measures the core-seconds of each part on two cores, projects the compressors from CMPR42_1, and writes ``doc/bench.md``. Its run at commit bd4655a on a fresh clone (Run-time budget, section Characterisation of the release) projects 22.5 minutes for ten cells at two corners against a budget of 25, so the budget holds. The run at f58f97d, with the same characteriser, had projected 12.0 minutes, the run at c2ce1d7 11.1 minutes and the run at b7abf50 12.5 minutes. The run at 4727dc8 with uncommitted changes had projected 10.8 minutes. An earlier run at ce9af8e had projected 28.9 minutes with the same characteriser, and in it the stand-in took 585 core-seconds at the typical corner. A later run of the stand-in alone on the layout of commit 7385312 took 230 core-seconds, which points to a cause outside the characteriser. That run was not recorded, and the cause was not found.
+     - ``sulvo/characterise.py`` runs one transient per input and grid point as described in ``doc/characterisation.rst``. The grids are those of the characterisation notes (section Tables). ``make bench`` measures the core-seconds of each part on two cores, projects the compressors from CMPR42_1, and writes ``doc/bench.md``. Its run at a57863b (Run-time budget, section Characterisation of the release) projects 54.1 minutes for ten cells at two corners against a budget of 25, so the budget does not hold, and the miss is a row of ``signoff/pending``. The run at bd4655a, on the grids before those that hold between grid points, had projected 22.5 minutes. The run at f58f97d, with the same characteriser, had projected 12.0 minutes, the run at c2ce1d7 11.1 minutes and the run at b7abf50 12.5 minutes. The run at 4727dc8 with uncommitted changes had projected 10.8 minutes. An earlier run at ce9af8e had projected 28.9 minutes with the same characteriser, and in it the stand-in took 585 core-seconds at the typical corner. A later run of the stand-in alone on the layout of commit 7385312 took 230 core-seconds, which points to a cause outside the characteriser. That run was not recorded, and the cause was not found.
    * - 2
      - high
      - In a pass-transistor cell such as XX2 the slowest side state of an arc (A to X rising, with B=0 or B=1) can change across the grid. A table taken from the state that is worst at the grid corners then comes out low in between, and can miss by more than the 5 % that the arcs check allows. The review's figures name no run in this repository and are left out. XX2_1 is built now, but no run compares its side states across the grid.

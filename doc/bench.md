@@ -1,45 +1,44 @@
 # Run-time budget
 
-Made by `benches/budget.py` on CPUs 2,3 (`make bench` runs it on CPUs 0,1) on 2026-12-21, at commit 49237a3, with 2 cores given. Core-seconds are the CPU time of each command and of every process it waited for.
+Made by `benches/budget.py` on CPUs 2,3 (`make bench` runs it on CPUs 0,1) on 2026-12-22, at commit a57863b, with 2 cores given. Core-seconds are the CPU time of each command and of every process it waited for.
 
 | part | wall (s) | core-seconds |
 |---|---|---|
-| unit tests | 132 | 136 |
-| cell build | 274 | 426 |
-| sign-off extraction | 3 | 4 |
-| XX2_1 typ_1p20V_27C | 17 | 33 |
-| XX2_1 slow_1p08V_125C | 18 | 33 |
-| MUX2T_1 typ_1p20V_27C | 23 | 44 |
-| MUX2T_1 slow_1p08V_125C | 26 | 47 |
-| MAJ3_1 typ_1p20V_27C | 26 | 47 |
-| MAJ3_1 slow_1p08V_125C | 28 | 48 |
-| CMPR42_1 typ_1p20V_27C | 360 | 705 |
-| CMPR42_1 slow_1p08V_125C | 355 | 684 |
-| STANDIN typ_1p20V_27C | 247 | 455 |
-| STANDIN slow_1p08V_125C | 260 | 483 |
-| driven-input bench | 324 | 626 |
-| block flow | 306 | 367 |
-| signoff run | 1275 | 1939 |
+| unit tests | 63 | 63 |
+| cell build | 92 | 139 |
+| sign-off extraction | 1 | 2 |
+| XX2_1 typ_1p20V_27C | 13 | 26 |
+| XX2_1 slow_1p08V_125C | 14 | 26 |
+| MUX2T_1 typ_1p20V_27C | 18 | 35 |
+| MUX2T_1 slow_1p08V_125C | 18 | 35 |
+| MAJ3_1 typ_1p20V_27C | 17 | 33 |
+| MAJ3_1 slow_1p08V_125C | 18 | 35 |
+| CMPR42_1 typ_1p20V_27C | 748 | 1483 |
+| CMPR42_1 slow_1p08V_125C | 748 | 1482 |
+| driven-input bench | 126 | 249 |
+| between-points bench | 151 | 291 |
+| block flow | 113 | 144 |
+| signoff run | 435 | 684 |
 
-STANDIN is five extracted MAJ3_1 in three levels (60 devices, five inputs, three outputs), a stand-in for CMPR42_1 and CMPR42_2. The grids are subsets of the kit's 7x7 index with both ends kept:
+The grids span the kit's 7x7 index with both ends kept (Characterisation, section Tables):
 
 | cells | slews (ns) | loads (pF) |
 |---|---|---|
-| up to 3 inputs | 0.0186, 0.174, 0.6408, 1.263, 2.5074 | 0.001, 0.0234, 0.0648, 0.18, 0.3 |
-| more than 3 inputs | 0.0186, 0.6408, 2.5074 | 0.001, 0.0648, 0.3 |
+| up to 3 inputs | 0.0186, 0.0569, 0.174, 0.3294, 0.6408, 1.263, 2.5074 | 0.001, 0.005, 0.01, 0.0234, 0.039, 0.108, 0.3 |
+| more than 3 inputs | 0.0186, 0.174, 0.3294, 0.6408, 1.263, 2.5074 | 0.001, 0.0025, 0.005, 0.01, 0.0234, 0.039, 0.0648, 0.108, 0.3 |
 
 ## Characterisation of the release
 
-The release has 10 cells. The projection counts each of the 2 compressors as STANDIN and each of the other 8 as the slowest of XX2_1, MUX2T_1, MAJ3_1, CMPR42_1 at that corner.
+The release has 10 cells. The projection counts each of the 2 compressors as the slowest of CMPR42_1 and each of the other 8 as the slowest of XX2_1, MUX2T_1, MAJ3_1 at that corner.
 
 | corner | small cell (core-s) | compressor (core-s) |
 |---|---|---|
-| typ_1p20V_27C | 705 | 455 |
-| slow_1p08V_125C | 684 | 483 |
+| typ_1p20V_27C | 35 | 1483 |
+| slow_1p08V_125C | 35 | 1482 |
 
-Projected: 12983 core-seconds, 108.2 minutes on two cores, against a budget of 25 minutes. The budget does not hold.
+Projected: 6492 core-seconds, 54.1 minutes on two cores, against a budget of 25 minutes. The budget does not hold.
 
-The parts of today's `make check` above, without STANDIN, took 52.8 minutes of wall time together, against 50 for the whole release.
+The parts of today's `make check` above took 42.9 minutes of wall time together, against 50 for the whole release.
 
 ## Cell build
 
@@ -47,43 +46,43 @@ Each cell is built alone with `sulvo build --jobs 2`. The lower bound is the gat
 
 | cell | wall (s) | core-seconds | width (sites) | gate columns | lower bound (sites) | allowed (s, sites) |
 |---|---|---|---|---|---|---|
-| XX2_1 | 31 | 47 | 14 | 9 | 10 | 30, 13 |
-| MUX2T_1 | 13 | 22 | 11 | 6 | 7 | 60, 9 |
-| MAJ3_1 | 4 | 7 | 8 | 6 | 7 | 10, 8 |
-| CMPR42_1 | 239 | 364 | 83 | 32 | 34 | 60, 44 |
-| SCALE14 | 10 | 16 | 11 | 7 | 8 | 60, 10 |
-| SCALE28 | 25 | 42 | 20 | 14 | 15 | 60, 19 |
-| SCALE42 | 9 | 14 | 34 | 21 | 23 | 60, 29 |
-| SCALE56 | 15 | 29 | 44 | 28 | 30 | 60, 39 |
-| PASS18 | 34 | 55 | 18 | 9 | 10 | 60, 13 |
-| PASS20 | 38 | 61 | 20 | 10 | 11 | 60, 14 |
-| PASS20S | 49 | 77 | 24 | 10 | 11 | 60, 14 |
-| PASS26 | 31 | 50 | 23 | 13 | 14 | 60, 18 |
-| PASS58 | 304 | 457 | 78 | 29 | 31 | 240, 40 |
+| XX2_1 | 13 | 18 | 14 | 9 | 10 | 30, 13 |
+| MUX2T_1 | 6 | 10 | 11 | 6 | 7 | 60, 9 |
+| MAJ3_1 | 1 | 2 | 8 | 6 | 7 | 10, 8 |
+| CMPR42_1 | 74 | 110 | 83 | 32 | 34 | 60, 44 |
+| SCALE14 | 4 | 7 | 11 | 7 | 8 | 60, 10 |
+| SCALE28 | 13 | 21 | 20 | 14 | 15 | 60, 19 |
+| SCALE42 | 4 | 6 | 34 | 21 | 23 | 60, 29 |
+| SCALE56 | 7 | 13 | 44 | 28 | 30 | 60, 39 |
+| PASS18 | 14 | 23 | 18 | 9 | 10 | 60, 13 |
+| PASS20 | 19 | 29 | 20 | 10 | 11 | 60, 14 |
+| PASS20S | 23 | 37 | 24 | 10 | 11 | 60, 14 |
+| PASS26 | 16 | 27 | 23 | 13 | 14 | 60, 18 |
+| PASS58 | 93 | 144 | 67 | 29 | 31 | 240, 40 |
 
-Targets missed: XX2_1 took 31 s, more than 30; XX2_1 is 14 sites wide, more than 13; MUX2T_1 is 11 sites wide, more than 9; CMPR42_1 took 239 s, more than 60; CMPR42_1 is 83 sites wide, more than 44; SCALE14 is 11 sites wide, more than 10; SCALE28 is 20 sites wide, more than 19; SCALE42 is 34 sites wide, more than 29; SCALE56 is 44 sites wide, more than 39; PASS18 is 18 sites wide, more than 13; PASS20 is 20 sites wide, more than 14; PASS20S is 24 sites wide, more than 14; PASS26 is 23 sites wide, more than 18; PASS26 is 23 sites wide, wider than 21 at f58f97d; PASS58 took 304 s, more than 240; PASS58 is 78 sites wide, more than 40; PASS58 is 78 sites wide, wider than 55 at f58f97d.
+Targets missed: XX2_1 is 14 sites wide, more than 13; MUX2T_1 is 11 sites wide, more than 9; CMPR42_1 took 74 s, more than 60; CMPR42_1 is 83 sites wide, more than 44; SCALE14 is 11 sites wide, more than 10; SCALE28 is 20 sites wide, more than 19; SCALE42 is 34 sites wide, more than 29; SCALE56 is 44 sites wide, more than 39; PASS18 is 18 sites wide, more than 13; PASS20 is 20 sites wide, more than 14; PASS20S is 24 sites wide, more than 14; PASS26 is 23 sites wide, more than 18; PASS26 is 23 sites wide, wider than 21 at f58f97d; PASS58 is 67 sites wide, more than 40; PASS58 is 67 sites wide, wider than 55 at f58f97d.
 
 ## Profile
 
-One routing of PASS58's first placement with every gate spread one step, as an attempt runs it (`benches/budget.py --profile PASS58`, one core). PASS58 placement 0 level 1: 12.0 s without the profiler, 15.5 s with it; congestion left after 4 starts. The entries that took the most time of their own under cProfile:
+One routing of PASS58's first placement with every gate spread one step, as an attempt runs it (`benches/budget.py --profile PASS58`, one core). PASS58 placement 0 level 1: 4.9 s without the profiler, 6.3 s with it; congestion left after 4 starts. The entries that took the most time of their own under cProfile:
 
 | entry | calls | own (s) | share of the run | cumulative (s) |
 |---|---|---|---|---|
-| <method 'search' of 'sulvo._maze.Maze' objects> | 14378 | 5.3 | 34 % | 5.3 |
-| <method 'add' of 'sulvo._maze.Conflicts' objects> | 7560 | 2.1 | 14 % | 2.1 |
-| <built-in method sulvo._maze.fill_costs> | 3792 | 0.9 | 6 % | 0.9 |
-| routing.py:604 _route_net | 3792 | 0.7 | 5 % | 8.9 |
-| <method 'extend' of 'list' objects> | 339599 | 0.5 | 3 % | 0.9 |
-| routing.py:528 <listcomp> | 322 | 0.5 | 3 % | 0.9 |
-| routing.py:223 _build | 1 | 0.4 | 2 % | 2.3 |
-| routing.py:194 _owner | 45198 | 0.3 | 2 % | 0.4 |
+| <method 'search' of 'sulvo._maze.Maze' objects> | 14378 | 2.4 | 38 % | 2.4 |
+| <method 'add' of 'sulvo._maze.Conflicts' objects> | 7560 | 0.9 | 14 % | 0.9 |
+| <built-in method sulvo._maze.fill_costs> | 3792 | 0.3 | 5 % | 0.3 |
+| routing.py:604 _route_net | 3792 | 0.2 | 4 % | 3.6 |
+| routing.py:528 <listcomp> | 322 | 0.2 | 3 % | 0.4 |
+| <method 'extend' of 'list' objects> | 339599 | 0.2 | 3 % | 0.3 |
+| routing.py:194 _owner | 45198 | 0.2 | 3 % | 0.2 |
+| routing.py:223 _build | 1 | 0.2 | 2 % | 1.0 |
 
 ## Time step
 
 Delays and slews of the first input of XX2_1 against runs with a 0.25 ps fixed step and ngspice's default tolerances, at the four corners and the centre of the grid:
 
 - accuracy XX2_1 A typ_1p20V_27C: 1.781 ps at most over 5 grid points
-- accuracy XX2_1 A slow_1p08V_125C: 1.890 ps at most over 5 grid points
+- accuracy XX2_1 A slow_1p08V_125C: 1.756 ps at most over 5 grid points
 
 The driven-input bench's delays, output slews and pin slews against the same runs at the ceiling it had before, every input under both loadings (`benches/driven.py --accuracy`):
 
