@@ -347,15 +347,7 @@ def main(argv=None):
     except SulvoError as error:
         print(f"between: {error}", file=sys.stderr)
         return 1
-    text = report(results, args.dense)
-    print(text, end="")
-    if args.out:
-        args.out.parent.mkdir(parents=True, exist_ok=True)
-        args.out.write_text(text)
-    for failure in failures:
-        print(f"between: {failure}", file=sys.stderr)
-    print("between: FAIL" if failures else "between: PASS")
-    return 1 if failures else 0
+    return driven.finish("between", report(results, args.dense), failures, args.out)
 
 
 if __name__ == "__main__":

@@ -770,14 +770,18 @@ def main(argv=None):
     except SulvoError as error:
         print(f"driven: {error}", file=sys.stderr)
         return 1
-    text = report(results)
+    return finish("driven", report(results), failures, args.out)
+
+
+def finish(bench, text, failures, out=None):
+    """Print the report, write it to out too, name each failure, and give the exit code."""
     print(text, end="")
-    if args.out:
-        args.out.parent.mkdir(parents=True, exist_ok=True)
-        args.out.write_text(text)
+    if out:
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(text)
     for failure in failures:
-        print(f"driven: {failure}", file=sys.stderr)
-    print("driven: FAIL" if failures else "driven: PASS")
+        print(f"{bench}: {failure}", file=sys.stderr)
+    print(f"{bench}: FAIL" if failures else f"{bench}: PASS")
     return 1 if failures else 0
 
 

@@ -9,38 +9,10 @@ from sulvo import characterise as chars
 
 sys.path.insert(0, str(ROOT / "benches"))
 import between  # noqa: E402
+from test_driven import TWO_ARCS  # noqa: E402
 
 DELAY_CASE = ROOT / "tests" / "cases" / "driven"
 DELAY_SPEC = library.CellSpec("DELAY", "line delay", ["A"], ["X"], {"X": library.parse("A")}, {})
-
-TWO_ARCS = """library (two) {
-  cell (TWO) {
-    pin (A) { direction : input; }
-    pin (B) { direction : input; }
-    pin (X) {
-      direction : output;
-      function : "A^B";
-      timing () {
-        related_pin : "A";
-        timing_sense : positive_unate;
-        when : "!B";
-        %(tables)s
-      }
-      timing () {
-        related_pin : "A";
-        timing_sense : negative_unate;
-        when : "B";
-        %(tables)s
-      }
-      timing () {
-        related_pin : "A";
-        timing_sense : non_unate;
-        %(tables)s
-      }
-    }
-  }
-}
-"""
 
 PROBE = between.Probe("first", 0.1, 0.01)
 
