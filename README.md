@@ -34,7 +34,7 @@ Run the unit tests, build, and sign off:
 
 `make check` runs the unit tests beside the cells' layouts, then the rest of the library build of `make` (extraction, Liberty and Verilog), the routed block of `make block` beside the driven-input bench of `make driven` and the bench of `make between`, `signoff run signoff/sulvo.toml`, the layout test cases with the drawn checks of `signoff/cases.toml`, and the scaling cases with the drawn checks of `signoff/scaling.toml`. It then prints the open items in `signoff/pending`. The unit tests and the block flow keep about one core busy each, so they share the cores with a step that writes nothing they read.
 
-On a fresh clone of 9db21fa on two cores (`taskset -c 0,1`), with an empty HOME and other work on other cores, `make` took 222 s, a second `make` under a second and built nothing, and `make check` after them 880 s. `.ci/run` on another fresh clone, on two other cores at the same time, took 1059 s. With CMPR42_1 in the library, `.ci/run` on a fresh clone of 49237a3 took 3954 s on CPUs 0,1 while `make bench` ran on CPUs 2,3, and in that commit `make check` still ran every step one after the other. At 8b86b97, with the unit tests beside the layouts and the block beside the driven-input bench, it took 3112 s the same way. At a57863b, with CMPR42_1 on a grid of 54 points instead of 9 and the bench of `make between`, it took 2700 s on CPUs 0,1 while `benches/budget.py` ran on CPUs 2,3 and another bench on CPUs 4,5, on a machine on which 6b00d89 had taken 1401 s with little else running.
+On a fresh clone of 9db21fa on two cores (`taskset -c 0,1`), with an empty HOME and other work on other cores, `make` took 222 s, a second `make` under a second and built nothing, and `make check` after them 880 s. `.ci/run` on another fresh clone, on two other cores at the same time, took 1059 s. With CMPR42_1 in the library, `.ci/run` on a fresh clone of 49237a3 took 3954 s on CPUs 0,1 while `make bench` ran on CPUs 2,3, and in that commit `make check` still ran every step one after the other. At 8b86b97, with the unit tests beside the layouts and the block beside the driven-input bench, it took 3112 s the same way. At a57863b, with CMPR42_1 on a grid of 54 points instead of 9 and the bench of `make between`, it took 2700 s on CPUs 0,1 while `benches/budget.py` ran on CPUs 2,3 and another bench on CPUs 4,5, on a machine on which 6b00d89 had taken 1401 s with little else running. At 4d7b33a it took 2803 s on CPUs 0,1 with little else running.
 
 Each step depends on what it reads, so a second `make` or `make check` builds again only what changed. A cell is built again when its netlist, its entry in cells/library.toml or a source of the synthesiser changes, and its extraction, Liberty tables and Verilog follow. The unit tests and the sign-off runs are run every time.
 
