@@ -614,16 +614,12 @@ def _run_workers(name, tasks, jobs, log, chosen=None):
                 reader, writer = context.Pipe(duplex=False)
                 process = context.Process(target=_worker, args=(task, writer, os.getpid(), tasks.index(task)),
                                           daemon=True)
-                # a signal during the fork would be lost in the fork handlers, and one just after it
-                # must find the worker already listed for killing
-                held = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
-                try:
+                # a stop must find the worker already listed for killing
+                with _held():
                     process.start()
                     with contextlib.suppress(OSError):
                         os.setpgid(process.pid, process.pid)
                     running[reader] = (process, task)
-                finally:
-                    signal.pthread_sigmask(signal.SIG_SETMASK, held)
                 writer.close()
             for reader in multiprocessing.connection.wait(list(running), timeout=POLL):
                 process, task = running.pop(reader)
@@ -652,6 +648,40 @@ def _run_workers(name, tasks, jobs, log, chosen=None):
             reader.close()
         _best = _rounds = None
     return results
+
+
+@contextlib.contextmanager
+def _held():
+    """Hold SIGTERM and SIGINT until the block has ended, then act on the first that came.
+
+    The main thread's signal mask alone does not hold them: the kernel hands a signal that the
+    main thread blocks to another thread (numpy's OpenBLAS threads), and Python then runs the
+    handler in the main thread at once, where it could stop a worker's start after the fork and
+    before the worker is listed. So the handlers only note the signal here. The mask stays too,
+    because a forked worker keeps it until it has put back the default handlers.
+    """
+    if threading.current_thread() is not threading.main_thread():
+        held = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+        try:
+            yield
+        finally:
+            signal.pthread_sigmask(signal.SIG_SETMASK, held)
+        return
+    came = []
+    handlers = {number: signal.signal(number, lambda number, frame: came.append(number)) for number in STOP_SIGNALS}
+    held = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
+    try:
+        yield
+    finally:
+        signal.pthread_sigmask(signal.SIG_SETMASK, held)
+        for number, handler in handlers.items():
+            signal.signal(number, handler)
+    if came:
+        handler = handlers[came[0]]
+        if callable(handler):
+            handler(came[0], None)
+        elif handler == signal.SIG_DFL:
+            signal.raise_signal(came[0])
 
 
 def _key(attempt):

@@ -1,3 +1,4 @@
+import contextlib
 import io
 import os
 import re
@@ -662,6 +663,42 @@ def test_losing_round_stopped(monkeypatch):
         "", "stopped at 1.005 um, wider than the clean variant at 1 um",
         "stopped at 1 um, as wide as an earlier clean variant", "congestion left after 4 starts"]
     assert build._best is None and build._rounds is None
+
+
+# a stop that another thread takes while a worker starts still kills that worker
+
+def test_stop_in_a_worker_start(monkeypatch):
+    import multiprocessing.context
+    import threading
+
+    waiting = threading.Event()
+    other = threading.Thread(target=waiting.wait, daemon=True)
+    other.start()
+    started = []
+    fork = multiprocessing.context.ForkProcess.start
+
+    def start(process):
+        fork(process)
+        started.append(process.pid)
+        # the kernel gives a process's signal to a thread that does not block it, as numpy's threads do;
+        # Python then runs the handler in the main thread at its next bytecode, here between the fork and the listing
+        signal.pthread_kill(other.ident, signal.SIGTERM)
+        for _ in range(100):
+            time.sleep(0.01)
+
+    monkeypatch.setattr(multiprocessing.context.ForkProcess, "start", start)
+    monkeypatch.setattr(build, "_worker", lambda *args: time.sleep(60))
+    tasks = [("CELL", 0, "align", None, "", {}, [], 0)]
+    try:
+        with pytest.raises(SystemExit, match="143"), build._stoppable():
+            build._run_workers("CELL", tasks, 1, io.StringIO())
+        assert len(started) == 1 and not build._alive(started[0])
+    finally:
+        waiting.set()
+        for pid in started:
+            with contextlib.suppress(OSError):
+                os.kill(pid, signal.SIGKILL)
+                os.waitpid(pid, 0)
 
 
 def test_worker_fault_fails_the_build(tmp_path, monkeypatch):
