@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Liberty tables read between their grid points, against the characteriser's own runs at those points."""
 
-import argparse
 import collections
 import concurrent.futures
 import math
@@ -321,14 +320,7 @@ def report(results, dense=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="+")
-    parser.add_argument("--corner", action="append", help="a corner of the sign-off limits (default: every one)")
-    parser.add_argument("--jobs", type=int)
-    parser.add_argument("--work", type=Path, default=ROOT / "build" / "between")
-    parser.add_argument("--out", type=Path, help="also write the report here")
-    parser.add_argument("--lib", type=Path, help="the folder of the Liberty (default: lib)")
-    parser.add_argument("--extracted", type=Path, help="the folder of the extractions (default: build/extracted)")
+    parser = driven.arguments(__doc__, "between")
     parser.add_argument("--pin", action="append", help="run only these inputs (default: every one)")
     parser.add_argument("--probe", action="append", choices=("first", "inner"),
                         help="read only at these probes (default: both)")

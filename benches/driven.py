@@ -727,15 +727,21 @@ def accuracy_report(found):
     return "\n".join(lines + [""] + summary) + "\n", failures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+def arguments(description, bench):
+    """The options that the benches share: cells, corners, jobs, run folder, report, Liberty and extractions."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--corner", action="append", help="a corner of the sign-off limits (default: every one)")
     parser.add_argument("--jobs", type=int)
-    parser.add_argument("--work", type=Path, default=ROOT / "build" / "driven")
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / bench)
     parser.add_argument("--out", type=Path, help="also write the report here")
     parser.add_argument("--lib", type=Path, help="the folder of our Liberty (default: lib)")
     parser.add_argument("--extracted", type=Path, help="the folder of our extractions (default: build/extracted)")
+    return parser
+
+
+def main(argv=None):
+    parser = arguments(__doc__, "driven")
     parser.add_argument("--times", action="store_true",
                         help="print only the slowest delay of each output edge under the kit gates, no Liberty read")
     parser.add_argument("--accuracy", action="store_true",
