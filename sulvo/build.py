@@ -657,31 +657,35 @@ def _held():
     The main thread's signal mask alone does not hold them: the kernel hands a signal that the
     main thread blocks to another thread (numpy's OpenBLAS threads), and Python then runs the
     handler in the main thread at once, where it could stop a worker's start after the fork and
-    before the worker is listed. So the handlers only note the signal here. The mask stays too,
-    because a forked worker keeps it until it has put back the default handlers.
+    before the worker is listed. So in the main thread the handlers only note the signal here.
+    The mask stays too, because a forked worker keeps it until it has put back the default handlers.
     """
-    if threading.current_thread() is not threading.main_thread():
-        held = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
-        try:
-            yield
-        finally:
-            signal.pthread_sigmask(signal.SIG_SETMASK, held)
-        return
-    came = []
-    handlers = {number: signal.signal(number, lambda number, frame: came.append(number)) for number in STOP_SIGNALS}
+    came, handlers = [], []
     held = signal.pthread_sigmask(signal.SIG_BLOCK, STOP_SIGNALS)
     try:
+        if threading.current_thread() is threading.main_thread():
+            for number in sorted(STOP_SIGNALS):
+                handlers.append((number, signal.getsignal(number)))
+                signal.signal(number, lambda number, frame: came.append(number))
         yield
     finally:
         signal.pthread_sigmask(signal.SIG_SETMASK, held)
-        for number, handler in handlers.items():
-            signal.signal(number, handler)
+        _put_back(handlers)
     if came:
-        handler = handlers[came[0]]
+        handler = dict(handlers)[came[0]]
         if callable(handler):
             handler(came[0], None)
         elif handler == signal.SIG_DFL:
             signal.raise_signal(came[0])
+
+
+def _put_back(handlers):
+    """Put back each (signal, handler); a signal whose handler raises meanwhile leaves none of the others out."""
+    if handlers:
+        try:
+            signal.signal(*handlers[0])
+        finally:
+            _put_back(handlers[1:])
 
 
 def _key(attempt):

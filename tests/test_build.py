@@ -665,15 +665,23 @@ def test_losing_round_stopped(monkeypatch):
     assert build._best is None and build._rounds is None
 
 
-# a stop that another thread takes while a worker starts still kills that worker
+# a stop that another thread takes while a worker starts still kills that worker; of two stops held, the first acts
 
-def test_stop_in_a_worker_start(monkeypatch):
-    import multiprocessing.context
+@pytest.fixture
+def other_thread():
+    """A thread that does not block the stop signals, as numpy's threads do not, and waits till the test ends."""
     import threading
 
     waiting = threading.Event()
     other = threading.Thread(target=waiting.wait, daemon=True)
     other.start()
+    yield other
+    waiting.set()
+
+
+def test_stop_in_a_worker_start(monkeypatch, other_thread):
+    import multiprocessing.context
+
     started = []
     fork = multiprocessing.context.ForkProcess.start
 
@@ -682,7 +690,7 @@ def test_stop_in_a_worker_start(monkeypatch):
         started.append(process.pid)
         # the kernel gives a process's signal to a thread that does not block it, as numpy's threads do;
         # Python then runs the handler in the main thread at its next bytecode, here between the fork and the listing
-        signal.pthread_kill(other.ident, signal.SIGTERM)
+        signal.pthread_kill(other_thread.ident, signal.SIGTERM)
         for _ in range(100):
             time.sleep(0.01)
 
@@ -693,12 +701,27 @@ def test_stop_in_a_worker_start(monkeypatch):
         with pytest.raises(SystemExit, match="143"), build._stoppable():
             build._run_workers("CELL", tasks, 1, io.StringIO())
         assert len(started) == 1 and not build._alive(started[0])
+        assert signal.getsignal(signal.SIGINT) is signal.default_int_handler
     finally:
-        waiting.set()
         for pid in started:
             with contextlib.suppress(OSError):
                 os.kill(pid, signal.SIGKILL)
                 os.waitpid(pid, 0)
+
+
+@pytest.mark.parametrize("first, raised", [(signal.SIGINT, KeyboardInterrupt), (signal.SIGTERM, SystemExit)])
+def test_held_acts_on_the_first_stop(other_thread, first, raised):
+    ended = False
+    with pytest.raises(raised), build._stoppable():
+        with build._held():
+            for number in (first, ({signal.SIGINT, signal.SIGTERM} - {first}).pop()):
+                signal.pthread_kill(other_thread.ident, number)
+                for _ in range(50):
+                    time.sleep(0.01)
+            ended = True
+    assert ended
+    assert signal.getsignal(signal.SIGINT) is signal.default_int_handler
+    assert signal.getsignal(signal.SIGTERM) is signal.SIG_DFL
 
 
 def test_worker_fault_fails_the_build(tmp_path, monkeypatch):
